@@ -1,0 +1,190 @@
+#!/usr/bin/env python3
+"""Figures that the benches derive from the numbers their decks write.
+
+Every reader refuses a missing, empty or garbled file, so a bench whose
+simulation went wrong fails instead of printing a figure.
+"""
+
+import argparse
+import math
+import os
+import sys
+
+LOGIC_BAND = (0.3, 0.7)
+WAKE_TOLERANCE_LSB = 2
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_rows(path, columns):
+    if not os.path.isabs(path) and "SIGNOFF_DIR" in os.environ:
+        path = os.path.join(os.environ["SIGNOFF_DIR"], path)
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}")
+
+    rows = []
+    for number, line in enumerate(lines, 1):
+        text = line.split("#", 1)[0].strip()
+        if not text:
+            continue
+        fields = text.split()
+        if len(fields) != columns:
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {columns}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number: {text}")
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: not finite: {text}")
+        rows.append(values)
+    if not rows:
+        raise MeasureError(f"{path}: no data")
+    return rows
+
+
+def best_fit(points):
+    if len({x for x, _ in points}) < 2:
+        raise MeasureError("a line needs at least two distinct abscissae")
+    count = len(points)
+    mean_x = sum(x for x, _ in points) / count
+    mean_y = sum(y for _, y in points) / count
+    spread = sum((x - mean_x) ** 2 for x, _ in points)
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in points) / spread
+    return slope, mean_y - slope * mean_x
+
+
+def line_error(points):
+    slope, intercept = best_fit(points)
+    return max(abs(y - (slope * x + intercept)) for x, y in points)
+
+
+def transfer(points):
+    """Time per LSB in ps and the worst code error from the fitted line, from (period_ns, code)."""
+    slope, _ = best_fit(points)
+    if slope <= 0:
+        raise MeasureError(f"codes fall with the period (slope {slope:.4g} per ns)")
+    return 1000.0 / slope, line_error(points)
+
+
+def decode_code(volts, supply):
+    """Code from output voltages, most significant bit first."""
+    code = 0
+    for volt in volts:
+        share = volt / supply
+        if LOGIC_BAND[0] < share < LOGIC_BAND[1]:
+            raise MeasureError(f"output at {volt:.3f} V is no logic level at {supply:.3f} V")
+        code = 2 * code + (share >= LOGIC_BAND[1])
+    return code
+
+
+def read_frames(path, supply):
+    """Frames as (time_ns, valid, code) from lines of time, VALID and CODE9 to CODE0 in volts."""
+    frames = []
+    for row in read_rows(path, 12):
+        valid = decode_code(row[1:2], supply)
+        frames.append((row[0], bool(valid), decode_code(row[2:], supply)))
+    return frames
+
+
+def wake_time(frames, release_ns, settled_code):
+    """Time from release to the first VALID code within two LSB of the settled code."""
+    for time_ns, valid, code in sorted(frames):
+        if time_ns > release_ns and valid and abs(code - settled_code) <= WAKE_TOLERANCE_LSB:
+            return time_ns - release_ns
+    raise MeasureError("no valid code near the settled code after release")
+
+
+def code_shift(codes):
+    if len(codes) < 2:
+        raise MeasureError("a shift needs at least two codes")
+    return max(codes) - min(codes)
+
+
+def command_line_error(arguments):
+    points = [tuple(row) for row in read_rows(arguments.file, 2)]
+    if len(points) < 3:
+        raise MeasureError("a fit error needs at least three points")
+    print(f"{arguments.name} = {line_error(points) * arguments.scale:.6g}")
+
+
+def command_transfer(arguments):
+    frames = read_frames(arguments.frames, arguments.supply)
+    periods = [row[0] for row in read_rows(arguments.periods, 1)]
+    if len(periods) != len(frames):
+        raise MeasureError(f"{len(periods)} periods for {len(frames)} frames")
+    if not all(valid for _, valid, _ in frames):
+        raise MeasureError("a frame with a carrier came out without VALID")
+    points = [(period, code) for period, (_, _, code) in zip(periods, frames)]
+    lsb_ps, error = transfer(points)
+    for period, code in points:
+        print(f"# period {period:g} ns code {code}")
+    print(f"lsb_ps = {lsb_ps:.6g}")
+    print(f"fit_error_lsb = {error:.6g}")
+
+
+def command_wake(arguments):
+    frames = read_frames(arguments.frames, arguments.supply)
+    valid_codes = [code for _, valid, code in sorted(frames) if valid]
+    if len(valid_codes) < 2:
+        raise MeasureError("the settled code needs a later valid frame")
+    settled = valid_codes[-1]
+    print(f"settled_code = {settled}")
+    print(f"wake_ns = {wake_time(frames, arguments.release_ns, settled):.6g}")
+
+
+def command_shift(arguments):
+    frames = read_frames(arguments.frames, arguments.supply)
+    if not all(valid for _, valid, _ in frames):
+        raise MeasureError("a frame with a carrier came out without VALID")
+    codes = [code for _, _, code in frames]
+    print("# codes " + " ".join(str(code) for code in codes))
+    print(f"{arguments.name} = {code_shift(codes)}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    supply = float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else None
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    fit = commands.add_parser("line-error", help="largest distance from the best-fit line of x y pairs")
+    fit.add_argument("file")
+    fit.add_argument("--name", required=True)
+    fit.add_argument("--scale", type=float, default=1.0)
+    fit.set_defaults(run=command_line_error)
+
+    gain = commands.add_parser("transfer", help="time per LSB and fit error from frames and periods")
+    gain.add_argument("frames")
+    gain.add_argument("periods")
+    gain.add_argument("--supply", type=float, default=supply)
+    gain.set_defaults(run=command_transfer)
+
+    wake = commands.add_parser("wake", help="release to the first valid code near the settled one")
+    wake.add_argument("frames")
+    wake.add_argument("--release-ns", type=float, required=True)
+    wake.add_argument("--supply", type=float, default=supply)
+    wake.set_defaults(run=command_wake)
+
+    shift = commands.add_parser("shift", help="largest code difference between frames")
+    shift.add_argument("frames")
+    shift.add_argument("--name", required=True)
+    shift.add_argument("--supply", type=float, default=supply)
+    shift.set_defaults(run=command_shift)
+
+    arguments = parser.parse_args(argv)
+    if hasattr(arguments, "supply") and arguments.supply is None:
+        parser.error("--supply is needed where SIGNOFF_VDD is not set")
+    try:
+        arguments.run(arguments)
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

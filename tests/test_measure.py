@@ -1,0 +1,157 @@
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import measure  # noqa: E402
+
+SUPPLY = 1.2
+
+
+def write(tmp_path, name, text):
+    path = tmp_path / name
+    path.write_text(text)
+    return str(path)
+
+
+def frame_line(time_ns, valid, code):
+    bits = [(code >> bit) & 1 for bit in range(9, -1, -1)]
+    volts = [SUPPLY * valid] + [SUPPLY * bit for bit in bits]
+    return " ".join([f"{time_ns:g}"] + [f"{volt:g}" for volt in volts])
+
+
+# best-fit line
+
+def test_line_error_known_answer():
+    # flat fit at 1/3, middle point 2/3 above it
+    points = [(0.0, 0.0), (1.0, 1.0), (2.0, 0.0)]
+    slope, intercept = measure.best_fit(points)
+    assert slope == pytest.approx(0.0)
+    assert intercept == pytest.approx(1 / 3)
+    assert measure.line_error(points) == pytest.approx(2 / 3)
+    assert measure.best_fit([(0.5, 60.0), (4.0, 480.0)])[0] == pytest.approx(120.0)
+
+
+def test_line_error_is_independent_of_order():
+    points = [(1.0, 1.0), (2.0, 2.4), (3.0, 3.0), (4.0, 4.0)]
+    assert measure.line_error(points) == pytest.approx(measure.line_error(points[::-1]))
+
+
+def test_line_needs_two_abscissae():
+    with pytest.raises(measure.MeasureError):
+        measure.best_fit([(1.0, 1.0), (1.0, 2.0)])
+
+
+# time per LSB
+
+def test_transfer_known_lsb():
+    points = [(period, round(204.8 * period) + 3) for period in (0.5, 1.0, 2.0, 4.0)]
+    lsb_ps, error = measure.transfer(points)
+    assert lsb_ps == pytest.approx(4.883, abs=0.02)
+    assert error < 1.0
+
+
+def test_transfer_refuses_falling_codes():
+    with pytest.raises(measure.MeasureError):
+        measure.transfer([(0.5, 819), (1.0, 614), (2.0, 410), (4.0, 102)])
+
+
+def test_transfer_error_finds_the_outlier():
+    points = [(0.5, 102), (1.0, 205), (2.0, 410), (4.0, 819)]
+    bent = points[:2] + [(2.0, 420)] + points[3:]
+    assert measure.transfer(bent)[1] > measure.transfer(points)[1] + 3
+
+
+# code read-back
+
+def test_decode_is_msb_first():
+    volts = [SUPPLY, 0, 0, 0, 0, 0, 0, 0, 0, SUPPLY]
+    assert measure.decode_code(volts, SUPPLY) == 513
+    assert measure.decode_code(volts[::-1], SUPPLY) == 513
+    assert measure.decode_code([SUPPLY] + [0] * 9, SUPPLY) == 512
+    assert measure.decode_code([0] * 9 + [SUPPLY], SUPPLY) == 1
+
+
+def test_decode_refuses_mid_rail():
+    with pytest.raises(measure.MeasureError):
+        measure.decode_code([0.6] + [0] * 9, SUPPLY)
+
+
+def test_read_frames(tmp_path):
+    path = write(tmp_path, "frames.txt", frame_line(850, 1, 205) + "\n" + frame_line(1350, 0, 1023) + "\n")
+    assert measure.read_frames(path, SUPPLY) == [(850, True, 205), (1350, False, 1023)]
+
+
+# wake time
+
+def test_wake_time_takes_first_valid_near_settled():
+    frames = [(700, False, 0), (750, True, 150), (1250, True, 204), (1750, True, 205)]
+    assert measure.wake_time(frames, 0, 205) == 1250
+    assert measure.wake_time(frames[::-1], 0, 205) == 1250
+
+
+def test_wake_time_counts_from_release():
+    frames = [(1250, True, 205), (1750, True, 205)]
+    assert measure.wake_time(frames, 500, 205) == 750
+
+
+def test_wake_time_fails_without_a_code():
+    with pytest.raises(measure.MeasureError):
+        measure.wake_time([(750, False, 205), (1250, True, 300)], 0, 205)
+
+
+# code shift
+
+def test_code_shift_both_orders():
+    assert measure.code_shift([100, 103, 101]) == 3
+    assert measure.code_shift([101, 103, 100]) == 3
+
+
+# inputs that must fail
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_rows(str(tmp_path / "absent.txt"), 2)
+
+
+def test_empty_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_rows(write(tmp_path, "empty.txt", "\n# nothing\n"), 2)
+
+
+def test_garbled_line_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_rows(write(tmp_path, "held.txt", "0.5 0.06\n1.0 nan\n"), 2)
+    with pytest.raises(measure.MeasureError):
+        measure.read_rows(write(tmp_path, "held.txt", "0.5 0.06\n1.0\n"), 2)
+    with pytest.raises(measure.MeasureError):
+        measure.read_rows(write(tmp_path, "held.txt", "0.5 0.06\n1.0 x12\n"), 2)
+
+
+# command line
+
+def test_command_line_error(tmp_path, capsys):
+    path = write(tmp_path, "held.txt", "0.5 0.060\n1.0 0.120\n2.0 0.2405\n4.0 0.480\n")
+    assert measure.main(["line-error", path, "--name", "error_mv", "--scale", "1000"]) == 0
+    value = float(capsys.readouterr().out.split("=")[1])
+    assert 0.2 < value < 0.5
+
+
+def test_command_transfer(tmp_path, capsys):
+    frames = write(tmp_path, "frames.txt", "\n".join(frame_line(850 + 500 * k, 1, code)
+                                                      for k, code in enumerate((110, 212, 417, 827))))
+    periods = write(tmp_path, "periods.txt", "0.5\n1\n2\n4\n")
+    assert measure.main(["transfer", frames, periods, "--supply", str(SUPPLY)]) == 0
+    out = capsys.readouterr().out
+    assert "lsb_ps = 4.8" in out
+
+
+def test_command_transfer_fails_on_invalid_frame(tmp_path):
+    frames = write(tmp_path, "frames.txt", frame_line(850, 1, 110) + "\n" + frame_line(1350, 0, 212))
+    periods = write(tmp_path, "periods.txt", "0.5\n1\n")
+    assert measure.main(["transfer", frames, periods, "--supply", str(SUPPLY)]) == 1
+
+
+def test_command_fails_on_missing_input(tmp_path):
+    assert measure.main(["line-error", str(tmp_path / "none.txt"), "--name", "error_mv"]) == 1
