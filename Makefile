@@ -24,6 +24,15 @@ signoff: rtl
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
+# long block benches, results recorded in doc/review_runs.md
+review: rtl
+	@for corner in tt ss_cold; do \
+	  signoff sim review/weatherband_review.toml arm_sweep --corner $$corner; \
+	done
+	@for corner in tt ss_cold ff_hot; do \
+	  signoff sim review/weatherband_review.toml comparator --corner $$corner; \
+	done
+
 ci: test signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending

@@ -18,9 +18,24 @@ class MeasureError(Exception):
     pass
 
 
-def read_rows(path, columns):
+def located(path):
     if not os.path.isabs(path) and "SIGNOFF_DIR" in os.environ:
-        path = os.path.join(os.environ["SIGNOFF_DIR"], path)
+        return os.path.join(os.environ["SIGNOFF_DIR"], path)
+    return path
+
+
+def numbers(text):
+    try:
+        values = [float(field) for field in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a list of numbers: {text}")
+    if not values:
+        raise argparse.ArgumentTypeError("empty list")
+    return values
+
+
+def read_rows(path, columns):
+    path = located(path)
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
@@ -82,12 +97,53 @@ def decode_code(volts, supply):
     return code
 
 
-def read_frames(path, supply):
-    """Frames as (time_ns, valid, code) from lines of time, VALID and CODE9 to CODE0 in volts."""
+def read_waveform(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = located(path)
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle.read().splitlines() if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}")
+    if len(lines) < 3 or lines[0][0] != "time":
+        raise MeasureError(f"{path}: no waveform with a time column")
+    names = lines[0]
+    rows = []
+    for number, fields in enumerate(lines[1:], 2):
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number: {' '.join(fields)}")
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: not finite")
+        rows.append(values)
+    return names, rows
+
+
+def sample(names, rows, time_s):
+    """The row on the grid point at time_s, which must lie inside the run."""
+    step = rows[1][0] - rows[0][0]
+    if not rows[0][0] - step / 2 <= time_s <= rows[-1][0] + step / 2:
+        raise MeasureError(f"{time_s * 1e9:g} ns lies outside the run")
+    row = min(rows, key=lambda values: abs(values[0] - time_s))
+    return dict(zip(names, row))
+
+
+def read_frames(path, times_ns, supply):
+    """Frames as (time_ns, valid, code), sampled from v(valid) and v(code9) to v(code0)."""
+    names, rows = read_waveform(path)
+    wanted = ["v(valid)"] + [f"v(code{bit})" for bit in range(9, -1, -1)]
+    missing = [name for name in wanted if name not in names]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)}")
     frames = []
-    for row in read_rows(path, 12):
-        valid = decode_code(row[1:2], supply)
-        frames.append((row[0], bool(valid), decode_code(row[2:], supply)))
+    for time_ns in times_ns:
+        values = sample(names, rows, time_ns * 1e-9)
+        valid = decode_code([values["v(valid)"]], supply)
+        code = decode_code([values[name] for name in wanted[1:]], supply)
+        frames.append((time_ns, bool(valid), code))
     return frames
 
 
@@ -113,13 +169,12 @@ def command_line_error(arguments):
 
 
 def command_transfer(arguments):
-    frames = read_frames(arguments.frames, arguments.supply)
-    periods = [row[0] for row in read_rows(arguments.periods, 1)]
-    if len(periods) != len(frames):
-        raise MeasureError(f"{len(periods)} periods for {len(frames)} frames")
+    if len(arguments.periods) != len(arguments.at):
+        raise MeasureError(f"{len(arguments.periods)} periods for {len(arguments.at)} frames")
+    frames = read_frames(arguments.waves, arguments.at, arguments.supply)
     if not all(valid for _, valid, _ in frames):
         raise MeasureError("a frame with a carrier came out without VALID")
-    points = [(period, code) for period, (_, _, code) in zip(periods, frames)]
+    points = [(period, code) for period, (_, _, code) in zip(arguments.periods, frames)]
     lsb_ps, error = transfer(points)
     for period, code in points:
         print(f"# period {period:g} ns code {code}")
@@ -128,7 +183,7 @@ def command_transfer(arguments):
 
 
 def command_wake(arguments):
-    frames = read_frames(arguments.frames, arguments.supply)
+    frames = read_frames(arguments.waves, arguments.at, arguments.supply)
     valid_codes = [code for _, valid, code in sorted(frames) if valid]
     if len(valid_codes) < 2:
         raise MeasureError("the settled code needs a later valid frame")
@@ -138,7 +193,7 @@ def command_wake(arguments):
 
 
 def command_shift(arguments):
-    frames = read_frames(arguments.frames, arguments.supply)
+    frames = read_frames(arguments.waves, arguments.at, arguments.supply)
     if not all(valid for _, valid, _ in frames):
         raise MeasureError("a frame with a carrier came out without VALID")
     codes = [code for _, _, code in frames]
@@ -158,19 +213,22 @@ def main(argv=None):
     fit.set_defaults(run=command_line_error)
 
     gain = commands.add_parser("transfer", help="time per LSB and fit error from frames and periods")
-    gain.add_argument("frames")
-    gain.add_argument("periods")
+    gain.add_argument("waves")
+    gain.add_argument("--at", type=numbers, required=True, help="sample times of the codes, ns")
+    gain.add_argument("--periods", type=numbers, required=True, help="carrier period of each frame, ns")
     gain.add_argument("--supply", type=float, default=supply)
     gain.set_defaults(run=command_transfer)
 
     wake = commands.add_parser("wake", help="release to the first valid code near the settled one")
-    wake.add_argument("frames")
+    wake.add_argument("waves")
+    wake.add_argument("--at", type=numbers, required=True, help="sample times of the codes, ns")
     wake.add_argument("--release-ns", type=float, required=True)
     wake.add_argument("--supply", type=float, default=supply)
     wake.set_defaults(run=command_wake)
 
     shift = commands.add_parser("shift", help="largest code difference between frames")
-    shift.add_argument("frames")
+    shift.add_argument("waves")
+    shift.add_argument("--at", type=numbers, required=True, help="sample times of the codes, ns")
     shift.add_argument("--name", required=True)
     shift.add_argument("--supply", type=float, default=supply)
     shift.set_defaults(run=command_shift)

@@ -15,10 +15,23 @@ def write(tmp_path, name, text):
     return str(path)
 
 
-def frame_line(time_ns, valid, code):
-    bits = [(code >> bit) & 1 for bit in range(9, -1, -1)]
-    volts = [SUPPLY * valid] + [SUPPLY * bit for bit in bits]
-    return " ".join([f"{time_ns:g}"] + [f"{volt:g}" for volt in volts])
+NAMES = ["time", "v(valid)"] + [f"v(code{bit})" for bit in range(9, -1, -1)]
+
+
+def waves(tmp_path, frames, step_ns=5.0, end_ns=None):
+    """A wrdata file holding each (start_ns, valid, code) from its start until the next one."""
+    end_ns = end_ns or frames[-1][0] + 100
+    lines = ["  ".join(NAMES)]
+    for index in range(int(end_ns / step_ns) + 1):
+        time_ns = index * step_ns
+        valid, code = 0, 0
+        for start_ns, frame_valid, frame_code in frames:
+            if time_ns >= start_ns:
+                valid, code = frame_valid, frame_code
+        bits = [(code >> bit) & 1 for bit in range(9, -1, -1)]
+        volts = [SUPPLY * valid] + [SUPPLY * bit for bit in bits]
+        lines.append(" ".join([f"{time_ns * 1e-9:.8e}"] + [f"{volt:g}" for volt in volts]))
+    return write(tmp_path, "waves.txt", "\n".join(lines) + "\n")
 
 
 # best-fit line
@@ -79,8 +92,26 @@ def test_decode_refuses_mid_rail():
 
 
 def test_read_frames(tmp_path):
-    path = write(tmp_path, "frames.txt", frame_line(850, 1, 205) + "\n" + frame_line(1350, 0, 1023) + "\n")
-    assert measure.read_frames(path, SUPPLY) == [(850, True, 205), (1350, False, 1023)]
+    path = waves(tmp_path, [(800, 1, 205), (1300, 0, 1023)])
+    assert measure.read_frames(path, [850, 1350], SUPPLY) == [(850, True, 205), (1350, False, 1023)]
+
+
+def test_read_frames_outside_run_fails(tmp_path):
+    path = waves(tmp_path, [(800, 1, 205)], end_ns=900)
+    with pytest.raises(measure.MeasureError):
+        measure.read_frames(path, [1350], SUPPLY)
+
+
+def test_read_frames_missing_column_fails(tmp_path):
+    path = write(tmp_path, "waves.txt", "time v(valid)\n0 0\n1e-9 0\n2e-9 0\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_frames(path, [1], SUPPLY)
+
+
+def test_read_waveform_garbled_fails(tmp_path):
+    text = "  ".join(NAMES) + "\n" + " ".join(["0"] * 12) + "\n" + " ".join(["1e-9"] + ["x"] * 11) + "\n"
+    with pytest.raises(measure.MeasureError):
+        measure.read_waveform(write(tmp_path, "waves.txt", text))
 
 
 # wake time
@@ -139,18 +170,37 @@ def test_command_line_error(tmp_path, capsys):
 
 
 def test_command_transfer(tmp_path, capsys):
-    frames = write(tmp_path, "frames.txt", "\n".join(frame_line(850 + 500 * k, 1, code)
-                                                      for k, code in enumerate((110, 212, 417, 827))))
-    periods = write(tmp_path, "periods.txt", "0.5\n1\n2\n4\n")
-    assert measure.main(["transfer", frames, periods, "--supply", str(SUPPLY)]) == 0
+    path = waves(tmp_path, [(500 * k + 300, 1, code) for k, code in enumerate((110, 212, 417, 827))])
+    arguments = ["transfer", path, "--at", "350,850,1350,1850", "--periods", "0.5,1,2,4", "--supply", str(SUPPLY)]
+    assert measure.main(arguments) == 0
     out = capsys.readouterr().out
     assert "lsb_ps = 4.8" in out
 
 
 def test_command_transfer_fails_on_invalid_frame(tmp_path):
-    frames = write(tmp_path, "frames.txt", frame_line(850, 1, 110) + "\n" + frame_line(1350, 0, 212))
-    periods = write(tmp_path, "periods.txt", "0.5\n1\n")
-    assert measure.main(["transfer", frames, periods, "--supply", str(SUPPLY)]) == 1
+    path = waves(tmp_path, [(300, 1, 110), (800, 0, 212)])
+    arguments = ["transfer", path, "--at", "350,850", "--periods", "0.5,1", "--supply", str(SUPPLY)]
+    assert measure.main(arguments) == 1
+
+
+def test_command_wake(tmp_path, capsys):
+    path = waves(tmp_path, [(0, 0, 0), (700, 1, 180), (1200, 1, 204), (1700, 1, 205)])
+    arguments = ["wake", path, "--at", "750,1250,1750", "--release-ns", "50", "--supply", str(SUPPLY)]
+    assert measure.main(arguments) == 0
+    assert "wake_ns = 1200" in capsys.readouterr().out
+
+
+def test_command_wake_fails_without_valid_code(tmp_path):
+    path = waves(tmp_path, [(0, 0, 0), (700, 0, 205), (1200, 0, 205)])
+    arguments = ["wake", path, "--at", "750,1250", "--release-ns", "50", "--supply", str(SUPPLY)]
+    assert measure.main(arguments) == 1
+
+
+def test_command_shift(tmp_path, capsys):
+    path = waves(tmp_path, [(300, 1, 410), (800, 1, 412), (1300, 1, 409)])
+    arguments = ["shift", path, "--at", "350,850,1350", "--name", "code_shift_lsb", "--supply", str(SUPPLY)]
+    assert measure.main(arguments) == 0
+    assert "code_shift_lsb = 3" in capsys.readouterr().out
 
 
 def test_command_fails_on_missing_input(tmp_path):

@@ -1,0 +1,58 @@
+core_linearity: held voltage against period, four ARM phases each
+
+.param per=1n phase=0
+.param tarm={1n+phase*per}
+
+VDDA vdda 0 {vdd}
+VREF vref 0 {vref}
+I1 ibias 0 {ibias}
+VPD pdsrc 0 0
+XBPD pd pdsrc vdda 0 sg13g2_buf_2
+
+* carrier with real edges
+VSQ sqsrc 0 pulse(0 {vdd} 0.2n 25p 25p {per/2-25p} {per})
+XSQ1 sqb sqsrc vdda 0 sg13g2_inv_1
+XSQ2 sq sqb vdda 0 sg13g2_inv_1
+
+* controller signals through kit buffers
+VARM armsrc 0 pwl(0 0 {tarm} 0 {tarm+40p} {vdd})
+XBARM arm armsrc vdda 0 sg13g2_buf_2
+VRST rstsrc 0 pwl(0 {vdd} 0.6n {vdd} 0.64n 0)
+XBRST rst rstsrc vdda 0 sg13g2_buf_2
+
+XMIRROR ibias iramp iblim pd vdda 0 ramp_mirror
+XCORE sq arm rst iramp top edge1 edge2 pd vdda 0 edge_core
+XBE1 edge1_out edge1 vdda 0 sg13g2_buf_2
+XBE2 edge2_out edge2 vdda 0 sg13g2_buf_2
+
+* limiter bias stand-in
+XMLIM iblim iblim 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* array and comparator on top, every bit low
+XDAC top 0 0 0 0 0 0 0 0 0 0 vref vdda 0 cap_dac
+XCOMP top inn 0 comp pd vdda 0 comparator
+XINN inn 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+.control
+set num_threads=1
+save v(vdda) v(top) v(edge2)
+shell rm -f held.txt
+foreach p 0.5e-9 1.0e-9 1.5e-9 2.0e-9 2.5e-9 3.0e-9 3.5e-9 4.0e-9
+  foreach f 0 0.25 0.5 0.75
+    alterparam per = $p
+    alterparam phase = $f
+    reset
+    let tstop = 1e-9 + $f * $p + 6 * $p + 1.5e-9
+    tran 10p $&tstop
+    let half = 0.5 * v(vdda)[0]
+    meas tran t_edge2 when v(edge2)=$&half rise=1
+    let t_held = t_edge2 + 0.5e-9
+    meas tran held find v(top) at=$&t_held
+    let per_ns = $p * 1e9
+    echo "$&per_ns $&held" >> held.txt
+    echo "period_ns = $&per_ns phase = $f held_v = $&held"
+    destroy all
+  end
+end
+.endc
+.end

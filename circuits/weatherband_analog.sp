@@ -1,0 +1,77 @@
+.subckt weatherband_analog RFIN IBIAS VREF PDA RST ARM CLKC B9 B8 B7 B6 B5 B4 B3 B2 B1 B0
++ COMP EDGE1 EDGE2 VDDA VSSA VDDD VSSD
+
+* analog blocks
+Xlimiter RFIN SQ IBLIM PD_A VDDA VSSA limiter
+Xmirror IBIAS IRAMP IBLIM PD_A VDDA VSSA ramp_mirror
+Xcore SQ ARM_A RST_A IRAMP TOP EDGE1_A EDGE2_A PD_A VDDA VSSA edge_core
+Xdac TOP B9_A B8_A B7_A B6_A B5_A B4_A B3_A B2_A B1_A B0_A VREF VDDA VSSA cap_dac
+Xcomparator TOP INN CLKC_A COMP_A PD_A VDDA VSSA comparator
+
+* comparator reference input, a copy of the array and of the reset switch
+* INN floats with TOP through the search, so kickback moves both inputs alike
+XCinn_0 INN VSSA cap_cmim w=3.17u l=3.17u
+XCinn_1 INN VSSA cap_cmim w=3.17u l=3.17u
+XCinn_2 INN VSSA cap_cmim w=3.17u l=3.17u
+XCinn_3 INN VSSA cap_cmim w=3.17u l=3.17u
+XCinn_4 INN VSSA cap_cmim w=3.17u l=3.17u
+XCinn_5 INN VSSA cap_cmim w=3.17u l=3.17u
+XCinn_6 INN VSSA cap_cmim w=3.17u l=3.17u
+XCinn_7 INN VSSA cap_cmim w=3.17u l=3.17u
+XCinn_8 INN VSSA cap_cmim w=3.17u l=3.17u
+XCinn_9 INN VSSA cap_cmim w=3.17u l=3.17u
+XCinn_10 INN VSSA cap_cmim w=3.17u l=3.17u
+XCinn_11 INN VSSA cap_cmim w=3.17u l=3.17u
+XCinn_12 INN VSSA cap_cmim w=3.17u l=3.17u
+XCinn_13 INN VSSA cap_cmim w=3.17u l=3.17u
+XCinn_14 INN VSSA cap_cmim w=3.17u l=3.17u
+XCinn_15 INN VSSA cap_cmim w=3.17u l=3.17u
+XCinn_16 INN VSSA cap_cmim w=3.17u l=3.17u
+XCinn_17 INN VSSA cap_cmim w=3.17u l=3.17u
+XCinn_18 INN VSSA cap_cmim w=3.17u l=3.17u
+XCinn_19 INN VSSA cap_cmim w=3.17u l=3.17u
+XCinn_20 INN VSSA cap_cmim w=3.17u l=3.17u
+XCinn_21 INN VSSA cap_cmim w=3.17u l=3.17u
+XCinn_22 INN VSSA cap_cmim w=3.17u l=3.17u
+XCinn_23 INN VSSA cap_cmim w=3.17u l=3.17u
+XCinn_24 INN VSSA cap_cmim w=3.17u l=3.17u
+XCinn_25 INN VSSA cap_cmim w=3.17u l=3.17u
+XCinn_26 INN VSSA cap_cmim w=3.17u l=3.17u
+XCinn_27 INN VSSA cap_cmim w=3.17u l=3.17u
+XCinn_28 INN VSSA cap_cmim w=3.17u l=3.17u
+XCinn_29 INN VSSA cap_cmim w=3.17u l=3.17u
+XCinn_30 INN VSSA cap_cmim w=3.17u l=3.17u
+XCinn_31 INN VSSA cap_cmim w=3.17u l=3.17u
+XMinn_reset INN RST_A VSSA VSSA sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ copy of the TOP reset switch
+
+* controller to analog, kit buffers on the logic supply
+Xbuf_pd PD_A PDA VDDD VSSD sg13g2_buf_2
+Xbuf_rst RST_A RST VDDD VSSD sg13g2_buf_2
+Xbuf_arm ARM_A ARM VDDD VSSD sg13g2_buf_2
+Xbuf_clkc CLKC_A CLKC VDDD VSSD sg13g2_buf_2
+Xbuf_b9 B9_A B9 VDDD VSSD sg13g2_buf_2
+Xbuf_b8 B8_A B8 VDDD VSSD sg13g2_buf_2
+Xbuf_b7 B7_A B7 VDDD VSSD sg13g2_buf_2
+Xbuf_b6 B6_A B6 VDDD VSSD sg13g2_buf_2
+Xbuf_b5 B5_A B5 VDDD VSSD sg13g2_buf_2
+Xbuf_b4 B4_A B4 VDDD VSSD sg13g2_buf_2
+Xbuf_b3 B3_A B3 VDDD VSSD sg13g2_buf_2
+Xbuf_b2 B2_A B2 VDDD VSSD sg13g2_buf_2
+Xbuf_b1 B1_A B1 VDDD VSSD sg13g2_buf_2
+Xbuf_b0 B0_A B0 VDDD VSSD sg13g2_buf_2
+
+* analog to controller
+Xbuf_comp COMP COMP_A VDDD VSSD sg13g2_buf_2
+Xbuf_edge1 EDGE1 EDGE1_A VDDD VSSD sg13g2_buf_2
+Xbuf_edge2 EDGE2 EDGE2_A VDDD VSSD sg13g2_buf_2
+
+* wire estimate
+Csq SQ VSSA 5f
+* wire estimate
+Ctop TOP VSSA 8f
+* wire estimate
+Ciramp IRAMP VSSA 5f
+* wire estimate
+Ciblim IBLIM VSSA 5f
+
+.ends weatherband_analog

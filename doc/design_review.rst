@@ -1,0 +1,125 @@
+Design review
+=============
+
+The plan of weatherband was reviewed twice before design work, by reading the requirements and the plan and
+working concrete cases through them. Nothing was simulated in either review. The table keeps each case that
+held for the plan, with its fix and the bench or run that covers it. Bench names are those of
+``signoff/weatherband.toml`` and of the ``review`` make target.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - ARM has no fixed phase to the carrier. At 250 MHz with ARM rising 1 ns into a 2 ns high phase, a
+       level-sensitive first detector fires at the ARM edge and ramps for 3 ns (code 614, not 819). About
+       half of all frames are hit.
+     - serious
+     - ARM is retimed to SQ inside edge_core, so the first detector's enable rises only while SQ is low.
+     - core_linearity (4 ARM phases at each of 8 periods), arm_sweep (5 ps steps over one 2 GHz period at
+       tt and ss_cold), transfer (carrier phase stepped against the frame)
+   * - 2
+     - The first narrowed pulse ends after EDGE1 rises, so at ss_cold with a 150 ps pulse the second
+       detector fires on the first edge and every carrier gives the same small code.
+     - serious
+     - The second detector is enabled by EDGE1 delayed through cells that track the delay line, with 30 ps
+       of margin on both sides at 2 GHz.
+     - core_timing at every corner prints both margins; transfer at 0.5 ns
+   * - 3
+     - A bit 9 trial takes TOP to -0.24 V at 0.5 ns and ff_hot. A thin-oxide reset switch then leaks 10 to
+       100 nA and bends the low end of the transfer.
+     - serious
+     - Thick-oxide sg13_hv_nmos reset switch, budgeted at 0.1 nA with TOP at -0.3 V, ff, 85 C.
+     - transfer prints min_top_mv; droop prints neg_trial_charge_ac for a trial held at -0.3 V
+   * - 4
+     - A 1.5 nA leakage budget droops 1.29 mV on the 0.466 pF array at ff_hot, over the 1.2 mV row.
+     - serious
+     - 0.9 nA in all at ff, 85 C, 0.3 nA each for the reset switch, the switch pair, and the comparator gate
+       with the DAC.
+     - droop at every corner at 85 C
+   * - 5
+     - A self-biased inverter at ss_cold sits below threshold, so the limiter loses most of its gain at
+       2 GHz and row 3 fails at 100 mV peak.
+     - serious
+     - The stage current of the limiter is set from the IBLIM branch of the mirror.
+     - amplitude at every corner, power at tt, the limiter's 2 GHz bench at ss_cold
+   * - 6
+     - Whole-circuit benches at 10 CPU minutes a frame take about 40 minutes on 8 cores.
+     - serious
+     - Frames end after their last decision and carriers are bursts around the frame.
+     - CPU time of each bench and the CI wall time in the README
+   * - 7
+     - VALID rises by count 28 cycles after release, so a wake time taken on VALID cannot fail.
+     - serious
+     - wake_ns is taken to the first VALID code within 2 LSB of the settled code, and the bench fails if
+       none arrives.
+     - wakeup at every corner, with a planted fault that slows the mirror's start
+   * - 8
+     - A unit of 10.4 um2 leaves out the edge term of cap_cmim and makes the LSB 3 % long.
+     - minor
+     - Unit of 3.17 um square, 15.6 fF with the edge term.
+     - transfer prints lsb_ps at every corner
+   * - 9
+     - The ss_cold stack of TOP, switch pair and mirror adds to exactly 1.08 V.
+     - minor
+     - TOP is budgeted at 0.45 V at ss_cold, where the 4 ns hold is 0.40 V.
+     - core_linearity at ss_cold and ff_hot
+   * - 10
+     - The pull-up to VREF has 0.6 V of gate drive and must settle a rejected bit 9 within 0.1 LSB in
+       12.5 ns.
+     - minor
+     - Pull-ups in wells tied to VREF, sized at ss_cold with mismatch.
+     - dac_settle at ss_cold
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A retimer of two SQ-clocked latches is one flip-flop. ARM rising as the first latch closes leaves
+       about 150 ps to resolve at 2 GHz, so about 3e-4 of frames get a late first edge and a short ramp
+       with VALID high.
+     - serious
+     - Two more SQ-clocked flip-flops ahead of the retimer. Both edges still arrive within 24 ns of ARM at
+       250 MHz.
+     - arm_sweep, core_linearity
+   * - 2
+     - With no carrier the limiter rests at its switching point, and its own noise times 38 dB gives about
+       12 mV rms on SQ, which the edge core turns into random edges and a valid random code.
+     - serious
+     - The gate that drives SQ has about 100 mV of hysteresis each way around the resting level.
+     - no_carrier, with seeded noise at RFIN, counts SQ edges
+   * - 3
+     - The sweeps stopped the carrier when ARM fell, which hides coupling from SQ onto the held node during
+       the search.
+     - serious
+     - transfer, amplitude and wakeup keep the carrier on through the last decision, and transfer steps its
+       phase against the frame.
+     - transfer, amplitude
+   * - 4
+     - Start minus end can pass when the held voltage rises, or when two leakages cancel at mid-range.
+     - serious
+     - droop_mv is the largest absolute change over 400 ns of holds from 0.5 ns and 4 ns periods.
+     - droop
+   * - 5
+     - The active-power figure leaves out the controller, which runs as RTL and draws no current in the
+       whole-circuit runs.
+     - serious
+     - active_mw adds the controller's typical power to the simulated analog and boundary power.
+     - power

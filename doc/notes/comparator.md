@@ -1,0 +1,75 @@
+# comparator
+
+The comparator is a PMOS-input StrongARM latch followed by an SR latch. It compares TOP (INP) against VSSA seen through a dummy load (INN), decides on the rising edge of CLKC, and holds OUT until the next decision. PMOS inputs are used because the SAR search is subtractive and TOP ends near VSSA, going down to about -0.3 V during the bit 9 trial.
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| INP | input | TOP of the capacitor DAC |
+| INN | input | reference input, VSSA through the dummy load below |
+| CLKC | input | decision clock from a sg13g2_buf_2, decides on the rising edge |
+| OUT | output | high when INP was above INN at the last decision, drives a sg13g2_buf_2 |
+| PD | input | power-down, high clears the latch and stops the clock gate |
+| VDDA, VSSA | supply | |
+
+## Operation
+
+While CLKC is low the node idle is high. The tail is off, and the tail node, both integration nodes (p1, p2) and both latch outputs (outa, outb) are held at VSSA. Resetting the tail node as well gives the input pair the same state before every decision, so the gate charge that INP carries back to TOP does not depend on the previous cycle.
+
+When CLKC rises, idle falls and the tail PMOS (5/0.5 um) feeds 0.18 to 0.32 mA (ss_cold to ff_hot) into the input pair (2 x 32/0.13 um). The pair integrates its differential current on p1 and p2, each loaded with a 14 um square cap_cmim of about 300 fF. When p1 and p2 pass the threshold of the latch PMOS, the outputs rise and the cross-coupled pair regenerates. INP above INN makes outb win.
+
+outa and outb each drive two inverters of equal size, and only the second inverters see the SR latch. Without this buffering the latch state loaded outa and outb differently and the next decision was biased (see the notes below). The NOR SR latch sets OUT on seta or setb and holds it while both are low. PD clears it, so OUT is low in power-down.
+
+As soon as either side has decided, a done latch forces idle high for the rest of the clock-high phase and resets the StrongARM, and the SR latch holds the result. The done latch is cleared when CLKC falls. This limits the time in which the input gates see the full supply to their channel, which matters because thin-oxide gate tunnelling from TOP was 2 to 4 nA at ff_hot while the tail sat at VDDA.
+
+## Dummy load on INN
+
+INN must see the same capacitance as TOP, and must be reset with TOP, so that the kickback of a decision moves both inputs alike:
+
+- 32 cap_cmim units of 3.17 um square (0.50 pF) from INN (plus, top plate) to VSSA, drawn like the DAC units;
+- one reset switch from INN to VSSA, a copy of the TOP reset switch in the edge core (sg13_hv_nmos, w=4u l=0.45u), gated by the same buffered RST.
+
+INN then sits at VSSA after reset and floats through the conversion exactly as TOP does. A hard connection of INN to VSSA leaves the transient kick on TOP alone and turns it into a differential error at the decision instant. In the offset testbench at tt, replacing the 0.5 pF on INN by a direct source moved the trip point by 9.4 mV.
+
+## Results
+
+Figures from benches/comparator.sp (schematic, no mismatch) unless noted. The offset and decision runs drive both inputs from sources through 1 kohm into 0.5 pF. The decision time is from CLKC at half supply to OUT at half supply for 0.06 mV beyond the trip point, the worse of the two directions. The kickback run puts INP on TOP of a real cap_dac (all bits low), INN on the dummy load above, and reads the drift of TOP per decision over ten decisions after the first.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| decision_ns at CM -0.3 V | 3.93 | 7.25 | 2.55 |
+| decision_ns at CM 0 V | 3.71 | 6.61 | 2.42 |
+| decision_ns at CM 0.6 V | 6.71 | no decision (reads 11.92) | 3.12 |
+| offset_mv, no mismatch, all CM | 0.004 | 0.004 (32 at CM 0.6 V, no decision) | 0.004 |
+| kickback_uv per decision | 0.38 | 0.12 | 1.41 |
+| current in power-down, clock running (nA) | 2.2 | 2.0 | 43.5 |
+| input-referred noise, estimate (mV rms) | 0.118 | 0.090 | 0.149 |
+
+The offset resolution of the bench is 8 uV, so a figure of 0.004 mV means no measurable systematic offset.
+
+Offset with mismatch (kit mismatch sections, CM 0 V, fixed seeds, bisection as in the testbench):
+
+| corner | seed 1 | seed 2 | seed 3 | seed 4 | seed 5 |
+|---|---|---|---|---|---|
+| tt | 9.68 mV | 0.23 mV | -0.77 mV | 7.30 mV | -2.03 mV |
+| ss_cold | 7.72 mV | -0.99 mV | -3.53 mV | | |
+
+The offset is untrimmed and adds a constant to the code (about 17 LSB for 10 mV), which the 20 % headroom of the transfer covers at both ends.
+
+Noise is an estimate, because ngspice has no periodic noise analysis. The integration phase is frozen at an operating point with the clock high and p1, p2 held at 0.2 V (outputs at VSSA). A .noise run gives the input-referred density, which is integrated with the sinc-squared weight of an integration of length T from 10 kHz to 100 GHz. T is the time from the tail node passing 0.3 V to p1 reaching 0.45 V in a transient at the same corner (1.2 ns at tt, 1.8 ns at ss_cold, 0.84 ns at ff_hot). Counting only the first phase as integration makes the estimate pessimistic, and the latch noise is left out.
+
+Gate leakage from TOP is 0.05 nA at ff_hot while idle. During the evaluation it is a few nA, but only for the 2 to 3 ns until the done latch resets the pair.
+
+## Limits
+
+Both inputs at 0.6 V at ss_cold leave the pair with at most 0.48 V of source-gate voltage at 1.08 V, below its threshold there, so no decision is made within the 12.5 ns clock-high phase (the bench reads 11.9 ns and an offset at the end of its search range). This case does not occur in the converter, because INN is at VSSA and TOP is within 0.3 V of VSSA at every decision.
+
+## Design notes
+
+- The first SR latch (NOR gates driven straight from outa and outb) loaded the two outputs differently depending on its stored state. After a low decision the next trip point moved by 3.6 mV at CM 0 and 17 mV at CM -0.3 V. Two equal inverters per side between the StrongARM and the SR latch removed the hysteresis.
+- The tail node floated while idle and settled at a voltage that depended on the time since the last decision, so the first decision after a long idle moved TOP by 1.4 mV (2.4 LSB). A reset NMOS on the tail node fixed the idle state, and the step fell to 6 uV.
+- With a minimum-length tail switch the integration nodes charged in about 60 ps, and the noise was estimated at about 0.7 mV rms. A current-limiting tail of 5/0.5 um and 300 fF integration capacitors on p1 and p2 bring it to 0.15 mV at ff_hot, at the cost of a slower decision (6.6 ns at ss_cold).
+- With the tail at VDDA for the whole clock-high phase, thin-oxide gate tunnelling pulled about 2 nA from TOP at ff_hot (0.5 uV/ns, 48 uV per decision). The done latch now ends the evaluation right after the decision.
+- The done latch added gates that toggled with CLKC, so a running clock drew 0.24 uA in power-down at ff_hot. PD now freezes the inverted clock as well.
+- A first power-down reading of 0.1 uA came from averaging right after the PD edge, which includes switching charge. The testbench now averages over one whole clock period 55 ns after PD rises.

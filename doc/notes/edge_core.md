@@ -1,0 +1,51 @@
+# edge_core
+
+The edge core gates the 60 uA ramp current onto TOP for exactly one carrier period. SQ is buffered twice for the detectors and twice more, separately, for the clocks of the ARM path. ARM passes two rising-edge flops clocked by SQ and then a retimer of two latches, so the enable of the first detector can only rise while SQ is low. The first detector (input device on SQ, enable device, feedback device that holds the fired state) then fires on the next rising edge and pulls the gate of M1 low through a NAND with ARM, so ARM low always opens M1. The second detector sees SQ through two inverters and a NAND pulse narrower. Its enable is EDGE1 delayed by eight inverters of the same cell as the delay line, and it raises the gate of M2 through a four-stage taper at the next rising edge.
+
+M1 and M2 are 10 um PMOS switches in series from IRAMP to TOP, with their wells at VDDA. While they are not both on, IRAMP flows through one of two 4 um PMOS dump switches into a 1.5 kohm rppd to VSSA (about 0.1 V). The dump level keeps IRAMP within about 0.05 V of its value during the ramp, so the mirror stays saturated. The node between M1 and M2 is pulled to VSSA during reset, so every ramp starts from the same state. RST or PD clears the flops, the retimer and both detectors and closes the reset switch, a 4 um by 0.45 um sg13_hv_nmos from TOP to VSSA.
+
+| port | direction | function |
+|---|---|---|
+| SQ | input | limiter output, 0.25 to 2.0 GHz |
+| ARM | input | high arms the first detector, low opens M1 |
+| RST | input | high resets TOP, detectors and ARM path |
+| IRAMP | input | 60 uA from ramp_mirror |
+| TOP | inout | top plate of cap_dac |
+| EDGE1, EDGE2 | output | detector states to the controller |
+| PD | input | high acts as RST |
+| VDDA, VSSA | supply | |
+
+The held voltage is the ramp current times the period plus a constant offset, set mainly by the slower second-edge path and by the charge needed to lift the node between the switches. The offset is left untrimmed.
+
+| figure | bench | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| error_mv (8 periods, 4 ARM phases) | core_linearity | 0.18 | 0.18 | 0.73 |
+| slope, mV/ns | core_linearity | 109.4 | 100.0 | 119.6 |
+| pulse_ps | core_timing | 101 | 134 | 70 |
+| enable_early_margin_ps | core_timing | 103 | 153 | 95 |
+| enable_late_margin_ps | core_timing | 297 | 213 | 336 |
+| M2 gate edge, 10 to 90 %, ps | core_timing | 30 | 40 | 24 |
+| droop_mv at 85 C | droop | 0.09 | 0.06 | 0.12 |
+| neg_trial_charge_ac at 85 C (negative: TOP gains charge) | droop | -578 | -138 | -2620 |
+| arm_sweep_error_lsb | arm_sweep | 0.006 | 0.019 | not run |
+| supply current with PD high, bench current off | scratch transient | | | 245 nA |
+
+These figures are from the schematic with the real cap_dac and comparator on TOP. The arm_sweep values were computed from the printed held voltages, because the deck's own reduction used an ngspice function that does not exist and has since been changed to vecmax. The tt and ss_cold droop decks used .temp 85.
+
+Design failures met on the way:
+
+The first transmission-gate latches of the ARM path lost data at ss_cold and 2.0 GHz. The slave latch was opened for only about 200 ps and its minimum-size gates could not flip the output in that time, so the feedback restored the old value and the first edge arrived cycles late. The latches were widened and given their own clock buffers, and the retimer now runs on the undelayed clock pair.
+
+A pulse narrower of three minimum inverters gave 64 ps at ff_hot and 158 ps at ss_cold, which is a spread of 2.5 against the allowed 60 to 150 ps. An rppd delay made it worse, because a slow RC edge into an inverter at 1.08 V is itself strongly corner-dependent. Wider inverters (1.2 um and 3 um) with a 2 um and 3 um NAND gave the smallest spread found, 70 to 134 ps.
+
+With the gates of M1 and M2 at VSSA the switches conduct only once the node between them is one PMOS threshold above VSSA. IRAMP therefore sits near 0.7 V at ss_cold whatever TOP is, and the pair drop is about 0.3 V at the top of the ramp instead of 0.15 V. This is acceptable only because the mirror keeps 0.36 V of headroom there. Wells tied to IRAMP lowered IRAMP by 0.04 V but doubled the bend of the transfer at ff_hot (2.5 mV), so the wells went back to VDDA.
+
+The ff_hot transfer bent by 1.1 to 2.5 mV at 4 ns. The mirror current fell during the ramp because the cascode bias node of the mirror coupled to IRAMP. A gate capacitor on that node in ramp_mirror brought error_mv to 0.73 mV.
+
+Held values were first sampled a fixed time after ARM. At ss_cold some ARM phases put the second edge only 170 ps before the sample and the figure jumped by 2.7 mV. The benches now sample TOP 0.5 ns after EDGE2 rises.
+
+Still open:
+
+The reset switch leaks far more than its 0.1 nA budget. At ff_hot and 85 C one bit-9 trial with TOP at about -0.27 V adds 2620 aC to TOP (5 mV, about 9 LSB), and 578 aC at tt. A 1 um by 0.45 um sg13_hv_nmos with its gate at VSSA and its source at -0.3 V conducts 68 nA (15 nA at 3 um length), so a thick-oxide device alone cannot meet the budget in this kit. A gate below VSSA, a bootstrapped reset switch, or a positive reset level would be needed.
+
+The M2 gate edge is 24 to 40 ps against 20 ps. A larger final driver made it slower because the taper before it could not keep up.
