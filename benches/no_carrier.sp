@@ -6,9 +6,9 @@ Vss VSSA 0 0
 Vpd PD 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)
 Ibl VDDA IBLIM 10u
 
-* source noise from 140 ns, once the bias has settled at every corner
+* source noise from 130 ns, once the bias has settled at every corner
 * 100 ps samples cover the band where the limiter has gain
-Vsrc src 0 dc 0 trrandom(2 100p 140n 0.56m 0)
+Vsrc src 0 dc 0 trrandom(2 100p 130n 0.56m 0)
 Rsrc src RFIN 50
 Xlim RFIN SQ IBLIM PD VDDA VSSA limiter
 
@@ -22,13 +22,13 @@ Csq SQ VSSA 5f
 .control
 set num_threads=1
 save v(SQ) v(VDDA) v(RFIN) v(xlim.o3)
-tran 10p 240n
+tran 10p 230n
 let half = mean(v(vdda))/2
-meas tran rfin_rms rms v(RFIN) from=140n to=240n
-meas tran o3_mean avg v(xlim.o3) from=140n to=240n
+meas tran rfin_rms rms v(RFIN) from=130n to=230n
+meas tran o3_mean avg v(xlim.o3) from=130n to=230n
 let dev = v(xlim.o3) - o3_mean
-meas tran o3_rms rms dev from=140n to=240n
-meas tran sq_max max v(SQ) from=140n to=240n
+meas tran o3_rms rms dev from=130n to=230n
+meas tran sq_max max v(SQ) from=130n to=230n
 let noise_rms_mv = rfin_rms*1e3
 let o3_rms_mv = o3_rms*1e3
 echo "noise_rms_mv = $&noise_rms_mv"
@@ -44,7 +44,7 @@ end
 let above = v(SQ) gt half
 let n = length(above)
 let up = above[1,n-1] - above[0,n-2]
-let late = time[1,n-1] gt 140n
+let late = time[1,n-1] gt 130n
 let rises = (up gt 0.5)*late
 let sq_edges = mean(rises)*length(rises)
 echo "sq_edges = $&sq_edges"
