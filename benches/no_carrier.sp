@@ -7,7 +7,9 @@ Vpd PD 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)
 Ibl VDDA IBLIM 10u
 
 * source noise from 130 ns, once the bias has settled at every corner
-* 100 ps samples cover the band where the limiter has gain
+* 0.56 mv rms at the source puts about 65 mv rms on the third stage output,
+* twice its .noise figure of 28 to 37 mv. 100 ps samples cover the band where
+* the limiter has gain.
 Vsrc src 0 dc 0 trrandom(2 100p 130n 0.56m 0)
 Rsrc src RFIN 50
 Xlim RFIN SQ IBLIM PD VDDA VSSA limiter
@@ -40,7 +42,8 @@ if rfin_rms < 1e-5
   quit 1
 end
 
-* rising crossings of mid-rail in the window
+* rising crossings of mid-rail in the window. SQ can rest on either side after
+* release, and an excursion from either side shows as a rising crossing.
 let above = v(SQ) gt half
 let n = length(above)
 let up = above[1,n-1] - above[0,n-2]
