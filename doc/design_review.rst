@@ -32,13 +32,16 @@ First review
      - serious
      - The second detector is enabled by EDGE1 delayed through cells that track the delay line, with 30 ps
        of margin on both sides at 2 GHz.
-     - core_timing at every corner prints both margins; transfer at 0.5 ns
+     - core_timing at every corner (rows second_enable_early, second_enable_late, pulse_width);
+       transfer at 0.5 ns
    * - 3
      - A bit 9 trial takes TOP to -0.24 V at 0.5 ns and ff_hot. A thin-oxide reset switch then leaks 10 to
        100 nA and bends the low end of the transfer.
      - serious
-     - Thick-oxide sg13_hv_nmos reset switch, budgeted at 0.1 nA with TOP at -0.3 V, ff, 85 C.
-     - transfer prints min_top_mv; droop prints neg_trial_charge_ac for a trial held at -0.3 V
+     - Thick-oxide sg13_hv_nmos reset switch, budgeted at 0.1 nA with TOP at -0.3 V, ff, 85 C. In this
+       kit the thick-oxide switch alone still conducts 68 nA there (1u/0.45u, gate at VSSA), because its
+       gate sits 0.3 V above its source, so the switch's gate must also follow TOP while it is open.
+     - transfer prints min_top_mv; droop prints neg_trial_charge_ac (row droop_negative_trial)
    * - 4
      - A 1.5 nA leakage budget droops 1.29 mV on the 0.466 pF array at ff_hot, over the 1.2 mV row.
      - serious
@@ -77,7 +80,7 @@ First review
        12.5 ns.
      - minor
      - Pull-ups in wells tied to VREF, sized at ss_cold with mismatch.
-     - dac_settle at ss_cold
+     - dac_settle at every corner (row dac_settling)
 
 Second review
 -------------
@@ -103,8 +106,10 @@ Second review
      - With no carrier the limiter rests at its switching point, and its own noise times 38 dB gives about
        12 mV rms on SQ, which the edge core turns into random edges and a valid random code.
      - serious
-     - The gate that drives SQ has about 100 mV of hysteresis each way around the resting level.
-     - no_carrier, with seeded noise at RFIN, counts SQ edges
+     - The gate that drives SQ has hysteresis around its resting level. The limiter's .noise run gave
+       28 to 37 mV rms at the last stage, about three times the case's estimate, so the hysteresis was
+       made about 0.2 V each way instead of 0.1 V.
+     - no_carrier (row no_carrier_edges), with seeded noise at RFIN, counts SQ edges at every corner
    * - 3
      - The sweeps stopped the carrier when ARM fell, which hides coupling from SQ onto the held node during
        the search.
@@ -121,5 +126,7 @@ Second review
      - The active-power figure leaves out the controller, which runs as RTL and draws no current in the
        whole-circuit runs.
      - serious
-     - active_mw adds the controller's typical power to the simulated analog and boundary power.
+     - active_mw is to add the routed controller's typical power to the simulated analog and boundary
+       power. The flow of the controller is not built yet, so the power bench prints the analog and
+       boundary parts only and the row stays on the pending list.
      - power
