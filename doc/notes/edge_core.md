@@ -49,3 +49,7 @@ Still open:
 The reset switch leaks far more than its 0.1 nA budget. At ff_hot and 85 C one bit-9 trial with TOP at about -0.27 V adds 2620 aC to TOP (5 mV, about 9 LSB), and 578 aC at tt. A 1 um by 0.45 um sg13_hv_nmos with its gate at VSSA and its source at -0.3 V conducts 68 nA (15 nA at 3 um length), so a thick-oxide device alone cannot meet the budget in this kit. A gate below VSSA, a bootstrapped reset switch, or a positive reset level would be needed.
 
 The M2 gate edge is 24 to 40 ps against 20 ps. A larger final driver made it slower because the taper before it could not keep up.
+
+A first fix of the reset leak was simulated and is not part of the design yet. The reset path became TOP to a thick-oxide switch in series with a thin-oxide switch to VSSA, and after RST fell the thick-oxide gate was tied to TOP through a small transmission gate while the middle node went to VDDA, so the thick-oxide switch sat at zero gate-source voltage above and below VSSA. One bit 9 trial then moved 17.5 aC at ff_hot and 7.8 aC at tt (droop bench with the trial charge integrated from the current into TOP), and core_linearity and the tt transfer still met their rows. The rest of the leak is the source junction of the switch, forward-biased at -0.3 V, at about 45 pA per um of width. The timing bench then stopped with a time step too small shortly before the end of every run, at every corner, so the change was held back until that is understood.
+
+At ss process, 1.08 V and 85 C (the droop row's temperature at the ss_cold corner) the second detector does not fire on a 2.0 GHz carrier, so droop has no 0.5 ns hold there. At 250 MHz the same run holds normally. The pulse narrower and the enable delay have not yet been checked at that crossing.

@@ -21,3 +21,10 @@ use trapezoidal integration at the default tolerance. On the 0.5 ns frame at tt 
 A deck copied out of a signoff run folder failed with an unknown model for every rppd, because the kit's
 resistor model is an OSDI module that signoff loads through its own `.spiceinit`. Runs outside signoff need
 the same `.spiceinit` beside the deck.
+
+## Two fault candidates that the linearity bench did not catch
+
+A ramp-mirror cascode bias resistor drawn at a tenth of its length (error_mv 0.24 mV at tt against 0.18 mV)
+and a missing gate capacitor on the cascode bias node (0.85 mV at ff_hot against 0.73 mV) both stayed
+inside the 1.2 mV row, so neither is a planted fault. The cascode keeps the mirror's output resistance
+high enough that the ramp current bends by less than the row allows in both cases.
