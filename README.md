@@ -37,7 +37,54 @@ IBIAS ------------------------------[ramp_mirror]--IBLIM--> limiter        CLK, 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no block is drawn yet), from `signoff run` of commit ee22886
+on 8 cores (run2 in the tables of doc/notes), whose circuits are those of this tree. Rows of the
+specification come first, then the project's own rows from the design review.
+
+| row | figure | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| transfer_typical | fit_error_lsb | 3 LSB, tt | 0.43 | (1.62) | (0.64) |
+| transfer_corners | lsb_ps | 3.9 to 5.86 ps | 4.92 | 5.43 | 4.46 |
+| core_linearity | error_mv | 1.2 mV | 0.18 | 0.18 | 0.73 |
+| amplitude | code_shift_lsb, 100 to 600 mV | 2 LSB | 1 | 1 | 0 |
+| amplitude_low (stretch) | code_shift_lsb, 50 and 600 mV | 2 LSB | 1 | 0 | 0 |
+| droop | droop_mv at 85 C | 1.2 mV | 0.086 | no value, pending | 0.117 |
+| wakeup | wake_ns | 1000 ns | 680 | 680 | 680 |
+| powerdown | idd_ua | 2 uA | 0.018 | 0.0008 | 0.88 |
+| power | active_mw | 3.0 mW, tt | pending: analog 1.85 mW, controller not added | | |
+| stability | phase_margin_deg | 60 deg | 86.4 | 87.3 | 86.6 |
+| startup | settle_ns | 300 ns | 110 | 132 | 89 |
+| reset | unknown_outputs | 0 | 0 | | |
+| droop_negative_trial | neg_trial_charge_ac at 85 C | 2.5 aC | -578, pending | -138, pending | -2620, pending |
+| second_enable_early | enable_early_margin_ps | 30 ps | 103 | 153 | 95 |
+| second_enable_late | enable_late_margin_ps | 30 ps | 297 | 213 | 336 |
+| pulse_width | pulse_ps | 60 to 150 ps | 101 | 134 | 70 |
+| no_carrier_edges | sq_edges | 0 | 0 | 0 | 0 |
+| dac_settling | settle_error_mv | 0.06 mV | 0.0001 | 0.0000 | 0.0024 |
+
+The codes of transfer at 0.5, 1, 2 and 4 ns were 126, 227, 431 and 837 at tt. The model rows, the
+controller's flow and logic bench, the noise estimate and the layouts are not built yet and stand in
+`signoff/pending` with the unmet rows and their best figures.
+
+### CPU
+
+Each whole-circuit frame carries a 2.0 GHz or slower carrier for about 380 ns and is integrated with the
+trapezoidal rule at the default tolerance. CPU minutes of each bench at tt, from `signoff sim` runs of
+the same circuits on this machine:
+
+| bench | CPU at tt |
+|---|---|
+| transfer (4 frames) | 15.5 min |
+| amplitude (3 frames) | 19 min |
+| wakeup (2 frames) | 11 min |
+| core_linearity | 4.6 min |
+| droop | 4.5 min |
+| no_carrier | 1.0 min |
+| powerdown | 0.3 min |
+| stability, startup, core_timing, dac_settle | under 1 min each |
+
+The whole `signoff run` of run2 took 47 minutes of wall time and 247 CPU minutes on 8 cores, over the
+30 minutes aimed at. The CI wall time is printed at the end of `.ci/run`.
 
 ## Use
 
