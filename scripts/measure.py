@@ -34,6 +34,18 @@ def numbers(text):
     return values
 
 
+def parse_row(path, number, fields, columns):
+    if len(fields) != columns:
+        raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {columns}")
+    try:
+        values = [float(field) for field in fields]
+    except ValueError:
+        raise MeasureError(f"{path}:{number}: not a number: {' '.join(fields)}")
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError(f"{path}:{number}: not finite: {' '.join(fields)}")
+    return values
+
+
 def read_rows(path, columns):
     path = located(path)
     try:
@@ -47,16 +59,7 @@ def read_rows(path, columns):
         text = line.split("#", 1)[0].strip()
         if not text:
             continue
-        fields = text.split()
-        if len(fields) != columns:
-            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {columns}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a number: {text}")
-        if not all(math.isfinite(value) for value in values):
-            raise MeasureError(f"{path}:{number}: not finite: {text}")
-        rows.append(values)
+        rows.append(parse_row(path, number, text.split(), columns))
     if not rows:
         raise MeasureError(f"{path}: no data")
     return rows
@@ -110,15 +113,7 @@ def read_waveform(path):
     names = lines[0]
     rows = []
     for number, fields in enumerate(lines[1:], 2):
-        if len(fields) != len(names):
-            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a number: {' '.join(fields)}")
-        if not all(math.isfinite(value) for value in values):
-            raise MeasureError(f"{path}:{number}: not finite")
-        rows.append(values)
+        rows.append(parse_row(path, number, fields, len(names)))
     return names, rows
 
 
