@@ -37,8 +37,8 @@ IBIAS ------------------------------[ramp_mirror]--IBLIM--> limiter        CLK, 
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from `signoff run` of commit ee22886
-on 8 cores (run2 in the tables of doc/notes), whose circuits are those of this tree. Rows of the
+Every figure below is from the schematic (no block is drawn yet), from `signoff run` of commit fe4f5c9
+on 8 cores, whose circuits and benches are those of this tree. Rows of the
 specification come first, then the project's own rows from the design review.
 
 | row | figure | limit | tt | ss_cold | ff_hot |
@@ -83,7 +83,7 @@ the same circuits on this machine:
 | powerdown | 0.3 min |
 | stability, startup, core_timing, dac_settle | under 1 min each |
 
-The whole `signoff run` of run2 took 47 minutes of wall time and 247 CPU minutes on 8 cores, over the
+The whole `signoff run` of fe4f5c9 took 47 minutes of wall time and 247 CPU minutes on 8 cores, over the
 30 minutes aimed at. The CI wall time is printed at the end of `.ci/run`.
 
 ## Use

@@ -2,7 +2,7 @@
 
 These benches cover cases of the design review and are too long or too narrow for CI. `make review`
 runs them through `review/weatherband_review.toml`. The figures below are from runs of the same decks on
-the circuits of commit ee22886, made in working folders outside the tree, and not from `make review`
+the circuits of commit fe4f5c9, made in working folders outside the tree, and not from `make review`
 itself, which has not been run whole yet.
 
 | bench | figure | tt | ss_cold | ff_hot | limit |
