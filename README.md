@@ -84,7 +84,8 @@ the same circuits on this machine:
 | stability, startup, core_timing, dac_settle | under 1 min each |
 
 The whole `signoff run` of fe4f5c9 took 47 minutes of wall time and 247 CPU minutes on 8 cores, over the
-30 minutes aimed at. The CI wall time is printed at the end of `.ci/run`.
+30 minutes aimed at. `.ci/run` in a fresh clone of commit 0f6586a, with an empty HOME, took 2419 s of wall time and ended
+in SIGNOFF OPEN with every failed item on the pending list. It prints its wall time at the end.
 
 ## Use
 
