@@ -29,8 +29,6 @@ def numbers(text):
         values = [float(field) for field in text.split(",")]
     except ValueError:
         raise argparse.ArgumentTypeError(f"not a list of numbers: {text}")
-    if not values:
-        raise argparse.ArgumentTypeError("empty list")
     return values
 
 

@@ -205,3 +205,10 @@ def test_command_shift(tmp_path, capsys):
 
 def test_command_fails_on_missing_input(tmp_path):
     assert measure.main(["line-error", str(tmp_path / "none.txt"), "--name", "error_mv"]) == 1
+
+
+def test_command_fails_on_garbled_times(tmp_path):
+    path = waves(tmp_path, [(300, 1, 410), (800, 1, 412)])
+    for times in ("", "350,,850", "350,x"):
+        with pytest.raises(SystemExit):
+            measure.main(["shift", path, "--at", times, "--name", "code_shift_lsb"])
