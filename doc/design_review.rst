@@ -130,3 +130,77 @@ Second review
        power. The flow of the controller is not built yet, so the power bench prints the analog and
        boundary parts only and the row stays on the pending list.
      - power
+
+Review after the first landing
+------------------------------
+
+The first whole circuit and its runs were read again, and the change of plan that followed was worked
+through by reading the specification, the plan and the first-cut circuits. Cases 11, 13 and 14 come from
+runs of the landed circuits, the others from working the case by hand. The change keeps TOP at or above
+VSSA through the search, so the bootstrapped reset switch tried for case 3 is dropped. Except for case 14,
+the fixes below are not in the circuits yet, and their rows stay on the pending list until they are.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - The thick-oxide reset switch still conducts with TOP at -0.3 V. One 25 ns bit 9 trial at 85 C
+       moved -578 aC at tt and -2620 aC at ff_hot. A gate that follows TOP left 17.5 aC through the
+       forward-biased source junction, so no switch on TOP meets 2.5 aC while TOP goes below VSSA.
+     - serious
+     - Bit 9's plate sits at VSSA through reset and ramp, bit 9 is decided on the held voltage against INN
+       raised to VREF/2, and a rejected bit 9 lifts TOP by VREF/2. TOP then never goes below VSSA.
+     - droop_negative_trial at 85 C on every corner, on the edge that now takes TOP lowest; transfer at
+       every corner. Not built yet.
+   * - 12
+     - With the threshold at INN, every code moves by 512 (C_TOP - C_INN) / C_INN. INN lacks about 18 fF of
+       wire load and M2's terminal, about 21 LSB, which no block bench that the model reads can see.
+     - serious
+     - INN copies TOP's whole load (M2 dummy, wire, later the extracted route), opens from the same reset
+       node, and steps its half array on its own edge after TOP's switch is open. The model reads the
+       decision point of bit 9, bisected on the real array, TOP's load, INN and the comparator.
+     - agreement, and the decision-point bench at every corner and sample. Not built yet.
+   * - 13
+     - At ss, 1.08 V, 85 C the pulse narrower gives no pulse when SQ comes through a kit NAND gate with
+       edges of about 150 ps (17 mV peak), while the timing bench, whose SQ comes through an inverter,
+       measures 110 ps. droop therefore has no 0.5 ns hold at ss_cold.
+     - serious
+     - The narrower is made independent of the slope of SQ, core_timing takes SQ from the limiter, and its
+       rows run at -40 C and 85 C on every corner.
+     - second_enable_early, second_enable_late and pulse_width at both temperatures; droop at 85 C on
+       every corner; one 2.0 GHz conversion at ss, 1.08 V, 85 C. Not mended yet, droop is pending.
+   * - 14
+     - CI took 2419 s on a clean clone against 1800 s, before any layout, model or flow. Four whole-circuit
+       benches took 11 to 19 CPU minutes a corner with the carrier running through every search and a
+       50 ps step limit.
+     - serious
+     - The carrier stops when ARM falls except in amplitude and one transfer frame, quiet stretches are not
+       forced into 50 ps steps, and no whole-circuit bench takes more than about 10 CPU minutes a corner.
+     - CI wall time and each bench's CPU at each corner in the README.
+   * - 15
+     - The comparator's margin at a 0.3 V common mode was measured only from 1 kohm sources, which bleed
+       away the common-mode kick that floating TOP and INN keep, and its bench reported a missing decision
+       as 11.9 ns.
+     - minor
+     - The decision time is measured with INP on the real array and INN on its own network, and a missing
+       decision fails the bench.
+     - a comparator row at every corner and at ss, 1.08 V, 85 C. Not built yet.
+   * - 16
+     - On the edge where a rejected bit 9 returns to VREF and bit 8 is tried, bit 8's pull-down is faster
+       than bit 9's pull-up, so TOP dips to about -0.13 V at ss_cold with an empty hold.
+     - minor
+     - The dip is budgeted as charge through the real drivers at 85 C, and bit 8's pull-down may wait for
+       bit 9's return where the charge needs it.
+     - droop_negative_trial on exactly this edge. Not built yet.
+   * - 17
+     - The controller clears B to 0 in three places, and the planted reset fault deletes one of those lines,
+       so the new idle value breaks both the search and the fault.
+     - minor
+     - B idles with bit 9 set in all three places, and the fault patch is made again on the new code.
+     - reset and its fault; transfer. Not built yet.
