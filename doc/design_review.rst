@@ -40,7 +40,8 @@ First review
      - serious
      - Thick-oxide sg13_hv_nmos reset switch, budgeted at 0.1 nA with TOP at -0.3 V, ff, 85 C. In this
        kit the thick-oxide switch alone still conducts 68 nA there (1u/0.45u, gate at VSSA), because its
-       gate sits 0.3 V above its source, so the switch's gate must also follow TOP while it is open.
+       gate sits 0.3 V above its source. Case 11 below replaces this fix by a search that keeps TOP at
+       or above VSSA.
      - transfer prints min_top_mv; droop prints neg_trial_charge_ac (row droop_negative_trial)
    * - 4
      - A 1.5 nA leakage budget droops 1.29 mV on the 0.466 pF array at ff_hot, over the 1.2 mV row.
