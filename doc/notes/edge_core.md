@@ -50,6 +50,6 @@ The reset switch leaks far more than its 0.1 nA budget. At ff_hot and 85 C one b
 
 The M2 gate edge is 24 to 40 ps against 20 ps. A larger final driver made it slower because the taper before it could not keep up.
 
-A first fix of the reset leak was simulated and is not part of the design yet. The reset path became TOP to a thick-oxide switch in series with a thin-oxide switch to VSSA, and after RST fell the thick-oxide gate was tied to TOP through a small transmission gate while the middle node went to VDDA, so the thick-oxide switch sat at zero gate-source voltage above and below VSSA. One bit 9 trial then moved 17.5 aC at ff_hot and 7.8 aC at tt (droop bench with the trial charge integrated from the current into TOP), and core_linearity and the tt transfer still met their rows. The rest of the leak is the source junction of the switch, forward-biased at -0.3 V, at about 45 pA per um of width. The timing bench then stopped with a time step too small shortly before the end of every run, at every corner, so the change was held back until that is understood.
+A first fix of the reset leak was simulated and is not part of the design. The reset path became TOP to a thick-oxide switch in series with a thin-oxide switch to VSSA, and after RST fell the thick-oxide gate was tied to TOP through a small transmission gate while the middle node went to VDDA, so the thick-oxide switch sat at zero gate-source voltage above and below VSSA. One bit 9 trial then moved 17.5 aC at ff_hot and 7.8 aC at tt (droop bench with the trial charge integrated from the current into TOP), and core_linearity and the tt transfer still met their rows. The rest of the leak is the source junction of the switch, forward-biased at -0.3 V, at about 45 pA per um of width. The timing bench then stopped with a time step too small shortly before the end of every run, at every corner, so the change was held back until that is understood. Because the remaining leak is a junction that any switch on TOP carries, the fix is dropped. The search is to keep TOP at or above VSSA instead, with bit 9 decided against INN at VREF/2, so no junction on TOP is forward-biased.
 
 At ss process, 1.08 V and 85 C (the droop row's temperature at the ss_cold corner) the second detector does not fire on a 2.0 GHz carrier, so droop has no 0.5 ns hold there. At 250 MHz the same run holds normally. The pulse narrower and the enable delay have not yet been checked at that crossing.
