@@ -1,0 +1,75 @@
+# noise
+
+The code noise of one conversion is estimated in benches/noise.sp and judged by the stretch row noise (code_noise_lsb below 0.5 LSB rms). ngspice has no periodic noise analysis and its devices are silent in transient, so every part is a .noise run at a frozen operating point, weighted by the time over which the circuit integrates. The deck instantiates ramp_mirror, edge_core, cap_dac, comparator and limiter from circuits/, with INN on its own array and reset switch as in weatherband_analog, and the wire estimates of weatherband_analog.
+
+## Parts
+
+| figure | part | how it is estimated |
+|---|---|---|
+| ramp_noise_lsb | ramp current | noise of the current from the edge core's TOP pin into TOP held at 0.24 V, with the first detector fired and the second not, so M1 and M2 conduct the 60 uA. The one-sided density is weighted by (sin(pi f T)/(pi f))^2 for T = 4 ns and integrated, which gives the charge variance on TOP. |
+| comparator_noise_lsb | comparator | a second comparator instance is frozen in its integration phase: clock high, p1 and p2 held at 0.2 V, outa and outb at VSSA, ready held high so idle stays low. The difference of the currents into p1 and p2 is the integrated signal, so .noise refers it to INP through the pair's gm. The input-referred density is weighted by sinc^2(f T) with T the integration time of the free comparator at the same corner. |
+| ktc_top_lsb | reset of TOP | kT/C with the capacitance of TOP in the reset state |
+| ktc_inn_lsb | reset of INN | kT/C with the capacitance of INN |
+| code_noise_lsb | total | the four parts summed in power |
+
+The integration time of the comparator (comparator_time_ns) runs from the tail node passing 0.3 V to p1 passing 0.45 V, where the latch takes over, in a transient of the free comparator with both inputs at VSSA. It counts only the first phase as integration and leaves out the latch, which is the basis of the estimate in doc/notes/comparator.md as well.
+
+The parts are referred to the code, not to a nominal LSB on TOP. An AC run with VREF driven and all bits low gives the charge per volt that the whole array sends to TOP (c_dac_pf), which is 1023 LSB. One LSB of charge is therefore VREF times c_dac/1023, the ramp charge is divided by it directly, and a voltage on TOP or INN is multiplied by the capacitance of TOP (c_top_pf) first. lsb_top_mv is the resulting step on TOP, smaller than VREF/1024 = 0.586 mV by the parasitic share of TOP. The code is then independent of the parasitic capacitance of TOP, as the conversion is.
+
+Flicker noise enters through the same weights and is counted from 1 kHz, the inverse of a record of about 2000 codes at 2 MS/s, because the noise of a record is taken about its own mean. Counting from 1 Hz instead raised ramp_noise_lsb from 0.886 to 0.910 and the comparator from 121 to 130 uV at tt (scratch copy of the tt deck). Above 2/T the weight is replaced by its mean over a period, 1/(2 pi^2 f^2), because the log-spaced points (50 a decade up to 100 GHz) cannot follow the sinc ripple there.
+
+## Checks in the deck
+
+| check | failure it catches |
+|---|---|
+| a 40 um rppd with 10 mV across, its short-circuit current noise weighted for 4 ns against 2kT T/R (check_ratio within 5 %) | a wrong weight, band or scale of the integral, a resistor model without noise |
+| current into TOP above 40 uA in the ramp state, below 1 uA in reset | the switch pair in the wrong state |
+| current in the held latch nodes below 0.1 uA | a held node that disagrees with its cell |
+| idle of the frozen comparator below 0.1 V and tail current into p1 | the frozen comparator not integrating |
+| a new plot after every noise, ac and tran run | a failed analysis, which leaves the previous plot current |
+| both transient measures overwrite a sentinel of -1 s | a failed .meas, which keeps its old value |
+| capacitances and DAC charge above 0.3 pF | an AC run that gave nothing |
+
+Each check ends the run with quit 1. All of them were tried once on a scratch copy of the tt deck (a missing noise source for each of the three noise runs, unreachable levels for both measures, a band cut at 1 MHz for the check resistor, the first detector held unfired), and each run exited with code 1 and its message.
+
+The rppd makes noise in .noise. In a scratch deck a 40 um by 0.5 um rppd at 10 uA (20.45 kohm) gave 18.41 nV/sqrt(Hz) at 1 MHz against 18.41 from 4kT/R, and flicker noise lifts the density only below about 10 kHz. check_ratio is 1.002 at every corner.
+
+## Results
+
+Schematic, from `signoff sim signoff/weatherband.toml noise` at commit 53d2be9 in /tmp/h_noise/final_tt, final_ss_cold and final_ff_hot. Each corner takes 10 to 12 CPU seconds.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| ramp_noise_lsb | 0.886 | 0.794 | 0.975 |
+| comparator_noise_lsb | 0.231 | 0.174 | 0.293 |
+| comparator_noise_uv | 121 | 92 | 152 |
+| comparator_time_ns | 1.21 | 1.80 | 0.84 |
+| ktc_top_lsb | 0.164 | 0.138 | 0.190 |
+| ktc_inn_lsb | 0.168 | 0.140 | 0.195 |
+| code_noise_lsb (row: at most 0.5) | 0.945 | 0.836 | 1.054 |
+| c_top_pf | 0.557 | 0.604 | 0.510 |
+| c_inn_pf | 0.533 | 0.581 | 0.486 |
+| c_dac_pf | 0.498 | 0.546 | 0.450 |
+| lsb_top_mv | 0.524 | 0.530 | 0.518 |
+
+The row is missed at every corner, by about a factor of 2, and the ramp current is the cause. At tt the mirror's input device XMI gives 53 % of the ramp variance, because its noise reaches IRAMP with the mirror gain of 6, the rppd XRB in the input branch 9 %, and the six output units 33 % together. Flicker noise is less than a tenth of it. The comparator (0.09 to 0.15 mV) stays inside its 0.18 mV budget, and the two kT/C parts agree with the 0.16 LSB of the plan.
+
+The estimate hardly depends on the frozen points. TOP held at 0.06 V or 0.45 V instead of 0.24 V gave 0.886 LSB of ramp noise, and p1 and p2 held at 0.1 V or 0.3 V gave 119 and 125 uV (scratch copies of the tt deck).
+
+## Left out
+
+- Jitter of the SQ edges from the limiter and of the two detector paths.
+- Noise of the latch during regeneration, and the reset noise of p1 and p2.
+- Noise of the DAC drivers on TOP during a decision. Their band is far above that of the comparator's integration, which averages it to about 10 uV by a hand estimate.
+- Noise of the bench current into IBIAS, which the deck draws from an ideal source.
+
+## Design failures met
+
+The ramp row misses by about a factor of 2 with the present mirror. The plan expected this (about 1 LSB with a plain mirror). In a scratch copy of the tt deck, an ideal capacitor of 2 pF or 5 pF from the mirror gate line to VDDA filtered the noise of XMI and brought ramp_noise_lsb to 0.70 and 0.66, so filtering alone does not reach the row. The white noise of the six output units stays, and a quieter mirror would need lower transconductance per unit of current there, for example rppd degeneration. The circuit is not changed here.
+
+Two faults of the bench itself were found and fixed before the figures above.
+
+- A .nodeset on the detector nodes did not hold, because the operating point fell back to gmin stepping and ended with both detectors fired, so M2 was off and no ramp current reached TOP. The detector nodes and the comparator's ready node are now held by sources at the levels that they latch to, and their currents are checked.
+- With the current read at the held TOP, the noise that the DAC drivers send through the array into the held node was counted as ramp noise (9 % of the variance at tt). The ramp current is now read in a 0 V source between the core's TOP pin and TOP.
+
+The inner nets that the deck holds (xcore.xdt1.x, xcore.xdt2.x and p1, p2, outa, outb and ready of the frozen comparator) are schematic names. A drawn edge core must keep the two detector nets labelled, or the ramp-state check stops the run.
