@@ -1,6 +1,6 @@
 noise: code noise estimated from .noise at frozen operating points, since ngspice has no periodic noise analysis
 
-* TOP at mid-ramp of a 4 ns period, p1 and p2 of the frozen comparator halfway to the latch
+* TOP at mid-ramp of a 4 ns period, p1 and p2 of the frozen comparator about halfway to the latch
 .param vtop_ramp=0.24 vint=0.2
 
 * supplies and bias
@@ -15,6 +15,7 @@ VARM armsrc 0 {vdd}
 XBARM arm armsrc vdda 0 sg13g2_buf_2
 VRST rstsrc 0 0
 XBRST rst rstsrc vdda 0 sg13g2_buf_2
+* decision clock, one rising edge at 2 ns for the integration time
 VCLK clksrc 0 pulse(0 {vdd} 2n 50p 50p 10n 25n)
 XBCLK clkc clksrc vdda 0 sg13g2_buf_2
 
@@ -23,6 +24,7 @@ VRF rfsrc 0 0
 RRF rfsrc rfin 50
 XLIM rfin sq iblim pd vdda 0 limiter
 
+* ramp path, array and comparator
 XMIRROR ibias iramp iblim pd vdda 0 ramp_mirror
 XCORE sq arm rst iramp top_core edge1 edge2 pd vdda 0 edge_core
 XBE1 edge1_out edge1 vdda 0 sg13g2_buf_2
@@ -80,15 +82,16 @@ VINN inn 0 dc 0 ac 0
 VSENSE top_core top 0
 HRAMP ramp_i 0 VSENSE 1
 
-* ramp state: first detector fired, second not yet, so M1 and M2 conduct
+* ramp state with the first detector fired and the second not yet, so M1 and M2 conduct
 * a nodeset does not survive gmin stepping here, so both detector nodes are held
 * at the levels that they latch to, and their currents are checked to stay near zero.
 VX1 xcore.xdt1.x 0 0
 VX2 xcore.xdt2.x 0 {vdd}
 
-* comparator frozen in its integration phase: clock high, p1 and p2 held at vint,
-* outa and outb at VSSA, the done latch clear. The difference of the currents into
-* p1 and p2 is the integrated signal, so the input pair is referred to INP through its gm.
+* second comparator frozen in its integration phase, clock high, p1 and p2 held at vint,
+* outa and outb at VSSA and ready high. the difference of the currents into p1 and p2
+* is the integrated signal, so .noise refers the pair to INP through its gm.
+* inner nets are reached by their flattened names.
 VCLKN clknsrc 0 {vdd}
 XBCLKN clkn clknsrc vdda 0 sg13g2_buf_2
 VINPN inpn 0 dc 0 ac 1
@@ -103,10 +106,12 @@ HP1 cmp_a 0 VP1 1
 HP2 cmp_i cmp_a VP2 -1
 VRDY xcompn.ready 0 {vdd}
 
-* known answer for the weighting: short-circuit noise of one rppd, 4kT/R
+* known answer for the weighting, short-circuit noise of one rppd (4kT/R)
 VCHK chk 0 dc 10m ac 1
 XRCHK chk 0 0 rppd w=0.5u l=40u b=0
 HCHK chk_i 0 VCHK 1
+
+* corner temperature for kT
 BTEMP temp_c 0 V=temper
 
 .control
