@@ -30,7 +30,7 @@ Flicker noise enters through the same weights and is counted from 1 kHz, the inv
 | both transient measures overwrite a sentinel of -1 s | a failed .meas, which keeps its old value |
 | capacitances and DAC charge above 0.3 pF | an AC run that gave nothing |
 
-Each check ends the run with quit 1. All of them were tried once on a scratch copy of the tt deck (a missing noise source for each of the three noise runs, unreachable levels for both measures, a band cut at 1 MHz for the check resistor, the first detector held unfired), and each run exited with code 1 and its message.
+Each check ends the run with quit 1. Seven faults were tried once on scratch copies of the tt deck (a missing noise source for each of the three noise runs, unreachable levels for both measures, a band cut at 1 MHz for the check resistor, the first detector held unfired), and each run exited with code 1 and the message of its check. The checks on the reset state, the frozen comparator, the latch holds and the AC runs have not been tried with a fault.
 
 The rppd makes noise in .noise. In a scratch deck a 40 um by 0.5 um rppd at 10 uA (20.45 kohm) gave 18.41 nV/sqrt(Hz) at 1 MHz against 18.41 from 4kT/R, and flicker noise lifts the density only below about 10 kHz. check_ratio is 1.002 at every corner.
 
