@@ -32,7 +32,7 @@ Flicker noise enters through the same weights and is counted from 1 kHz, the inv
 
 Each check ends the run with quit 1. Seven faults were tried once on scratch copies of the tt deck (a missing noise source for each of the three noise runs, unreachable levels for both measures, a band cut at 1 MHz for the check resistor, the first detector held unfired), and each run exited with code 1 and the message of its check. The checks on the reset state, the frozen comparator, the latch holds and the AC runs have not been tried with a fault.
 
-The rppd makes noise in .noise. In a scratch deck a 40 um by 0.5 um rppd at 10 uA (20.45 kohm) gave 18.41 nV/sqrt(Hz) at 1 MHz against 18.41 from 4kT/R, and flicker noise lifts the density only below about 10 kHz. check_ratio is 1.002 at every corner.
+The rppd makes noise in .noise. In a scratch deck a 40 um by 0.5 um rppd at 10 uA (20.45 kohm) gave 18.42 nV/sqrt(Hz) at 1 MHz against 18.41 from 4kT/R, and flicker noise lifts the density only below about 10 kHz. check_ratio is 1.002 at every corner.
 
 ## Results
 
@@ -52,7 +52,7 @@ Schematic, from `signoff sim signoff/weatherband.toml noise` at commit 14464e8, 
 | c_dac_pf | 0.498 | 0.546 | 0.450 |
 | lsb_top_mv | 0.524 | 0.530 | 0.518 |
 
-The row is missed at every corner, by about a factor of 2, and the ramp current is the cause. At tt the mirror's input device XMI gives 53 % of the ramp variance, because its noise reaches IRAMP with the mirror gain of 6, the rppd XRB in the input branch 9 %, and the six output units 33 % together. Flicker noise is less than a tenth of it. The comparator (0.09 to 0.15 mV) stays inside its 0.18 mV budget, and the two kT/C parts agree with the 0.16 LSB of the plan.
+The row is missed at every corner, by about a factor of 2, and the ramp current is the cause. At tt the mirror's input device XMI gives 53 % of the ramp variance, because its noise reaches IRAMP with the mirror gain of 6, the rppd XRB in the input branch 9 %, and the six output units 33 % together. Flicker noise gives less than a tenth of the ramp variance. The comparator (0.09 to 0.15 mV) stays inside its 0.18 mV budget, and the two kT/C parts agree with the 0.16 LSB of the plan.
 
 The estimate hardly depends on the frozen points. TOP held at 0.06 V or 0.45 V instead of 0.24 V gave 0.886 LSB of ramp noise, and p1 and p2 held at 0.1 V or 0.3 V gave 119 and 125 uV (scratch copies of the tt deck).
 
@@ -69,7 +69,7 @@ The ramp row misses by about a factor of 2 with the present mirror. The plan exp
 
 Two faults of the bench itself were found and fixed before the figures above.
 
-- A .nodeset on the detector nodes did not hold, because the operating point fell back to gmin stepping and ended with both detectors fired, so M2 was off and no ramp current reached TOP. The detector nodes and the comparator's ready node are now held by sources at the levels that they latch to, and their currents are checked.
+- A .nodeset on the detector nodes did not hold when the operating point fell back to gmin stepping, which ended with both detectors fired, so M2 was off and no ramp current reached TOP. The detector nodes and the comparator's ready node are now held by sources at the levels that they latch to, and their currents are checked.
 - With the current read at the held TOP, the noise that the DAC drivers send through the array into the held node was counted as ramp noise (9 % of the variance at tt). The ramp current is now read in a 0 V source between the core's TOP pin and TOP.
 
 The inner nets that the deck holds (xcore.xdt1.x, xcore.xdt2.x and p1, p2, outa, outb and ready of the frozen comparator) are schematic names. A drawn edge core must keep the two detector nets labelled, or the ramp-state check stops the run.
