@@ -211,7 +211,12 @@ destroy all
 op
 let iramp_ua = 1e6 * i(vsense)
 let hold_ua = 1e6 * (abs(i(vx1)) + abs(i(vx2)) + abs(i(vrdy)))
-echo "reset state: $&iramp_ua uA into TOP, latch holds $&hold_ua uA"
+let rst_v = v(rst)
+echo "reset state: RST at $&rst_v V, $&iramp_ua uA into TOP, latch holds $&hold_ua uA"
+if rst_v < 0.9 * $vdd_v
+  echo "RST is not asserted in the reset state"
+  quit 1
+end
 if hold_ua > 0.1
   echo "a held latch node disagrees with its cell in reset"
   quit 1

@@ -24,13 +24,29 @@ Flicker noise enters through the same weights and is counted from 1 kHz, the inv
 |---|---|
 | a 40 um rppd with 10 mV across, its short-circuit current noise weighted for 4 ns against 2kT T/R (check_ratio within 5 %) | a wrong weight, band or scale of the integral, a resistor model without noise |
 | current into TOP above 40 uA in the ramp state, below 1 uA in reset | the switch pair in the wrong state |
+| RST above 0.9 VDDA in the reset state | TOP and INN not reset while their capacitance is taken |
 | current in the held latch nodes below 0.1 uA | a held node that disagrees with its cell |
 | idle of the frozen comparator below 0.1 V and tail current into p1 | the frozen comparator not integrating |
 | a new plot after every noise, ac and tran run | a failed analysis, which leaves the previous plot current |
 | both transient measures overwrite a sentinel of -1 s | a failed .meas, which keeps its old value |
 | capacitances and DAC charge above 0.3 pF | an AC run that gave nothing |
 
-Each check ends the run with quit 1. Seven faults were tried once on scratch copies of the tt deck (a missing noise source for each of the three noise runs, unreachable levels for both measures, a band cut at 1 MHz for the check resistor, the first detector held unfired), and each run exited with code 1 and the message of its check. The checks on the reset state, the frozen comparator, the latch holds and the AC runs have not been tried with a fault.
+Each check ends the run with quit 1. Faults were tried once each on scratch copies of the tt deck, and every run exited with code 1 and the message of the check concerned.
+
+| fault | check that stopped the run |
+|---|---|
+| a noise source missing in each of the three noise runs | new plot |
+| unreachable levels for the tail and p1 measures | sentinel |
+| the check resistor's band cut at 1 MHz | check_ratio |
+| first detector held unfired | current into TOP |
+| first detector node held at 0.6 V, or held fired in reset | latch holds |
+| ready of the frozen comparator held low | idle |
+| p1 of the frozen comparator held at VDDA | tail current |
+| RST left low in the reset state | RST |
+| an invalid ac line for TOP and for VREF | new plot |
+| no AC drive on TOP | capacitance |
+
+The checks on the ramp current in reset, the transient's plot and the INN and DAC capacitances were not tried with a fault.
 
 The rppd makes noise in .noise. In a scratch deck a 40 um by 0.5 um rppd at 10 uA (20.45 kohm) gave 18.42 nV/sqrt(Hz) at 1 MHz against 18.41 from 4kT/R, and flicker noise lifts the density only below about 10 kHz. check_ratio is 1.002 at every corner.
 
