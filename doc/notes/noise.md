@@ -52,7 +52,7 @@ The rppd makes noise in .noise. In a scratch deck a 40 um by 0.5 um rppd at 10 u
 
 ## Results
 
-Schematic, from `signoff sim signoff/weatherband.toml noise` at commit 14464e8, in /tmp/h_noise/final_tt, final_ss_cold and final_ff_hot. Each corner takes 11 to 12 CPU seconds.
+Schematic, from `signoff sim signoff/weatherband.toml noise` at commit 9abc280, in /tmp/h_noise/final_tt, final_ss_cold and final_ff_hot. Each corner takes 11 to 12 CPU seconds.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
