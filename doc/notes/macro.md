@@ -22,9 +22,30 @@ A deck copied out of a signoff run folder failed with an unknown model for every
 resistor model is an OSDI module that signoff loads through its own `.spiceinit`. Runs outside signoff need
 the same `.spiceinit` beside the deck.
 
-## Two fault candidates that the linearity bench did not catch
+## Fault candidates for the linearity bench
 
-A ramp-mirror cascode bias resistor drawn at a tenth of its length (error_mv 0.24 mV at tt against 0.18 mV)
-and a missing gate capacitor on the cascode bias node (0.85 mV at ff_hot against 0.73 mV) both stayed
-inside the 1.2 mV row, so neither is a planted fault. The cascode keeps the mirror's output resistance
-high enough that the ramp current bends by less than the row allows in both cases.
+The table gives error_mv of core_linearity (limit 1.2 mV) for every candidate run so far. The clean
+figures are from commit fe4f5c9, and the clean ss_cold figure was repeated on commit 0397019 with the same
+result. The two edge_core candidates were run with `signoff sim` on copies of commit 0397019 with the
+change applied.
+
+| candidate | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| none (clean design) | 0.18 | 0.18 | 0.73 |
+| ramp-mirror cascode bias resistor at a tenth of its length | 0.24 | | |
+| no gate capacitor on the mirror's cascode bias node | | | 0.85 |
+| edge_core M1 and M2 at 1 um instead of 10 um | 4.40 | 4.52 | 1.34 |
+| edge_core wells of M1 and M2 on IRAMP instead of VDDA | | | 2.31 |
+
+The two ramp_mirror candidates stayed inside the row, because the cascode keeps the mirror's output
+resistance high enough that the ramp current hardly bends.
+
+The narrow switch pair is the planted fault (tests/faults/switch_pair_narrow.patch). It fails the row at
+every corner without a simulation error. A scratch run of the bench deck with IRAMP saved (one 4 ns frame
+at tt, ARM phase 0) shows IRAMP climbing from its dump level of 0.69 V to 1.02 V by the end of the ramp to
+push 60 uA through the pair, against 0.70 V with the drawn pair.
+The mirror is then left with less than 0.2 V, and part of its current at the start of every ramp goes into
+lifting IRAMP (TOP gains 16 mV in the first 0.5 ns against 28 mV with the drawn pair), so the held voltage
+bends against the period. Wells on IRAMP were caught as well, at ff_hot, the only corner where they were
+run, and are not planted. A short dump resistor and a ramp cascode gate on the mirror gate line were not
+run.
