@@ -2,7 +2,7 @@
 
 These benches cover cases of the design review and are too long or too narrow for CI. `make review`
 runs them through `review/weatherband_review.toml`. It was run whole on commit 0397019, whose circuits are
-those of fe4f5c9, in 31 CPU minutes (arm_sweep about 9 minutes a corner, the comparator bench about 4).
+those of fe4f5c9, in 31 CPU minutes for the five runs.
 
 | bench | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|---|
