@@ -30,7 +30,7 @@ The held voltage is the ramp current times the period plus a constant offset, se
 | arm_sweep_error_lsb | arm_sweep | 0.006 | 0.019 | not run |
 | supply current with PD high, bench current off | scratch transient | | | 245 nA |
 
-These figures are from the schematic with the real cap_dac and comparator on TOP. The arm_sweep values were computed from the printed held voltages, because the deck's own reduction used an ngspice function that does not exist and has since been changed to vecmax. The tt and ss_cold droop decks used .temp 85.
+These figures are from the schematic with the real cap_dac and comparator on TOP. The arm_sweep values are the deck's own reduction in the `make review` run of commit 0397019. The tt and ss_cold droop decks used .temp 85.
 
 Design failures met on the way:
 
