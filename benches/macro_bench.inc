@@ -11,10 +11,5 @@ Vclk clk 0 pulse(0 {vdd} 0 100p 100p 12.4n 25n)
 * carrier from a 50 ohm source
 Rsource carrier rfin 50
 
-* a burst rises 62.5 ns before frame start (100 ns before ARM) and falls after the last decision
-.func gate(t, on, off) {max(0, min(1, min((t - on) / 2n, (off - t) / 2n)))}
-.func burst(t, start, period, phase) {sin(2 * pi * (t - start + 62.5n - phase * period) / period)
-+ * gate(t, start - 62.5n, start + 315n)}
-
 Xmacro vdda 0 vddd 0 rfin ibias vref clk rst_n pd
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid weatherband

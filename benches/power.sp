@@ -2,22 +2,23 @@ weatherband power, whole circuit on transistors with a 2.0 GHz carrier at 2 MS/s
 .include $ROOT/circuits/weatherband_analog.sp
 .include $ROOT/circuits/weatherband.sp
 .include $ROOT/benches/macro_bench.inc
+.include $ROOT/benches/carrier.inc
 
-* released at 20 ns, the frame from 350 to 850 ns is averaged
+* released at 20 ns, the frame from 350 to 850 ns is averaged with the carrier on throughout
 .param ibias_on={ibias}
 Vrst_n rst_n 0 pwl(0 0 20n 0 20.1n {vdd})
 Vpd pd 0 0
-Bcarrier carrier 0 V = 0.2 * sin(2 * pi * time / 0.5n) * gate(time, 250n, 900n)
-
-* the carrier sets thousands of steps per frame, and trapezoidal integration at the default
-* tolerance took 2.5 times less CPU than gear at 1e-4 for a held voltage 0.13 mV apart
-.option reltol=1e-3 method=trap
+Bcarrier carrier 0 V = 0.2 * sin(2 * pi * time / 0.5n) * gate(time, 287.5n, 900n)
 
 .control
 set num_threads=1
 save i(vdda) i(vddd) v(vdda) i(vref) i(ibias)
-tran 1n 850n 0 50p
+set frames = ( 350 )
+let tstop = 850n
+.endc
+.include $ROOT/benches/frames.inc
 
+.control
 meas tran idda avg i(vdda) from=350n to=850n
 meas tran iddd avg i(vddd) from=350n to=850n
 meas tran supply find v(vdda) at=100n

@@ -2,35 +2,31 @@ weatherband transfer, whole circuit on transistors at 0.5, 1, 2 and 4 ns
 .include $ROOT/circuits/weatherband_analog.sp
 .include $ROOT/circuits/weatherband.sp
 .include $ROOT/benches/macro_bench.inc
+.include $ROOT/benches/carrier.inc
 
 * released at 20 ns, frames start at 350, 850, 1350 and 1850 ns
 .param ibias_on={ibias} amp=0.2
 Vrst_n rst_n 0 pwl(0 0 20n 0 20.1n {vdd})
 Vpd pd 0 0
 
-* carrier phase against the frame steps by a quarter period
+* carrier phase against the frame steps by a quarter period, the 4 ns carrier runs through its search
 Bcarrier carrier 0 V = {amp} * (burst(time, 350n, 0.5n, 0) + burst(time, 850n, 1n, 0.25)
-+ + burst(time, 1350n, 2n, 0.5) + burst(time, 1850n, 4n, 0.75))
-
-* the carrier sets thousands of steps per frame, and trapezoidal integration at the default
-* tolerance took 2.5 times less CPU than gear at 1e-4 for a held voltage 0.13 mV apart
-.option reltol=1e-3 method=trap
++ + burst(time, 1350n, 2n, 0.5) + search_burst(time, 1850n, 4n, 0.75))
 
 .control
 set num_threads=1
 save v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(xmacro.xanalog.top)
-tran 1n 2185n 0 50p
+set frames = ( 350 850 1350 1850 )
+let tstop = 2185n
+.endc
+.include $ROOT/benches/frames.inc
 
+.control
 * lowest TOP over the searches
 meas tran top_min min v(xmacro.xanalog.top) from=425n to=2185n
 let min_top_mv = top_min * 1000
 echo "min_top_mv = $&min_top_mv"
-
-* outputs on a 1 ns grid for the code read-back
-linearize v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-set wr_singlescale
-set wr_vecnames
-wrdata codes.txt v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc
+.include $ROOT/benches/codes.inc
 .end

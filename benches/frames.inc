@@ -1,0 +1,31 @@
+.control
+* ngspice lowers trtol from 7 to 1 in a deck with XSPICE devices. Keep 1 from 30 ns into each
+* frame, before ARM, until 10 ns after its last decision, and 7 elsewhere, where it takes 2.7 times
+* fewer steps on a running carrier. With 7 throughout, the 0.5 ns frame of transfer read 5 LSB high.
+* The 50 ps step limit keeps the comparator's decisions in a quiet search. Without it a frame read
+* 5 LSB off, and runs stopped at a decision with a timestep too small.
+set xtrtol=7
+
+* the first stop comes at once, so every phase below is a resume
+stop when time > 1n
+tran 1n $&tstop 0 50p
+foreach start $frames
+  let strict = ($start + 30) * 1e-9
+  let loose = ($start + 335) * 1e-9
+  delete all
+  stop when time > $&strict
+  resume
+  set xtrtol=1
+  delete all
+  stop when time > $&loose
+  resume
+  set xtrtol=7
+end
+
+* a resume after the last point would start the run again
+delete all
+let last = time[length(time) - 1]
+if last < tstop - 1p
+  resume
+end
+.endc
