@@ -1,9 +1,10 @@
 .control
 * ngspice lowers trtol from 7 to 1 in a deck with XSPICE devices. Keep 1 from 30 ns into each
-* frame, before ARM, until 10 ns after its last decision, and 7 elsewhere, where it takes 2.7 times
-* fewer steps on a running carrier. With 7 throughout, the 0.5 ns frame of transfer read 5 LSB high.
-* The 50 ps step limit keeps the comparator's decisions in a quiet search. Without it a frame read
-* 5 LSB off, and runs stopped at a decision with a timestep too small.
+* frame, before ARM rises, until 5 ns after ARM falls, where it sets the held voltage, and 7
+* elsewhere, which takes 2.7 times fewer steps on a running carrier. With 7 throughout, the 0.5 ns
+* frame of transfer held 0.4 mV less. The 50 ps step limit keeps the comparator's decisions in a
+* quiet search. Without it a frame read 5 LSB off, and runs stopped at a decision with a timestep
+* too small.
 set xtrtol=7
 
 * the first stop comes at once, so every phase below is a resume
@@ -11,7 +12,7 @@ stop when time > 1n
 tran 1n $&tstop 0 50p
 foreach start $frames
   let strict = ($start + 30) * 1e-9
-  let loose = ($start + 335) * 1e-9
+  let loose = ($start + 80) * 1e-9
   delete all
   stop when time > $&strict
   resume
