@@ -10,6 +10,7 @@ weatherband wakeup, whole circuit on transistors, power-down release with a 1.0 
 Vrst_n rst_n 0 pwl(0 0 20n 0 20.1n {vdd})
 Vpd pd 0 pwl(0 {vdd} 200n {vdd} 200.1n 0)
 
+* one burst in each of the two frames, in phase with a carrier that starts at 0
 Bcarrier carrier 0 V = 0.2 * (burst(time, 550n, 1n, 0.5) + burst(time, 1050n, 1n, 0))
 
 .control

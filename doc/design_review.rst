@@ -57,7 +57,8 @@ First review
    * - 6
      - Whole-circuit benches at 10 CPU minutes a frame take about 40 minutes on 8 cores.
      - serious
-     - Frames end after their last decision and carriers are bursts around the frame.
+     - Frames end 10 ns after their last decision, and the carrier runs from 100 ns before ARM until ARM
+       falls, except where case 3 of the second review keeps it on.
      - CPU time of each bench and the CI wall time in the README
    * - 7
      - VALID rises by count 28 cycles after release, so a wake time taken on VALID cannot fail.
@@ -114,8 +115,8 @@ Second review
      - The sweeps stopped the carrier when ARM fell, which hides coupling from SQ onto the held node during
        the search.
      - serious
-     - transfer, amplitude and wakeup keep the carrier on through the last decision, and transfer steps its
-       phase against the frame.
+     - amplitude keeps the carrier on through the hold and the search in all three frames, transfer in its
+       4 ns frame, and transfer steps its phase against the frame.
      - transfer, amplitude
    * - 4
      - Start minus end can pass when the held voltage rises, or when two leakages cancel at mid-range.

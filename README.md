@@ -68,15 +68,36 @@ controller's flow and logic bench, the noise estimate and the layouts are not bu
 
 ### CPU
 
-Each whole-circuit frame carries a 2.0 GHz or slower carrier for about 380 ns and is integrated with the
-trapezoidal rule at the default tolerance. CPU minutes of each bench at tt, from `signoff sim` runs of
-the same circuits on this machine:
+About 90 % of the CPU time of a whole-circuit run goes into evaluating the devices, so the cost follows
+the number of time points. A deck with XSPICE devices runs at trtol 1 in ngspice, where a 2.0 GHz carrier
+takes about 97 accepted time points per ns, against 36 at the usual 7. A quiet stretch takes 20 per ns
+under the 50 ps step limit, which the searches need. The carrier therefore runs from 100 ns before ARM
+until ARM falls, except in the three amplitude frames, the 4 ns transfer frame and the power frame, which
+keep it on through the search. Integration runs at trtol 1 only from 30 ns into each frame until 5 ns
+after ARM falls, and at 7 elsewhere (`benches/frames.inc`, with the measurements in
+`doc/notes/macro.md`). The runs end 10 ns after the last decision of their last frame, and power at the
+end of its averaged frame.
+
+CPU minutes (user and system time of `signoff sim`) of the whole-circuit benches of commit 9f5445f, with
+the figures of the same runs:
+
+| bench | frames | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| transfer | 4 | 6.5 (lsb_ps 4.92, fit_error_lsb 0.43, codes 126, 227, 431, 837) | 6.4 (5.43, 1.62, codes 135, 230, 414, 781) | 6.4 (4.46, 0.64, codes 129, 240, 465, 913) |
+| amplitude | 3 | 11.0 (code_shift_lsb 1, codes 126, 125, 125) | 9.1 (1, codes 135, 134, 135) | 12.6 (0, codes 129, 129, 129) |
+| amplitude_low | 2 | 3.9 (1, codes 126, 125) | 3.4 (0, codes 134, 134) | 4.4 (0, codes 129, 129) |
+| wakeup | 2 | 3.4 (wake_ns 680) | 3.4 (680) | 4.1 (680) |
+| power | 1 | 4.6 (analog 1.86 mW) | | |
+
+The whole-circuit benches take 79 CPU minutes over all corners. The amplitude bench stays above
+10 minutes at tt and ff_hot, because its three 2.0 GHz frames keep the carrier on for 377.5 ns each.
+The transfer bench printed min_top_mv of -468.9, -511.4 and -417.7 mV. At tt the lowest point lies at
+451 ns, on the edge where a rejected bit 9 returns and bit 8 is tried in the 0.5 ns frame, and the deck of
+fe4f5c9 gave -469.9 mV there. Before these changes transfer took 15.5, amplitude 19 and wakeup 11 CPU
+minutes at tt. The block benches are unchanged:
 
 | bench | CPU at tt |
 |---|---|
-| transfer (4 frames) | 15.5 min |
-| amplitude (3 frames) | 19 min |
-| wakeup (2 frames) | 11 min |
 | core_linearity | 4.6 min |
 | droop | 4.5 min |
 | no_carrier | 1.0 min |

@@ -28,3 +28,29 @@ A ramp-mirror cascode bias resistor drawn at a tenth of its length (error_mv 0.2
 and a missing gate capacitor on the cascode bias node (0.85 mV at ff_hot against 0.73 mV) both stayed
 inside the 1.2 mV row, so neither is a planted fault. The cascode keeps the mirror's output resistance
 high enough that the ramp current bends by less than the row allows in both cases.
+
+## XSPICE devices cut trtol to 1
+
+Every whole-circuit deck holds the controller as d_cosim with its bridges, and ngspice then lowers trtol
+from 7 to 1 ("Reducing trtol to 1 for xspice 'A' devices"). An `.option trtol` does not change that, only
+the control variable xtrtol does. With the 2.0 GHz carrier on, trtol 1 takes 97 accepted time points per
+ns and 7 takes 36, and a stretch of 287.5 to 340 ns cost 65 instead of 27 CPU seconds. At 7 throughout,
+the 0.5 ns frame of transfer held 58.93 mV instead of 59.33 mV at tt, 0.7 LSB low, so the capture needs
+the tight tolerance. `benches/frames.inc` keeps trtol 1 from 30 ns into each frame until 5 ns after ARM
+falls, and sets 7 elsewhere with `stop` and `resume`. The same frame then held 59.33 mV (0.3 uV apart).
+With trtol 1 kept through the search as well, amplitude read 126, 125 and 125 at tt in 1039 CPU seconds,
+and with 7 in the search it read the same codes in 658 seconds. amplitude_low read 126 and 125 both ways.
+
+## The search needs the 50 ps step limit
+
+Without a step limit, a search with the carrier off takes steps of 150 to 350 ps. The decisions then came
+out wrong by several LSB (amplitude_low read 130 and 121 at tt, against 126 and 125 with the limit), and
+transfer and wakeup stopped with "timestep too small" at node vref at a comparator decision (565.8 ns and
+1266.2 ns, in cycle 8 of a frame). The limit therefore stays on the whole run, where it costs about
+20 time points per ns in the quiet stretches.
+
+## KLU
+
+`.option klu` saved about 4 % of a frame, because the device evaluation takes about 90 % of the CPU time
+and factoring and solving about 6 %. Its one run without the step limit stopped at the same decision as
+the Sparse runs. The benches keep the default solver, since the saving is small.
