@@ -13,12 +13,11 @@ Bcarrier carrier 0 V = 0.2 * sin(2 * pi * time / 0.5n) * gate(time, 287.5n, 900n
 .control
 set num_threads=1
 save i(vdda) i(vddd) v(vdda) i(vref) i(ibias)
-set frames = ( 350 )
-let tstop = 850n
-.endc
-.include $ROOT/benches/frames.inc
 
-.control
+* the run keeps the XSPICE trtol of 1 throughout, because 7 outside the capture raised analog_mw
+* by 0.4 %
+tran 1n 850n 0 50p
+
 meas tran idda avg i(vdda) from=350n to=850n
 meas tran iddd avg i(vddd) from=350n to=850n
 meas tran supply find v(vdda) at=100n
