@@ -75,11 +75,12 @@ under the 50 ps step limit, which the searches need. The carrier therefore runs 
 until ARM falls, except in the three amplitude frames, the 4 ns transfer frame and the power frame, which
 keep it on through the search. Integration runs at trtol 1 only from 30 ns into each frame until 5 ns
 after ARM falls, and at 7 elsewhere (`benches/frames.inc`, with the measurements in
-`doc/notes/macro.md`). The runs end 10 ns after the last decision of their last frame, and power at the
+`doc/notes/macro.md`), except in power, which keeps trtol 1 throughout because 7 raised its analog
+average by 0.4 %. The runs end 10 ns after the last decision of their last frame, and power at the
 end of its averaged frame.
 
-CPU minutes (user and system time of `signoff sim`) of the whole-circuit benches of commit 9f5445f, with
-the figures of the same runs:
+CPU minutes (user and system time of `signoff sim`) of the whole-circuit benches of commit 9f5445f
+(power of commit ad931d0), with the figures of the same runs:
 
 | bench | frames | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -87,14 +88,14 @@ the figures of the same runs:
 | amplitude | 3 | 11.0 (code_shift_lsb 1, codes 126, 125, 125) | 9.1 (1, codes 135, 134, 135) | 12.6 (0, codes 129, 129, 129) |
 | amplitude_low | 2 | 3.9 (1, codes 126, 125) | 3.4 (0, codes 134, 134) | 4.4 (0, codes 129, 129) |
 | wakeup | 2 | 3.4 (wake_ns 680) | 3.4 (680) | 4.1 (680) |
-| power | 1 | 4.6 (analog 1.86 mW) | | |
+| power | 1 | 9.8 (analog 1.85 mW) | | |
 
-The whole-circuit benches take 79 CPU minutes over all corners. The amplitude bench stays above
+The whole-circuit benches take 85 CPU minutes over all corners. The amplitude bench stays above
 10 minutes at tt and ff_hot, because its three 2.0 GHz frames keep the carrier on for 377.5 ns each.
 The transfer bench printed min_top_mv of -468.9, -511.4 and -417.7 mV. At tt the lowest point lies at
 451 ns, on the edge where a rejected bit 9 returns and bit 8 is tried in the 0.5 ns frame, and the deck of
 fe4f5c9 gave -469.9 mV there. Before these changes transfer took 15.5, amplitude 19 and wakeup 11 CPU
-minutes at tt. The block benches are unchanged:
+minutes at tt, and power 10.3. The block benches are unchanged:
 
 | bench | CPU at tt |
 |---|---|

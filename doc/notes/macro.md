@@ -40,6 +40,10 @@ the tight tolerance. `benches/frames.inc` keeps trtol 1 from 30 ns into each fra
 falls, and sets 7 elsewhere with `stop` and `resume`. The same frame then held 59.33 mV (0.3 uV apart).
 With trtol 1 kept through the search as well, amplitude read 126, 125 and 125 at tt in 1039 CPU seconds,
 and with 7 in the search it read the same codes in 658 seconds. amplitude_low read 126 and 125 both ways.
+At ss_cold the deck of fe4f5c9 read 135, 230, 414 and 781 in transfer, the same codes as the final deck,
+and trtol 1 through the search read 782 at 4 ns. The power bench keeps trtol 1 throughout, because 7
+outside the capture gave 1.8607 mW of analog power against 1.8539 mW at tt, where the carrier's earlier
+start (250 instead of 287.5 ns) changed nothing (1.8606 mW).
 
 ## The search needs the 50 ps step limit
 
