@@ -10,8 +10,8 @@ weatherband wakeup, whole circuit on transistors, power-down release with a 1.0 
 Vrst_n rst_n 0 pwl(0 0 20n 0 20.1n {vdd})
 Vpd pd 0 pwl(0 {vdd} 200n {vdd} 200.1n 0)
 
-* one burst in each of the two frames, in phase with a carrier that starts at 0
-Bcarrier carrier 0 V = 0.2 * (burst(time, 550n, 1n, 0.5) + burst(time, 1050n, 1n, 0))
+* the carrier is on before PD falls and stops as ARM falls in the first frame, then one burst
+Bcarrier carrier 0 V = 0.2 * (sin(2 * pi * time / 1n) * gate(time, 150n, 627n) + burst(time, 1050n, 1n, 0))
 
 .control
 set num_threads=1
