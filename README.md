@@ -37,9 +37,9 @@ IBIAS ------------------------------[ramp_mirror]--IBLIM--> limiter        CLK, 
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from `signoff run` of commit fe4f5c9
-on 8 cores, whose circuits and benches are those of this tree. Rows of the
-specification come first, then the project's own rows from the design review.
+Every figure below is from the schematic (no block is drawn yet), from the `signoff run` inside `.ci/run`
+of commit cc574d1 in a fresh clone with an empty HOME on 8 cores. Rows of the specification come first,
+then the project's own rows from the design review.
 
 | row | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -48,6 +48,7 @@ specification come first, then the project's own rows from the design review.
 | core_linearity | error_mv | 1.2 mV | 0.18 | 0.18 | 0.73 |
 | amplitude | code_shift_lsb, 100 to 600 mV | 2 LSB | 1 | 1 | 0 |
 | amplitude_low (stretch) | code_shift_lsb, 50 and 600 mV | 2 LSB | 1 | 0 | 0 |
+| noise (stretch) | code_noise_lsb, estimate from .noise | 0.5 LSB | 0.95, missed | 0.84, missed | 1.05, missed |
 | droop | droop_mv at 85 C | 1.2 mV | 0.086 | no value, pending | 0.117 |
 | wakeup | wake_ns | 1000 ns | 680 | 680 | 680 |
 | powerdown | idd_ua | 2 uA | 0.018 | 0.0008 | 0.88 |
@@ -62,9 +63,13 @@ specification come first, then the project's own rows from the design review.
 | no_carrier_edges | sq_edges | 0 | 0 | 0 | 0 |
 | dac_settling | settle_error_mv | 0.06 mV | 0.0001 | 0.0000 | 0.0024 |
 
-The codes of transfer at 0.5, 1, 2 and 4 ns were 126, 227, 431 and 837 at tt. The model rows, the
-controller's flow and logic bench, the noise estimate and the layouts are not built yet and stand in
-`signoff/pending` with the unmet rows and their best figures.
+The codes of transfer at 0.5, 1, 2 and 4 ns were 126, 227, 431 and 837 at tt, 135, 230, 414 and 781 at
+ss_cold, and 129, 240, 465 and 913 at ff_hot. The droop run at ss_cold has no 0.5 ns hold, so the bench
+gives no figure there, and its -138 aC is the value that the same run printed. The power bench printed
+1.854 mW of analog and 0.001 mW of boundary power at tt, without the controller. The noise row is an
+estimate from .noise at frozen operating points (doc/notes/noise.md), and the ramp current of the plain
+mirror gives most of it. The model rows, the controller's flow and logic bench and the layouts are not
+built yet and stand in `signoff/pending` with the unmet rows and their best figures.
 
 ### CPU
 
@@ -80,22 +85,24 @@ average by 0.4 %. The runs end 10 ns after the last decision of their last frame
 end of its averaged frame.
 
 CPU minutes (user and system time of `signoff sim`) of the whole-circuit benches of commit 9f5445f
-(power of commit ad931d0), with the figures of the same runs:
+(power of commit ad931d0, wakeup of commit cc574d1), with the figures of the same runs:
 
 | bench | frames | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | transfer | 4 | 6.5 (lsb_ps 4.92, fit_error_lsb 0.43, codes 126, 227, 431, 837) | 6.4 (5.43, 1.62, codes 135, 230, 414, 781) | 6.4 (4.46, 0.64, codes 129, 240, 465, 913) |
 | amplitude | 3 | 11.0 (code_shift_lsb 1, codes 126, 125, 125) | 9.1 (1, codes 135, 134, 135) | 12.6 (0, codes 129, 129, 129) |
 | amplitude_low | 2 | 3.9 (1, codes 126, 125) | 3.4 (0, codes 134, 134) | 4.4 (0, codes 129, 129) |
-| wakeup | 2 | 3.4 (wake_ns 680) | 3.4 (680) | 4.1 (680) |
+| wakeup | 2 | 4.2 (wake_ns 680) | 4.4 (680) | 5.0 (680) |
 | power | 1 | 9.8 (analog 1.85 mW) | | |
 
-The whole-circuit benches take 85 CPU minutes over all corners. The amplitude bench stays above
+The whole-circuit benches take 88 CPU minutes over all corners. The wakeup carrier is on from 50 ns
+before the power-down release until ARM falls in the first frame, which costs about 1 CPU minute a
+corner over a burst around ARM alone. The amplitude bench stays above
 10 minutes at tt and ff_hot, because its three 2.0 GHz frames keep the carrier on for 377.5 ns each.
 The transfer bench printed min_top_mv of -468.9, -511.4 and -417.7 mV. At tt the lowest point lies at
 451 ns, on the edge where a rejected bit 9 returns and bit 8 is tried in the 0.5 ns frame, and the deck of
 fe4f5c9 gave -469.9 mV there. Before these changes transfer took 15.5, amplitude 19 and wakeup 11 CPU
-minutes at tt, and power 10.3. The block benches are unchanged:
+minutes at tt, and power 10.3. The block benches took:
 
 | bench | CPU at tt |
 |---|---|
@@ -104,10 +111,12 @@ minutes at tt, and power 10.3. The block benches are unchanged:
 | no_carrier | 1.0 min |
 | powerdown | 0.3 min |
 | stability, startup, core_timing, dac_settle | under 1 min each |
+| noise | 0.2 min (commit 9abc280) |
 
-The whole `signoff run` of fe4f5c9 took 47 minutes of wall time and 247 CPU minutes on 8 cores, over the
-30 minutes aimed at. `.ci/run` in a fresh clone of commit 0f6586a, with an empty HOME, took 2419 s of wall time and ended
-in SIGNOFF OPEN with every failed item on the pending list. It prints its wall time at the end.
+`.ci/run` in a fresh clone of commit cc574d1, with an empty HOME, took 1688 s of wall time on 8 cores and
+ended in SIGNOFF OPEN with every failed item on the pending list. Of that, the spec check took 1119 s and
+the three planted faults 568 s, because each fault reruns its row at every corner. It prints its wall time at the end. Before these changes a clean-clone run of commit 0f6586a
+took 2419 s.
 
 ## Use
 
