@@ -102,16 +102,22 @@ corner over a burst around ARM alone. The amplitude bench stays above
 The transfer bench printed min_top_mv of -468.9, -511.4 and -417.7 mV. At tt the lowest point lies at
 451 ns, on the edge where a rejected bit 9 returns and bit 8 is tried in the 0.5 ns frame, and the deck of
 fe4f5c9 gave -469.9 mV there. Before these changes transfer took 15.5, amplitude 19 and wakeup 11 CPU
-minutes at tt, and power 10.3. The block benches took:
+minutes at tt, and power 10.3.
 
-| bench | CPU at tt |
-|---|---|
-| core_linearity | 4.6 min |
-| droop | 4.5 min |
-| no_carrier | 1.0 min |
-| powerdown | 0.3 min |
-| stability, startup, core_timing, dac_settle | under 1 min each |
-| noise | 0.2 min (commit 9abc280) |
+CPU minutes of the block benches, from `signoff sim` runs of commit 4042c38, one bench at one corner
+each (droop at 85 C on every corner):
+
+| bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| core_linearity | 4.9 | 4.4 | 5.4 |
+| droop | 4.3 | 4.3 | 4.0 |
+| no_carrier | 1.0 | 1.0 | 1.0 |
+| dac_settle | 0.7 | 0.8 | 0.7 |
+| startup | 0.7 | 0.7 | 0.7 |
+| powerdown | 0.3 | 0.3 | 0.3 |
+| core_timing | 0.2 | 0.2 | 0.2 |
+| noise | 0.2 | 0.2 | 0.2 |
+| stability | 0.1 | 0.1 | 0.1 |
 
 `.ci/run` in a fresh clone of commit cc574d1, with an empty HOME, took 1688 s of wall time on 8 cores and
 ended in SIGNOFF OPEN with every failed item on the pending list. Of that, the spec check took 1119 s and
