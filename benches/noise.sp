@@ -120,6 +120,12 @@ option noinit
 let ppd = 50
 set tramp = 4e-9
 
+* weight of an integration over tint, and its mean over a period above 2/tint, where the
+* log-spaced points cannot follow the sinc ripple
+define weight(f, tint) (sin(pi * f * tint) / (pi * f)) * (sin(pi * f * tint) / (pi * f)) * (f lt (2 / tint)) + 0.5 / ((pi * f) * (pi * f)) * (1 - (f lt (2 / tint)))
+* trapezoidal integral of g df over points spaced evenly in log f, with g already times f
+define logsum(g) (mean(g) * length(g) - 0.5 * (g[0] + g[length(g) - 1])) * ln(10) / ppd
+
 * ramp state
 op
 let iramp_ua = 1e6 * i(vsense)
@@ -163,15 +169,8 @@ if $flag = 0
   quit 1
 end
 setplot previous
-let f = frequency
 let s = onoise_spectrum * onoise_spectrum
-let tint = $tramp
-let x = pi * f * tint
-let fine = f lt (2 / tint)
-let w = (sin(x) / (pi * f)) * (sin(x) / (pi * f)) * fine + 0.5 / ((pi * f) * (pi * f)) * (1 - fine)
-let g = s * w * f
-let n = length(g)
-let q_var = (mean(g) * n - 0.5 * (g[0] + g[n - 1])) * ln(10) / ppd
+let q_var = logsum(s * weight(frequency, $tramp) * frequency)
 set q_ramp_var = "$&q_var"
 let s_1k = s[0]
 let s_1meg = s[3 * ppd]
@@ -187,16 +186,9 @@ if $flag = 0
   quit 1
 end
 setplot previous
-let f = frequency
 let s = onoise_spectrum * onoise_spectrum
-let tint = $tramp
-let x = pi * f * tint
-let fine = f lt (2 / tint)
-let w = (sin(x) / (pi * f)) * (sin(x) / (pi * f)) * fine + 0.5 / ((pi * f) * (pi * f)) * (1 - fine)
-let g = s * w * f
-let n = length(g)
-let q_var = (mean(g) * n - 0.5 * (g[0] + g[n - 1])) * ln(10) / ppd
-let check_ratio = q_var / (2 * $kt * tint / $r_chk)
+let q_var = logsum(s * weight(frequency, $tramp) * frequency)
+let check_ratio = q_var / (2 * $kt * $tramp / $r_chk)
 echo "check_ratio = $&check_ratio"
 if abs(check_ratio - 1) > 0.05
   echo "the weighted integral misses the known answer of the check resistor"
@@ -310,15 +302,8 @@ if $flag = 0
   quit 1
 end
 setplot previous
-let f = frequency
 let s = inoise_spectrum * inoise_spectrum
-let tint = $t_comp
-let x = pi * f * tint
-let fine = f lt (2 / tint)
-let w = (sin(x) / (pi * f)) * (sin(x) / (pi * f)) * fine + 0.5 / ((pi * f) * (pi * f)) * (1 - fine)
-let g = s * w * f
-let n = length(g)
-let v_var = (mean(g) * n - 0.5 * (g[0] + g[n - 1])) * ln(10) / ppd / (tint * tint)
+let v_var = logsum(s * weight(frequency, $t_comp) * frequency) / ($t_comp * $t_comp)
 set v_comp_var = "$&v_var"
 
 * parts in LSB of the code
