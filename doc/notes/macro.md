@@ -40,15 +40,25 @@ change applied.
 The two ramp_mirror candidates stayed inside the row, because the cascode keeps the mirror's output
 resistance high enough that the ramp current hardly bends.
 
-The narrow switch pair is the planted fault (tests/faults/switch_pair_narrow.patch). It fails the row at
-every corner without a simulation error. A scratch run of the bench deck with IRAMP saved (one 4 ns frame
-at tt, ARM phase 0) shows IRAMP climbing from its dump level of 0.69 V to 1.02 V by the end of the ramp to
-push 60 uA through the pair, against 0.70 V with the drawn pair.
-The mirror is then left with less than 0.2 V, and part of its current at the start of every ramp goes into
-lifting IRAMP (TOP gains 16 mV in the first 0.5 ns against 28 mV with the drawn pair), so the held voltage
-bends against the period. Wells on IRAMP were caught as well, at ff_hot, the only corner where they were
-run, and are not planted. A short dump resistor and a ramp cascode gate on the mirror gate line were not
-run.
+The narrow switch pair fails the row at every corner without a simulation error. A scratch run of the
+bench deck with IRAMP saved (one 4 ns frame at tt, ARM phase 0) shows IRAMP climbing from its dump level
+of 0.69 V to 1.02 V by the end of the ramp to push 60 uA through the pair, against 0.70 V with the drawn
+pair. The mirror is then left with less than 0.2 V, and part of its current at the start of every ramp
+goes into lifting IRAMP (TOP gains 16 mV in the first 0.5 ns against 28 mV with the drawn pair), so the
+held voltage bends against the period. Wells on IRAMP were caught as well, at ff_hot, the only corner
+where they were run. A short dump resistor and a ramp cascode gate on the mirror gate line were not run.
+
+Neither linearity candidate is planted, because of what the fault costs in CI. A fault reruns its row at
+every corner, and in the clean-clone run of commit ef9008d the narrow pair's three core_linearity runs got
+two slots, so the ff_hot run started after the other two and the faults took 655 s of the 1841 s run
+(568 of 1688 s in the run of cc574d1). The second planted circuit fault is therefore aimed at powerdown,
+whose runs take 20 s: the pull-up that holds the third limiter stage's PMOS bias line at VDDA has its gate
+on PD instead of pdb (tests/faults/limiter_bias_pullup_polarity.patch). `signoff sim` of powerdown on a
+copy with that change gave 3.36 uA at ff_hot against 2 uA (0.88 uA without it) and 0.11 uA at tt.
+
+Raising the step limit of core_linearity from its 10 ps tstep to 40 ps was tried to shorten the fault. It
+saved 4 % of the CPU time at ss_cold and ff_hot and doubled error_mv at ss_cold (0.35 against 0.18 mV),
+so the bench keeps its 10 ps steps.
 
 ## XSPICE devices cut trtol to 1
 
