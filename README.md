@@ -38,7 +38,7 @@ IBIAS ------------------------------[ramp_mirror]--IBLIM--> limiter        CLK, 
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet), from the `signoff run` inside `.ci/run`
-of commit cc574d1 in a fresh clone with an empty HOME on 8 cores. Rows of the specification come first,
+of commit 30507fa in a fresh clone with an empty HOME on 8 cores. Rows of the specification come first,
 then the project's own rows from the design review.
 
 | row | figure | limit | tt | ss_cold | ff_hot |
@@ -119,10 +119,12 @@ each (droop at 85 C on every corner):
 | noise | 0.2 | 0.2 | 0.2 |
 | stability | 0.1 | 0.1 | 0.1 |
 
-`.ci/run` in a fresh clone of commit cc574d1, with an empty HOME, took 1688 s of wall time on 8 cores and
-ended in SIGNOFF OPEN with every failed item on the pending list. Of that, the spec check took 1119 s and
-the three planted faults 568 s, because each fault reruns its row at every corner. It prints its wall time at the end. Before these changes a clean-clone run of commit 0f6586a
-took 2419 s.
+`.ci/run` in a fresh clone of commit 30507fa, with an empty HOME, took 1204 s of wall time on 8 cores and
+ended in SIGNOFF OPEN with every failed item on the pending list. The spec check took 1165 s and the
+three planted faults 38 s. It prints its wall time at the end. The clean-clone runs of cc574d1 and
+ef9008d took 1688 and 1841 s, of which 568 and 655 s went to a planted fault on core_linearity that
+reran that bench at every corner. That fault was replaced by one on powerdown (doc/notes/macro.md).
+Before these changes a clean-clone run of commit 0f6586a took 2419 s.
 
 ## Use
 
