@@ -20,13 +20,12 @@ VRST rstsrc 0 pwl(0 {vdd} 0.6n {vdd} 0.64n 0)
 XBRST rst rstsrc vdda 0 sg13g2_buf_2
 
 XMIRROR ibias iramp iblim pd vdda 0 ramp_mirror
-XCORE sq arm rst iramp top edge1 edge2 pd vdda 0 edge_core
+XCORE sq arm rst iramp top inn edge1 edge2 pd vdda 0 edge_core
 XBE1 edge1_out edge1 vdda 0 sg13g2_buf_2
 XBE2 edge2_out edge2 vdda 0 sg13g2_buf_2
 XMLIM iblim iblim 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XDAC top 0 0 0 0 0 0 0 0 0 0 vref vdda 0 cap_dac
 XCOMP top inn 0 comp pd vdda 0 comparator
-XINN inn 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 .control
 set num_threads=1

@@ -15,7 +15,7 @@ Rsrc src RFIN 50
 Xlim RFIN SQ IBLIM PD VDDA VSSA limiter
 
 * edge core input as the load on SQ
-XEC SQ VSSA VDDA iramp top edge1 edge2 PD VDDA VSSA edge_core
+XEC SQ VSSA VDDA iramp top inn edge1 edge2 PD VDDA VSSA edge_core
 Iramp VDDA iramp 60u
 Ctop top VSSA 0.5p
 * wire estimate

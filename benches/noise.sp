@@ -26,7 +26,7 @@ XLIM rfin sq iblim pd vdda 0 limiter
 
 * ramp path, array and comparator
 XMIRROR ibias iramp iblim pd vdda 0 ramp_mirror
-XCORE sq arm rst iramp top_core edge1 edge2 pd vdda 0 edge_core
+XCORE sq arm rst iramp top_core inn_core edge1 edge2 pd vdda 0 edge_core
 XBE1 edge1_out edge1 vdda 0 sg13g2_buf_2
 XBE2 edge2_out edge2 vdda 0 sg13g2_buf_2
 XDAC top 0 0 0 0 0 0 0 0 0 0 vref vdda 0 cap_dac

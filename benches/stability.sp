@@ -26,14 +26,14 @@ Iblr VDDA IBLIMR 10u
 Rsrcr srcr RFINR 50
 Vsrcr srcr 0 0
 Xlim RFINR SQR IBLIMR PD VDDA VSSA limiter
-XECR SQR VSSA VDDA irampr topr edge1r edge2r PD VDDA VSSA edge_core
+XECR SQR VSSA VDDA irampr topr innr edge1r edge2r PD VDDA VSSA edge_core
 Irampr VDDA irampr 60u
 Ctopr topr VSSA 0.5p
 * wire estimate
 Csqr SQR VSSA 5f
 
 * edge core input as the load on SQ
-XEC SQ VSSA VDDA iramp top edge1 edge2 PD VDDA VSSA edge_core
+XEC SQ VSSA VDDA iramp top inn edge1 edge2 PD VDDA VSSA edge_core
 Iramp VDDA iramp 60u
 Ctop top VSSA 0.5p
 * wire estimate

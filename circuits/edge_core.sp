@@ -1,4 +1,4 @@
-.subckt edge_core SQ ARM RST IRAMP TOP EDGE1 EDGE2 PD VDDA VSSA
+.subckt edge_core SQ ARM RST IRAMP TOP INN EDGE1 EDGE2 PD VDDA VSSA
 
 * input buffers
 XISQ1 SQ sqb VDDA VSSA edge_core_inv wn=0.5u wp=1u
@@ -65,8 +65,13 @@ XRD dump VSSA VSSA rppd w=1u l=6u b=0 $ keeps iramp near its ramp level
 
 * reset switches
 XMRM mid rsw VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum, defines mid before the ramp
-* thick oxide because top swings to -0.3 v during the trials, which still leaks tens of na at ff_hot
+* thick oxide for its low leakage at ff and 85 c
 XMRS TOP rsw VSSA VSSA sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ settles 0.5 pf within the reset cycle
+
+* copy of the load on TOP for the comparator's reference input
+* INN must see the same junctions and the same reset edge as TOP, or every code shifts.
+XMRN INN rsw VSSA VSSA sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ copy of XMRS
+XM2N VSSA VDDA INN VDDA sg13_lv_pmos w=10u l=0.13u ng=2 as=1.7p ad=3.4p ps=0.68u pd=21.36u $ off copy of M2's TOP terminal
 
 .ends edge_core
 

@@ -4,45 +4,16 @@
 * analog blocks
 Xlimiter RFIN SQ IBLIM PD_A VDDA VSSA limiter
 Xmirror IBIAS IRAMP IBLIM PD_A VDDA VSSA ramp_mirror
-Xcore SQ ARM_A RST_A IRAMP TOP EDGE1_A EDGE2_A PD_A VDDA VSSA edge_core
+Xcore SQ ARM_A RST_A IRAMP TOP INN EDGE1_A EDGE2_A PD_A VDDA VSSA edge_core
 Xdac TOP B9_A B8_A B7_A B6_A B5_A B4_A B3_A B2_A B1_A B0_A VREF VDDA VSSA cap_dac
 Xcomparator TOP INN CLKC_A COMP_A PD_A VDDA VSSA comparator
 
-* comparator reference input, a copy of the array and of the reset switch
-* INN floats with TOP through the search, so kickback moves both inputs alike
-XCinn_0 INN VSSA cap_cmim w=3.17u l=3.17u
-XCinn_1 INN VSSA cap_cmim w=3.17u l=3.17u
-XCinn_2 INN VSSA cap_cmim w=3.17u l=3.17u
-XCinn_3 INN VSSA cap_cmim w=3.17u l=3.17u
-XCinn_4 INN VSSA cap_cmim w=3.17u l=3.17u
-XCinn_5 INN VSSA cap_cmim w=3.17u l=3.17u
-XCinn_6 INN VSSA cap_cmim w=3.17u l=3.17u
-XCinn_7 INN VSSA cap_cmim w=3.17u l=3.17u
-XCinn_8 INN VSSA cap_cmim w=3.17u l=3.17u
-XCinn_9 INN VSSA cap_cmim w=3.17u l=3.17u
-XCinn_10 INN VSSA cap_cmim w=3.17u l=3.17u
-XCinn_11 INN VSSA cap_cmim w=3.17u l=3.17u
-XCinn_12 INN VSSA cap_cmim w=3.17u l=3.17u
-XCinn_13 INN VSSA cap_cmim w=3.17u l=3.17u
-XCinn_14 INN VSSA cap_cmim w=3.17u l=3.17u
-XCinn_15 INN VSSA cap_cmim w=3.17u l=3.17u
-XCinn_16 INN VSSA cap_cmim w=3.17u l=3.17u
-XCinn_17 INN VSSA cap_cmim w=3.17u l=3.17u
-XCinn_18 INN VSSA cap_cmim w=3.17u l=3.17u
-XCinn_19 INN VSSA cap_cmim w=3.17u l=3.17u
-XCinn_20 INN VSSA cap_cmim w=3.17u l=3.17u
-XCinn_21 INN VSSA cap_cmim w=3.17u l=3.17u
-XCinn_22 INN VSSA cap_cmim w=3.17u l=3.17u
-XCinn_23 INN VSSA cap_cmim w=3.17u l=3.17u
-XCinn_24 INN VSSA cap_cmim w=3.17u l=3.17u
-XCinn_25 INN VSSA cap_cmim w=3.17u l=3.17u
-XCinn_26 INN VSSA cap_cmim w=3.17u l=3.17u
-XCinn_27 INN VSSA cap_cmim w=3.17u l=3.17u
-XCinn_28 INN VSSA cap_cmim w=3.17u l=3.17u
-XCinn_29 INN VSSA cap_cmim w=3.17u l=3.17u
-XCinn_30 INN VSSA cap_cmim w=3.17u l=3.17u
-XCinn_31 INN VSSA cap_cmim w=3.17u l=3.17u
-XMinn_reset INN RST_A VSSA VSSA sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ copy of the TOP reset switch
+* comparator reference input, a copy of the array with its drivers
+* INN floats with TOP through the search, so kickback moves both inputs alike. Bit 9's plate of
+* the copy steps from VSSA to VREF once TOP's reset switch is open, which sets INN to VREF/2 by
+* the same capacitor ratio as bit 9 of the array.
+Xinn_array INN STEP_A VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VREF VDDA VSSA cap_dac
+Xdly_step STEP_A RST_A VDDD VSSD sg13g2_dlygate4sd3_1 $ steps INN after the reset switches open
 
 * controller to analog, kit buffers on the logic supply
 Xbuf_pd PD_A PDA VDDD VSSD sg13g2_buf_2
@@ -50,7 +21,9 @@ Xbuf_rst RST_A RST VDDD VSSD sg13g2_buf_2
 Xbuf_arm ARM_A ARM VDDD VSSD sg13g2_buf_2
 Xbuf_clkc CLKC_A CLKC VDDD VSSD sg13g2_buf_2
 Xbuf_b9 B9_A B9 VDDD VSSD sg13g2_buf_2
-Xbuf_b8 B8_A B8 VDDD VSSD sg13g2_buf_2
+* bit 8's pull-down waits for a rejected bit 9 to return on the same edge, so TOP stays
+* above VSSA and the reset switch does not conduct
+Xbuf_b8 B8_A B8 VDDD VSSD sg13g2_dlygate4sd3_1
 Xbuf_b7 B7_A B7 VDDD VSSD sg13g2_buf_2
 Xbuf_b6 B6_A B6 VDDD VSSD sg13g2_buf_2
 Xbuf_b5 B5_A B5 VDDD VSSD sg13g2_buf_2
@@ -69,6 +42,8 @@ Xbuf_edge2 EDGE2 EDGE2_A VDDD VSSD sg13g2_buf_2
 Csq SQ VSSA 5f
 * wire estimate
 Ctop TOP VSSA 8f
+* wire estimate, copy of TOP's
+Cinn INN VSSA 8f
 * wire estimate
 Ciramp IRAMP VSSA 5f
 * wire estimate

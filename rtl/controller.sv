@@ -21,6 +21,7 @@ module controller (
   localparam int FIRST_TRIAL = 3;
   localparam int LAST_TRIAL = 12;
   localparam int RESULT_CYCLE = 13;
+  localparam logic [9:0] IDLE_B = 10'b10_0000_0000;
 
   logic       hold_n;
   logic [1:0] release_sync;
@@ -111,17 +112,17 @@ module controller (
     else if (running && cycle == FIRST_TRIAL + 1) edges_seen <= edge1_sync[1] & edge2_sync[1];
   end
 
-  // subtractive search, a set bit pulls its bottom plate to VSSA
+  // search, a set bit pulls its bottom plate to VSSA
+  // bit 9 idles set, so TOP ramps with its plate at VSSA and the first decision needs no trial
   always_ff @(posedge CLK or negedge hold_n) begin
     if (!hold_n) begin
-      B <= '0;
+      B <= IDLE_B;
       trial <= '0;
     end else if (!running || cycle == FRAME_CYCLES - 1) begin
-      B <= '0;
+      B <= IDLE_B;
       trial <= '0;
     end else if (cycle == FIRST_TRIAL - 1) begin
-      trial <= 10'b10_0000_0000;
-      B <= 10'b10_0000_0000;
+      trial <= IDLE_B;
     end else if (cycle >= FIRST_TRIAL && cycle <= LAST_TRIAL) begin
       trial <= trial >> 1;
       B <= (COMP ? B : (B & ~trial)) | (trial >> 1);

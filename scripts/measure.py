@@ -80,11 +80,12 @@ def line_error(points):
 
 
 def transfer(points):
-    """Time per LSB in ps and the worst code error from the fitted line, from (period_ns, code)."""
-    slope, _ = best_fit(points)
+    """Time per LSB in ps, the worst code error from the fitted line and the line's code at zero
+    period, from (period_ns, code)."""
+    slope, intercept = best_fit(points)
     if slope <= 0:
         raise MeasureError(f"codes fall with the period (slope {slope:.4g} per ns)")
-    return 1000.0 / slope, line_error(points)
+    return 1000.0 / slope, line_error(points), intercept
 
 
 def decode_code(volts, supply):
@@ -168,11 +169,14 @@ def command_transfer(arguments):
     if not all(valid for _, valid, _ in frames):
         raise MeasureError("a frame with a carrier came out without VALID")
     points = [(period, code) for period, (_, _, code) in zip(arguments.periods, frames)]
-    lsb_ps, error = transfer(points)
+    lsb_ps, error, offset = transfer(points)
     for period, code in points:
         print(f"# period {period:g} ns code {code}")
     print(f"lsb_ps = {lsb_ps:.6g}")
     print(f"fit_error_lsb = {error:.6g}")
+
+    # the code at the shortest period less its ramp at the fitted gain, the untrimmed offset
+    print(f"code_offset_lsb = {offset:.6g}")
 
 
 def command_wake(arguments):

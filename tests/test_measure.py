@@ -60,9 +60,15 @@ def test_line_needs_two_abscissae():
 
 def test_transfer_known_lsb():
     points = [(period, round(204.8 * period) + 3) for period in (0.5, 1.0, 2.0, 4.0)]
-    lsb_ps, error = measure.transfer(points)
+    lsb_ps, error, offset = measure.transfer(points)
     assert lsb_ps == pytest.approx(4.883, abs=0.02)
     assert error < 1.0
+    assert offset == pytest.approx(3, abs=0.5)
+
+
+def test_transfer_offset_sign():
+    points = [(period, round(204.8 * period) - 12) for period in (0.5, 1.0, 2.0, 4.0)]
+    assert measure.transfer(points)[2] == pytest.approx(-12, abs=0.5)
 
 
 def test_transfer_refuses_falling_codes():
@@ -175,6 +181,8 @@ def test_command_transfer(tmp_path, capsys):
     assert measure.main(arguments) == 0
     out = capsys.readouterr().out
     assert "lsb_ps = 4.8" in out
+    offset = float(out.split("code_offset_lsb =")[1].split()[0])
+    assert offset == pytest.approx(7.3, abs=0.2)
 
 
 def test_command_transfer_fails_on_invalid_frame(tmp_path):

@@ -1,0 +1,139 @@
+decision: comparator decision near INN's level on the real array, with its offset and bit 9's decision point
+
+.option method=gear reltol=1e-5
+.param delta=0 top_step=4n inn_step=4n
+
+VDDA vdda 0 {vdd}
+Vref vref_source 0 {vref}
+Rref vref_source vref 10
+* TOP's array takes its plates from a reference delta above INN's, which sets TOP against INN
+Vreftop vreftop_source vref_source {delta}
+Rreftop vreftop_source vreftop 10
+I1 ibias 0 {ibias}
+VPD pdsrc 0 0
+XBPD pd pdsrc vdda 0 sg13g2_buf_2
+
+* no carrier, the edge core only holds TOP
+VSQ sqsrc 0 {vdd}
+XSQ sq sqsrc vdda 0 sg13g2_inv_1
+VARM armsrc 0 0
+XBARM arm armsrc vdda 0 sg13g2_buf_2
+
+* reset until 3 ns, then bit 9's plate of each array steps to its reference
+VRST rstsrc 0 pwl(0 {vdd} 3n {vdd} 3.05n 0)
+XBRST rst rstsrc vdda 0 sg13g2_buf_2
+VB9 b9src 0 pwl(0 {vdd} {top_step} {vdd} {top_step+50p} 0)
+XBB9 b9 b9src vdda 0 sg13g2_buf_2
+VSTEP stepsrc 0 pwl(0 {vdd} {inn_step} {vdd} {inn_step+50p} 0)
+XBSTEP step stepsrc vdda 0 sg13g2_buf_2
+
+* comparator clock through the controller's buffer, rising at 17 and 44 ns
+VCLKC clkcsrc 0 pulse(0 {vdd} 17n 50p 50p 12.45n 27n)
+XBCLKC clkc clkcsrc vdda 0 sg13g2_buf_2
+
+XMIRROR ibias iramp iblim pd vdda 0 ramp_mirror
+XCORE sq arm rst iramp top inn edge1 edge2 pd vdda 0 edge_core
+XMLIM iblim iblim 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XDAC top b9 0 0 0 0 0 0 0 0 0 vreftop vdda 0 cap_dac
+XINNDAC inn step 0 0 0 0 0 0 0 0 0 vref vdda 0 cap_dac
+XCOMP top inn clkc comp pd vdda 0 comparator
+XBCOMP comp_out comp vdda 0 sg13g2_buf_2
+* wire estimates as in weatherband_analog
+Ctop top 0 8f
+Cinn inn 0 8f
+
+.control
+set num_threads=1
+save v(top) v(inn) v(comp) v(clkc) v(vdda)
+let lo = -0.02
+let hi = 0.02
+let slope = 0
+let first_top = 0
+let first_delta = 0
+let offset_mv = 0
+let decision_point_mv = 0
+let inn_mv = 0
+let up_ns = 0
+let down_ns = 0
+let found = 0
+
+* bisect the trip point on the plate reference, to 20 uV at TOP
+* the first two steps give the gain from the reference to TOP.
+foreach step 1 2 3 4 5 6 7 8 9 10 11
+  let mid = (lo + hi) / 2
+  alterparam delta = $&mid
+  reset
+  tran 200p 27n
+  let half = 0.5 * v(vdda)[0]
+  meas tran out find v(comp) at=27n
+  meas tran top_at find v(top) at=16.9n
+  meas tran inn_at find v(inn) at=16.9n
+  if $step = 1
+    let first_top = top_at
+    let first_delta = mid
+  end
+  if $step = 2
+    let slope = (top_at - first_top) / (mid - first_delta)
+  end
+  if out > half
+    let hi = mid
+  else
+    let lo = mid
+  end
+  let offset_mv = 1000 * (top_at - inn_at)
+  let decision_point_mv = 1000 * top_at
+  let inn_mv = 1000 * inn_at
+  destroy all
+end
+let trip = (lo + hi) / 2
+
+* decisions 0.06 mV past the trip, each after a first decision the other way
+* TOP's plate steps only after the first decision for a rising OUT, and INN's for a falling one.
+foreach way 1 -1
+  let test = trip + $way * 60e-6 / slope
+  alterparam delta = $&test
+  if $way > 0
+    alterparam top_step = 31n
+    alterparam inn_step = 4n
+  else
+    alterparam top_step = 4n
+    alterparam inn_step = 31n
+  end
+  reset
+  tran 50p 57n
+  let half = 0.5 * v(vdda)[0]
+  meas tran first find v(comp) at=29n
+  meas tran tclk when v(clkc)=$&half rise=2
+  let moved = 0
+  if $way > 0
+    meas tran tout when v(comp)=$&half rise=1 td=31n
+  else
+    meas tran tout when v(comp)=$&half fall=1 td=31n
+  end
+  meas tran last find v(comp) at=56.5n
+  if ($way > 0 & first < half & last > half) | ($way < 0 & first > half & last < half)
+    let moved = 1
+  end
+  if moved
+    if $way > 0
+      let up_ns = 1e9 * (tout - tclk)
+    else
+      let down_ns = 1e9 * (tout - tclk)
+    end
+    let found = found + 1
+  end
+  destroy all
+end
+
+echo "offset_mv = $&offset_mv"
+echo "decision_point_mv = $&decision_point_mv"
+echo "inn_mv = $&inn_mv"
+echo "plate_gain = $&slope"
+if found = 2
+  let decision_ns = max(up_ns, down_ns)
+  echo "decision_ns = $&decision_ns"
+else
+  echo "no decision for 0.06 mV in one or both directions"
+end
+.endc
+.end
