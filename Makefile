@@ -1,7 +1,10 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
+PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LAYOUT_SCRIPTS := $(wildcard layout/*.py)
 
-.PHONY: all rtl test convert signoff ci review clean
+.PHONY: all rtl layout plots test convert signoff ci review clean
 
 all: rtl
 
@@ -11,6 +14,22 @@ build/controller.vvp: rtl/controller.sv
 	mkdir -p build
 	iverilog -g2012 -Wall -o $@ $<
 
+# one script at a time, because the kit's PCell library writes fixed temporary files
+layout:
+	mkdir -p build/layout
+	@for script in $(LAYOUT_SCRIPTS); do \
+	  echo "== $$script"; \
+	  KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+	    $(PYTHON_EXE) $$script build/layout/$$(basename $$script .py).gds || exit 1; \
+	done
+
+# doc/*.png are generated from build/layout, commit them after a layout change
+plots: layout
+	@for script in $(LAYOUT_SCRIPTS); do \
+	  cell=$$(basename $$script .py); \
+	  $(PYTHON_EXE) scripts/layout_png.py build/layout/$$cell.gds doc/$$cell.png || exit 1; \
+	done
+
 test:
 	$(PYTHON) -m pytest -q tests
 
@@ -18,7 +37,7 @@ test:
 convert: rtl
 	signoff sim signoff/weatherband.toml wakeup --corner tt
 
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
