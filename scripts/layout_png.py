@@ -27,11 +27,11 @@ def main():
     view.load_layout(args.gds, True)
     view.load_layer_props(layer_colours)
     view.max_hier()
-    view.zoom_fit()
 
-    box = view.box()
+    box = view.active_cellview().cell.dbbox()
+    box = box.enlarged(0.02 * box.width(), 0.02 * box.width())
     height = max(1, round(args.width * box.height() / box.width()))
-    view.save_image_with_options(args.png, args.width, height, 0, 0, 0, db.DBox(), False)
+    view.save_image_with_options(args.png, args.width, height, 0, 0, 0, box, False)
 
 
 if __name__ == "__main__":
