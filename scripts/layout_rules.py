@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-"""Latch-up reach (LU.b) and wide-metal spacing of an SG13G2 GDS, printed as name = number."""
+"""Latch-up reach (LU.b) and wide-metal spacing of an SG13G2 GDS, printed as name = number.
+
+With --netlist, every port of the top cell's subcircuit must also be a label on metal in the top cell."""
 
 import argparse
 import math
@@ -30,6 +32,10 @@ WIDE_SPACING = [
     ((67, 0), "m5_f", 10.0, 10.0, 0.6),
     ((134, 0), "tm2_br", 5.0, 50.0, 5.0),
 ]
+
+# metal layers and their drawing, pin and text purposes
+METALS = (8, 10, 30, 50, 67, 126, 134)
+LABEL_PURPOSES = (0, 2, 25)
 
 
 def load(path, top_name):
@@ -94,10 +100,44 @@ def wide_spacing(layout, top, layer, width, run, space):
     return pairs.polygons().merged().count()
 
 
+def subcircuit_ports(path, name):
+    try:
+        with open(path) as netlist:
+            lines = netlist.read().splitlines()
+    except OSError as error:
+        sys.exit(f"layout_rules: cannot read {path}: {error}")
+
+    for number, line in enumerate(lines):
+        words = line.split()
+        if len(words) < 2 or words[0].lower() != ".subckt" or words[1] != name:
+            continue
+        ports = words[2:]
+        for following in lines[number + 1:]:
+            if not following.startswith("+"):
+                break
+            ports += following[1:].split()
+        return [port for port in ports if "=" not in port]
+    sys.exit(f"layout_rules: no subcircuit {name} in {path}")
+
+
+def unlabelled_ports(layout, top, ports):
+    labels = set()
+    for layer in METALS:
+        for purpose in LABEL_PURPOSES:
+            index = layout.find_layer(layer, purpose)
+            if index is None:
+                continue
+            for shape in top.shapes(index).each():
+                if shape.is_text():
+                    labels.add(shape.text_string)
+    return len(set(ports) - labels)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds")
     parser.add_argument("--top", help="top cell, needed where the file has more than one")
+    parser.add_argument("--netlist", help="extracted netlist with a subcircuit of the top cell's name")
     args = parser.parse_args()
 
     layout, top = load(args.gds, args.top)
@@ -105,6 +145,9 @@ def main():
     figures = {"lu_b": latchup(layout, top)}
     for layer, name, width, run, space in WIDE_SPACING:
         figures[name] = wide_spacing(layout, top, layer, width, run, space)
+    if args.netlist:
+        ports = subcircuit_ports(args.netlist, top.name)
+        figures["unlabelled_ports"] = unlabelled_ports(layout, top, ports)
     figures["violations"] = sum(figures.values())
 
     for name, value in figures.items():

@@ -143,3 +143,42 @@ def test_missing_top_cell_fails(tmp_path):
     path = draw(tmp_path / "named.gds", substrate_tie(0, 0))
     assert run(path, "--top", "ramp_mirror").returncode != 0
     assert figures(path, "--top", "cell")["violations"] == 0
+
+
+def labelled(path, names):
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.cell("cell")
+    for number, name in enumerate(names):
+        cell.shapes(layout.layer(*METAL1)).insert(db.DBox(0, 3 * number, 2, 3 * number + 1))
+        cell.shapes(layout.layer(8, 2)).insert(db.DText(name, 1, 3 * number + 0.5))
+    layout.write(str(path))
+    return path
+
+
+def netlist(path, ports):
+    path.write_text("* extracted\n.subckt cell " + " ".join(ports[:2]) + "\n+ " + " ".join(ports[2:])
+                    + "\nX1 a b c d sg13_lv_pmos w=1u l=1u\n.ends cell\n")
+    return path
+
+
+def test_every_port_labelled(tmp_path):
+    gds = labelled(draw(tmp_path / "ports.gds", substrate_tie(0, 10)), ["A", "B", "VDD", "VSS"])
+    values = figures(gds, "--netlist", str(netlist(tmp_path / "cell.spice", ["A", "B", "VDD", "VSS"])))
+    assert values["unlabelled_ports"] == 0
+    assert values["violations"] == 0
+
+
+def test_unlabelled_port_counts(tmp_path):
+    gds = labelled(draw(tmp_path / "ports.gds", substrate_tie(0, 10)), ["A", "VDD", "VSS"])
+    values = figures(gds, "--netlist", str(netlist(tmp_path / "cell.spice", ["A", "B", "VDD", "VSS"])))
+    assert values["unlabelled_ports"] == 1
+    assert values["violations"] == 1
+
+
+def test_netlist_without_the_cell_fails(tmp_path):
+    gds = draw(tmp_path / "ports.gds", substrate_tie(0, 10))
+    other = tmp_path / "other.spice"
+    other.write_text(".subckt other A B\n.ends other\n")
+    assert run(gds, "--netlist", str(other)).returncode != 0
+    assert run(gds, "--netlist", str(tmp_path / "absent.spice")).returncode != 0
