@@ -29,3 +29,48 @@ Design failures met on the way:
 The first run of the whole ramp at ff_hot bent the held voltage by 2.5 mV at 4 ns, although the DC output resistance was above 2 Mohm. The mirror current fell by 1.3 % during the ramp because the IBIAS node moved by 3 mV with IRAMP through the cascode overlap capacitance, and the rppd made that node high-impedance. The gate capacitor on IBIAS brought the error of the full core_linearity sweep at ff_hot to 0.73 mV.
 
 Shorter cascodes (4 um wide) lowered the IRAMP capacitance but cost output resistance (0.37 % over 0.3 to 0.6 V) and helped the bend by only 0.1 mV, so they were not kept.
+
+## Layout
+
+The layout is drawn by layout/ramp_mirror.py with the kit's PCells and is written to build/layout/ramp_mirror.gds by `make layout`. `make plots` renders it to doc/ramp_mirror.png.
+
+![ramp_mirror layout](ramp_mirror.png)
+
+Every unit is drawn as two half devices (4 um wide, ng=1) in parallel, so the input unit and the limiter unit can share the centroid of the six ramp units. The mirror row and the cascode row hold 16 half devices each in the column order B B B A C B B B B B B C A B B B, where A is the input (XMI, XMCI), B the ramp branch (XMR1 to XMR6, XMCR1 to XMCR6) and C the limiter branch (XML, XMCL). All three branches have their centroid in the middle of the row. Each cascode sits directly above its mirror device, and the mirror drain runs straight up into the cascode source on Metal1. The column pitch is 2 um.
+
+Each row ends in a dummy half device on both sides (XMDM1, XMDM2, XMDC1, XMDC2), with gate, source and drain on VDDA. They are in the schematic as well, and LVS drops them as shorted devices.
+
+| item | placement |
+|---|---|
+| mirror row | y = 0 to 4 um, gates joined by a poly bar and the Metal2 gate line |
+| cascode row | y = 7.2 to 11.2 um, gates joined by a poly bar and the Metal2 IBIAS line |
+| xin, xramp, xlim | Metal2 tracks between the rows |
+| gate, IRAMP, IBLIM | Metal2 tracks above the cascode row |
+| XRB (rppd) | along the top inside the well, so its body terminal is VDDA as in the schematic |
+| XMCB | right of the rows |
+| power-down switches | right of XMCB, the NMOS outside the well with its own substrate tie |
+| VDDA | Metal1 bus on a well tie along the whole bottom edge |
+
+The gate net reaches the rppd and the top gate track through a Metal3 strap at the right end of the rows. IBIAS reaches the other end of the rppd through a Metal3 strap at the left end. All PMOS devices and the rppd share one NWell. Every port is labelled on metal in the top cell, IBIAS, IRAMP and IBLIM at the left edge.
+
+The cell is 56.6 um by 18.4 um (1042 um2), and Magic extracts 99 fF of wiring capacitance. DRC (zero errors) and LVS (match) pass. The body of the rppd is extracted as a node of its own with 4.4 fF to VDDA, which signoff ties to ground through 1e15 ohm. It does not touch the resistor's terminals.
+
+The block configuration signoff/ramp_mirror.toml judges the extracted netlist with benches/mirror_output.sp. The bench sweeps IRAMP from 0 to 0.6 V with IBLIM into an NMOS diode and prints the current change.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| IRAMP at 0 V, extracted | 60.13 uA | 60.09 uA | 60.20 uA |
+| change from 0 to 0.6 V, extracted (limit 0.5 %) | -0.181 % | -0.211 % | -0.201 % |
+| change from 0 to 0.6 V, schematic | -0.187 % | -0.217 % | -0.207 % |
+
+The extracted figures come from `signoff run signoff/ramp_mirror.toml` at commit bde92bb, and the schematic figures from `signoff sim ... --schematic` at the same commit. That run took 10.8 s of wall time and 21.9 s of CPU (19.4 s user, 2.4 s system) on this machine.
+
+The configuration also runs scripts/layout_rules.py on the GDS (LU.b, the wide-metal spacing rules and the port labels against the extracted netlist), which finds no violation. The planted fault tests/faults/ramp_mirror_no_substrate_tie.patch leaves out the substrate tie of the power-down NMOS, and layout_rules catches it (lu_b = 1).
+
+Failures met on the layout and its checks:
+
+The first DC sweep of mirror_output stopped at 0.6 V, and `meas ... at=0.6` found no point because the last step did not land on exactly 0.6 V. The sweep now runs to 0.65 V.
+
+A command bench in an analog configuration must name its cell and read $SIGNOFF_NETLIST, so signoff refused the first layout_rules bench. layout_rules.py now takes the extracted netlist and counts the subcircuit's ports that have no label in the GDS, which is a real check of the layout and satisfies that rule. Its row also ran at every corner until it was given `corners = ["tt"]` with a reason.
+
+The first PNG was square with the cell in a band across the middle, because the image size was taken from the viewport. layout_png.py now sizes the image from the top cell's box.
