@@ -63,7 +63,7 @@ The block configuration signoff/ramp_mirror.toml judges the extracted netlist wi
 | change from 0 to 0.6 V, extracted (limit 0.5 %) | -0.181 % | -0.211 % | -0.201 % |
 | change from 0 to 0.6 V, schematic | -0.187 % | -0.217 % | -0.207 % |
 
-The extracted figures come from `signoff run signoff/ramp_mirror.toml` at commit bde92bb, and the schematic figures from `signoff sim ... --schematic` at the same commit. That run took 10.8 s of wall time and 21.9 s of CPU (19.4 s user, 2.4 s system) on this machine.
+The extracted figures come from `signoff run signoff/ramp_mirror.toml` in a fresh clone of commit 150146b after `make layout`, and the schematic figures from `signoff sim signoff/ramp_mirror.toml mirror_output --schematic` at bde92bb, whose circuit and bench are the same. That run took 9.3 s of wall time and 21.7 s of CPU (19.7 s user, 2.1 s system) on 8 cores.
 
 The configuration also runs scripts/layout_rules.py on the GDS (LU.b, the wide-metal spacing rules and the port labels against the extracted netlist), which finds no violation. The planted fault tests/faults/ramp_mirror_no_substrate_tie.patch leaves out the substrate tie of the power-down NMOS, and layout_rules catches it (lu_b = 1).
 
