@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
-"""Latch-up reach (LU.b) and wide-metal spacing of an SG13G2 GDS, printed as name = number.
-
-With --netlist, every port of the top cell's subcircuit must also be a label on metal in the top cell."""
+"""Latch-up reach (LU.b) and wide-metal spacing of an SG13G2 GDS, printed as name = number."""
 
 import argparse
 import math
@@ -137,7 +135,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds")
     parser.add_argument("--top", help="top cell, needed where the file has more than one")
-    parser.add_argument("--netlist", help="extracted netlist with a subcircuit of the top cell's name")
+    parser.add_argument("--netlist", help="extracted netlist whose top-cell subcircuit ports must be labelled on metal")
     args = parser.parse_args()
 
     layout, top = load(args.gds, args.top)
