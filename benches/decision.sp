@@ -45,8 +45,8 @@ Cinn inn 0 8f
 .control
 set num_threads=1
 save v(top) v(inn) v(comp) v(clkc) v(vdda)
-let lo = -0.02
-let hi = 0.02
+let lo = -0.016
+let hi = 0.016
 let slope = 0
 let first_top = 0
 let first_delta = 0
@@ -57,9 +57,10 @@ let up_ns = 0
 let down_ns = 0
 let found = 0
 
-* bisect the trip point on the plate reference, to 20 uV at TOP
+* bisect the trip point on the plate reference, about 7 mV either way at TOP, to 15 uV
+* a trip point outside that range leaves one decision unflipped, which fails the bench.
 * the first two steps give the gain from the reference to TOP.
-foreach step 1 2 3 4 5 6 7 8 9 10 11
+foreach step 1 2 3 4 5 6 7 8 9 10
   let mid = (lo + hi) / 2
   alterparam delta = $&mid
   reset

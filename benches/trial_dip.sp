@@ -16,14 +16,15 @@ XSQ sq sqsrc vdda 0 sg13g2_inv_1
 VARM armsrc 0 0
 XBARM arm armsrc vdda 0 sg13g2_buf_2
 
-* frame reset, then bit 9 returns at 40 ns while bit 8 is set through its delay cell as in
+* frame reset, then bit 9 returns at 40 ns while bit 8 is set through its delay cells as in
 * weatherband_analog, or bit8_delay later
 VRST rstsrc 0 pwl(0 {vdd} 10n {vdd} 10.05n 0)
 XBRST rst rstsrc vdda 0 sg13g2_buf_2
 VB9 b9src 0 pwl(0 {vdd} 40n {vdd} 40.05n 0)
 VB8 b8src 0 pwl(0 0 {40n+bit8_delay} 0 {40.05n+bit8_delay} {vdd})
 XBB9 b9 b9src vdda 0 sg13g2_buf_2
-XBB8 b8 b8src vdda 0 sg13g2_dlygate4sd3_1
+XBB8 b8d b8src vdda 0 sg13g2_dlygate4sd3_1
+XDB8 b8 b8d vdda 0 sg13g2_dlygate4sd3_1
 
 * the array, its copy on INN and the comparator as in weatherband_analog
 XMIRROR ibias iramp iblim pd vdda 0 ramp_mirror

@@ -23,7 +23,8 @@ Xbuf_clkc CLKC_A CLKC VDDD VSSD sg13g2_buf_2
 Xbuf_b9 B9_A B9 VDDD VSSD sg13g2_buf_2
 * bit 8's pull-down waits for a rejected bit 9 to return on the same edge, so TOP stays
 * above VSSA and the reset switch does not conduct
-Xbuf_b8 B8_A B8 VDDD VSSD sg13g2_dlygate4sd3_1
+Xbuf_b8 B8_D B8 VDDD VSSD sg13g2_dlygate4sd3_1
+Xdly_b8 B8_A B8_D VDDD VSSD sg13g2_dlygate4sd3_1 $ one cell left 0.36 ns at ff_hot, as long as bit 9's rise
 Xbuf_b7 B7_A B7 VDDD VSSD sg13g2_buf_2
 Xbuf_b6 B6_A B6 VDDD VSSD sg13g2_buf_2
 Xbuf_b5 B5_A B5 VDDD VSSD sg13g2_buf_2

@@ -13,7 +13,9 @@ The capacitor DAC is a 5+5-bit split array of cap_cmim units with a bridge capac
 | VDDA | supply | not used inside the array |
 | VSSA | supply | ground of the drivers and of the LSB dummy unit |
 
-A bit input high pulls that bit's bottom plate to VSSA, and a bit input low ties it to VREF. All bottom plates sit at VREF during reset and ramp, so the SAR search is subtractive: a trial on bit k moves TOP down by VREF * 2^k / 1024 of the array.
+A bit input high pulls that bit's bottom plate to VSSA, and a bit input low ties it to VREF. Through reset and ramp every bottom plate sits at VREF except bit 9's, which the controller holds at VSSA. Bit 9 is then decided without a trial, on the held voltage against INN at VREF/2, and a rejected bit 9 returns its plate to VREF, which lifts TOP by VREF/2 of the array. Each later trial on bit k moves TOP down by VREF * 2^k / 1024 of the array, so TOP stays at or above VSSA through the whole search and ends within one LSB above INN.
+
+INN's reference is a second instance of this block (Xinn_array in weatherband_analog) with bits 8 to 0 held low. Its bit 9 input is RST through a kit delay cell, so its bit 9 plate moves from VSSA to VREF about 0.5 ns after the reset switches of TOP and INN have opened, and INN settles at VREF/2 of the same capacitor ratio as bit 9 of the array. A mismatch between the two ratios shifts every code alike and is left untrimmed.
 
 ## Array
 
@@ -35,7 +37,7 @@ The schematic carries plain capacitors for the routing, each marked as a wire es
 
 ## Drivers
 
-Each bottom plate has an inverter between VREF and VSSA whose input is the bit from a sg13g2_buf_2 at VDDA level. The pull-up is a PMOS with source and well at VREF, so its gate drive is only 0.6 V. The pull-up width is 1.25 um per unit (20 um for bit 9 and 10 um for bit 4), set by the settling of a rejected bit 9 at ss_cold. The pull-down is an NMOS of a quarter of that width with the full VDDA gate drive. With a bit input high the PMOS sees +0.6 V of gate-source voltage and is far off. With all bits low the only current from VREF is the leakage of the pull-downs.
+Each bottom plate has an inverter between VREF and VSSA whose input is the bit from a sg13g2_buf_2 at VDDA level, except bit 8, which comes through two sg13g2_dlygate4sd3_1 cells (see the dip on the bit 9 return below). The pull-up is a PMOS with source and well at VREF, so its gate drive is only 0.6 V. The pull-up width is 1.25 um per unit (20 um for bit 9 and 10 um for bit 4), set by the settling of a rejected bit 9 at ss_cold. The pull-down is an NMOS of a quarter of that width with the full VDDA gate drive. With a bit input high the PMOS sees +0.6 V of gate-source voltage and is far off. With all bits low the only current from VREF is the leakage of the pull-downs.
 
 ## Results
 
@@ -63,3 +65,5 @@ The array adds no junction to TOP, so the TOP leakage of the block is the compar
 - The bridge node wire estimate sets the bridge size. If extraction gives a different bridge-node capacitance, the bridge must be resized to (32 units + bridge-node parasitic) / 31, or the LSB array gains or loses about 0.06 LSB per fF.
 - Weights taken as voltage steps on a floating TOP read bit 9 up to 0.6 LSB low at ff_hot. The bit 9 step takes TOP to -0.3 V, where the comparator's input pair starts to invert and its gate capacitance grows. This does not affect the code, because every decision is taken with TOP at the comparator threshold, so the testbench now measures the weights as charge into a held TOP.
 - With the default ngspice tolerances the charge-based weights of the small bits were off by up to 2 %, because the charge tolerance (10 fC) is larger than the 0.3 fC of one LSB. The testbench sets reltol=1e-5, chgtol=1e-17 and abstol=1e-14. A tighter abstol of 1e-15 stopped the tt run with a timestep too small on the current of the holding source.
+- With bit 9 idling set, a rejected bit 9 returns its plate to VREF on the same clock edge that sets bit 8. Bit 8's pull-down (2.5 um NMOS at full gate drive) is faster than bit 9's pull-up (20 um PMOS at 0.6 V), so with an empty hold TOP first fell to -0.23 V at ff_hot and -0.24 V at tt, both at 85 C, and the reset switch on TOP conducted. Bit 8 now passes two kit delay cells, 0.7 ns at ff_hot, longer than bit 9's rise to 90 % (0.26 ns at ff_hot, 85 C). TOP then dips only by the gate feedthrough of bit 9's driver, about -50 mV for 0.1 ns, and the charge moved on that edge fell from hundreds of aC to -0.52, 0.26 and 0.10 aC at ff_hot, ss_cold and tt (trial_dip at 85 C). One delay cell (0.36 ns at ff_hot) left 2.3 aC against the 2.5 aC budget, because bit 8 then started just as bit 9 reached 90 %.
+
