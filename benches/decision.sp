@@ -1,7 +1,7 @@
-decision: comparator decision near INN's level on the real array, with its offset and bit 9's decision point
+decision: comparator decision near INN's level on the real array, bit 9's decision point and the codes it gives
 
 .option method=gear reltol=1e-5
-.param delta=0 top_step=4n inn_step=4n
+.param delta=0 top_step=4n inn_step=4n per=0.5n carrier=0
 
 VDDA vdda 0 {vdd}
 Vref vref_source 0 {vref}
@@ -13,10 +13,11 @@ I1 ibias 0 {ibias}
 VPD pdsrc 0 0
 XBPD pd pdsrc vdda 0 sg13g2_buf_2
 
-* no carrier, the edge core only holds TOP
-VSQ sqsrc 0 {vdd}
-XSQ sq sqsrc vdda 0 sg13g2_inv_1
-VARM armsrc 0 0
+* carrier with real edges for the two ramps, off for the decisions
+VSQ sqsrc 0 pulse(0 {vdd*carrier} 4.2n 25p 25p {per/2-25p} {per})
+XSQ1 sqb sqsrc vdda 0 sg13g2_inv_1
+XSQ2 sq sqb vdda 0 sg13g2_inv_1
+VARM armsrc 0 pwl(0 0 4n 0 4.04n {vdd*carrier})
 XBARM arm armsrc vdda 0 sg13g2_buf_2
 
 * reset until 3 ns, then bit 9's plate of each array steps to its reference
@@ -45,8 +46,8 @@ Cinn inn 0 8f
 .control
 set num_threads=1
 save v(top) v(inn) v(comp) v(clkc) v(vdda)
-let lo = -0.016
-let hi = 0.016
+let lo = -0.056
+let hi = 0.056
 let slope = 0
 let first_top = 0
 let first_delta = 0
@@ -57,10 +58,10 @@ let up_ns = 0
 let down_ns = 0
 let found = 0
 
-* bisect the trip point on the plate reference, about 7 mV either way at TOP, to 15 uV
+* bisect the trip point on the plate reference, about 25 mV either way at TOP, to 12 uV
 * a trip point outside that range leaves one decision unflipped, which fails the bench.
 * the first two steps give the gain from the reference to TOP.
-foreach step 1 2 3 4 5 6 7 8 9 10
+foreach step 1 2 3 4 5 6 7 8 9 10 11 12
   let mid = (lo + hi) / 2
   alterparam delta = $&mid
   reset
@@ -126,7 +127,36 @@ foreach way 1 -1
   destroy all
 end
 
+* held voltages of the shortest and longest period, bit 9's plate left at VSSA
+* the codes follow from the decision point and the LSB of INN's level over 512.
+alterparam delta = $&trip
+alterparam top_step = 100n
+alterparam inn_step = 4n
+alterparam carrier = 1
+let held_short = 0
+let held_long = 0
+foreach p 0.5e-9 4e-9
+  alterparam per = $p
+  reset
+  let tstop = 6e-9 + 6 * $p
+  tran 20p $&tstop
+  let half = 0.5 * v(vdda)[0]
+  meas tran t_edge2 when v(xcore.g2)=$&half rise=1
+  let t_held = t_edge2 + 0.5e-9
+  meas tran held find v(top) at=$&t_held
+  if $p < 1e-9
+    let held_short = held
+  else
+    let held_long = held
+  end
+  destroy all
+end
+let code_short = 512 * (1 + (held_short - decision_point_mv / 1000) / (inn_mv / 1000))
+let code_long = 512 * (1 + (held_long - decision_point_mv / 1000) / (inn_mv / 1000))
+
 echo "offset_mv = $&offset_mv"
+echo "code_short = $&code_short"
+echo "code_long = $&code_long"
 echo "decision_point_mv = $&decision_point_mv"
 echo "inn_mv = $&inn_mv"
 echo "plate_gain = $&slope"

@@ -140,7 +140,8 @@ The first whole circuit and its runs were read again, and the change of plan tha
 through by reading the specification, the plan and the first-cut circuits. Cases 11, 13 and 14 come from
 runs of the landed circuits, the others from working the case by hand. The change keeps TOP at or above
 VSSA through the search, so the bootstrapped reset switch tried for case 3 is dropped. Except for case 14,
-the fixes below are not in the circuits yet, and their rows stay on the pending list until they are.
+the fixes below were not in the circuits when the review was made. The last column says where each one
+now stands.
 
 .. list-table::
    :header-rows: 1
@@ -158,8 +159,8 @@ the fixes below are not in the circuits yet, and their rows stay on the pending 
      - serious
      - Bit 9's plate sits at VSSA through reset and ramp, bit 9 is decided on the held voltage against INN
        raised to VREF/2, and a rejected bit 9 lifts TOP by VREF/2. TOP then never goes below VSSA.
-     - droop_negative_trial at 85 C on every corner, on the edge that now takes TOP lowest; transfer at
-       every corner. Not built yet.
+     - droop_negative_trial (bench trial_dip) at 85 C on every corner, on the edge that now takes TOP
+       lowest; transfer at every corner. Built: B idles with bit 9 set and INN steps to VREF/2.
    * - 12
      - With the threshold at INN, every code moves by 512 (C_TOP - C_INN) / C_INN. INN lacks about 18 fF of
        wire load and M2's terminal, about 21 LSB, which no block bench that the model reads can see.
@@ -167,7 +168,9 @@ the fixes below are not in the circuits yet, and their rows stay on the pending 
      - INN copies TOP's whole load (M2 dummy, wire, later the extracted route), opens from the same reset
        node, and steps its half array on its own edge after TOP's switch is open. The model reads the
        decision point of bit 9, bisected on the real array, TOP's load, INN and the comparator.
-     - agreement, and the decision-point bench at every corner and sample. Not built yet.
+     - agreement, and the decision-point bench at every corner and sample. INN's copy is built (a second
+       cap_dac, XMRN and XM2N in edge_core, the wire estimate), and the bench decision prints the
+       decision point over five samples. The extracted route and agreement are not built yet.
    * - 13
      - At ss, 1.08 V, 85 C the pulse narrower gives no pulse when SQ comes through a kit NAND gate with
        edges of about 150 ps (17 mV peak), while the timing bench, whose SQ comes through an inverter,
@@ -192,17 +195,19 @@ the fixes below are not in the circuits yet, and their rows stay on the pending 
      - minor
      - The decision time is measured with INP on the real array and INN on its own network, and a missing
        decision fails the bench.
-     - a comparator row at every corner and at ss, 1.08 V, 85 C. Not built yet.
+     - comparator_decision at every corner and comparator_decision_hot at ss, 1.08 V, 85 C, five
+       samples each (bench decision).
    * - 16
      - On the edge where a rejected bit 9 returns to VREF and bit 8 is tried, bit 8's pull-down is faster
        than bit 9's pull-up, so TOP dips to about -0.13 V at ss_cold with an empty hold.
      - minor
      - The dip is budgeted as charge through the real drivers at 85 C, and bit 8's pull-down may wait for
        bit 9's return where the charge needs it.
-     - droop_negative_trial on exactly this edge. Not built yet.
+     - droop_negative_trial on exactly this edge. With both edges at once TOP fell to -0.23 V at ff_hot
+       and 85 C, so bit 8 now passes two kit delay cells (0.7 ns at ff_hot) and waits on every edge.
    * - 17
      - The controller clears B to 0 in three places, and the planted reset fault deletes one of those lines,
        so the new idle value breaks both the search and the fault.
      - minor
      - B idles with bit 9 set in all three places, and the fault patch is made again on the new code.
-     - reset and its fault; transfer. Not built yet.
+     - reset and its fault (made again on the new code); transfer.

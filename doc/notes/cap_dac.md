@@ -65,5 +65,5 @@ The array adds no junction to TOP, so the TOP leakage of the block is the compar
 - The bridge node wire estimate sets the bridge size. If extraction gives a different bridge-node capacitance, the bridge must be resized to (32 units + bridge-node parasitic) / 31, or the LSB array gains or loses about 0.06 LSB per fF.
 - Weights taken as voltage steps on a floating TOP read bit 9 up to 0.6 LSB low at ff_hot. The bit 9 step takes TOP to -0.3 V, where the comparator's input pair starts to invert and its gate capacitance grows. This does not affect the code, because every decision is taken with TOP at the comparator threshold, so the testbench now measures the weights as charge into a held TOP.
 - With the default ngspice tolerances the charge-based weights of the small bits were off by up to 2 %, because the charge tolerance (10 fC) is larger than the 0.3 fC of one LSB. The testbench sets reltol=1e-5, chgtol=1e-17 and abstol=1e-14. A tighter abstol of 1e-15 stopped the tt run with a timestep too small on the current of the holding source.
-- With bit 9 idling set, a rejected bit 9 returns its plate to VREF on the same clock edge that sets bit 8. Bit 8's pull-down (2.5 um NMOS at full gate drive) is faster than bit 9's pull-up (20 um PMOS at 0.6 V), so with an empty hold TOP first fell to -0.23 V at ff_hot and -0.24 V at tt, both at 85 C, and the reset switch on TOP conducted. Bit 8 now passes two kit delay cells, 0.7 ns at ff_hot, longer than bit 9's rise to 90 % (0.26 ns at ff_hot, 85 C). TOP then dips only by the gate feedthrough of bit 9's driver, about -50 mV for 0.1 ns, and the charge moved on that edge fell from hundreds of aC to -0.52, 0.26 and 0.10 aC at ff_hot, ss_cold and tt (trial_dip at 85 C). One delay cell (0.36 ns at ff_hot) left 2.3 aC against the 2.5 aC budget, because bit 8 then started just as bit 9 reached 90 %.
+- With bit 9 idling set, a rejected bit 9 returns its plate to VREF on the same clock edge that sets bit 8. Bit 8's pull-down (2.5 um NMOS at full gate drive) is faster than bit 9's pull-up (20 um PMOS at 0.6 V), so with an empty hold TOP first fell to -0.23 V at ff_hot and -0.24 V at tt, both at 85 C, and the reset switch on TOP conducted. Bit 8 now passes two kit delay cells, 0.7 ns at ff_hot, longer than bit 9's rise to 90 % (0.26 ns at ff_hot, 85 C). TOP then dips only by the gate feedthrough of bit 9's driver, about -50 mV for 0.1 ns, and the charge moved on that edge fell from hundreds of aC to -0.52, 0.26 and 0.10 aC at ff_hot, ss_cold and tt (trial_dip at 85 C). One delay cell (0.36 ns at ff_hot) left 2.3 aC against the 2.5 aC budget, because bit 8 then started just as bit 9 reached 90 %. At ss_cold (-40 C) bit 9's pull-up is slower than the two cells, and the transfer run still takes TOP to -0.15 V on that edge for a few ns. The channel and junction leakage at -40 C is several decades below its 85 C value, so that dip moves no measurable charge, and droop_negative_trial judges the edge at 85 C on every corner.
 
