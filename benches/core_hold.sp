@@ -18,13 +18,13 @@ VRST rstsrc 0 pwl(0 {vdd} 0.6n {vdd} 0.64n 0)
 XBRST rst rstsrc vdda 0 sg13g2_buf_2
 
 * ramp current from a poly resistor, about 60 ua into the dump level
-XRI vdda iramp 0 rppd w=0.5u l=36u b=0
+XRI vdda iramp 0 rppd w=0.5u l=16u b=0
 XCORE sq arm rst iramp top edge1 edge2 pd vdda 0 edge_core
 XCT top 0 cap_cmim w=20u l=20u
 XBE1 edge1_out edge1 vdda 0 sg13g2_buf_2
 XBE2 edge2_out edge2 vdda 0 sg13g2_buf_2
 
-.tran 5p 6n
+.tran 5p 8n
 
 .control
 set num_threads=1
