@@ -32,6 +32,69 @@ The held voltage is the ramp current times the period plus a constant offset, se
 
 These figures are from the schematic with the real cap_dac and comparator on TOP. The arm_sweep values are the deck's own reduction in the `make review` run of commit 0397019. The tt and ss_cold droop decks used .temp 85.
 
+## Layout
+
+The layout is drawn by layout/edge_core.py with the kit's PCells and written to build/layout/edge_core.gds by `make layout`. `make plots` renders it to doc/edge_core.png.
+
+![edge_core layout](edge_core.png)
+
+The core is one row of cells, 155 um by 12.6 um, with an LVS area of 1963 um2. VSSA runs on a Metal1 rail along the bottom and VDDA along the top, 10.9 um apart. Every NMOS hangs from a common line 4.8 um above VSSA and every PMOS stands 0.7 um above that line, in one NWell band for the whole row, so gate contacts and cell pins all sit in the 0.7 um gap between them. An inverter whose finger would exceed 4 um (NMOS) or 5 um (PMOS) is drawn with more fingers at the same total width, for example XDG2 with four. The latch, the flop and the detector are each one KLayout cell that is placed as often as the schematic uses it. Inside them the nets run on Metal2 tracks that Metal3 columns reach from the pins. At the top level every net has its own Metal4 track (the table NETS in the script) with a Metal3 column at each pin, and the inverter chains are joined by short Metal1 links (the table JUMPERS).
+
+| part | placement, left to right |
+|---|---|
+| input buffers | XISQ1, XISQ2, XICK1, XICK2, XIAR1, XIAR2, XNRS, XIRS |
+| ARM path | XSYA, XSYB, XRTM, XRTS |
+| first edge | XDT1, XNG1, XIG1, XIE1, XOE1 |
+| second enable | XEN1 to XEN8 |
+| narrower | XDL1, XDL2, XPW1 to XPW3, XNP, XIP (the schematic of 129dea5) |
+| second edge | XDT2, XIE2, XOE2, XIG2, XJG2, XKG2, XDG2, XIH2 |
+| switches | XMD1, XM1, XM2, XMD2, then XMRM, XMRS and XRD |
+
+The two detectors, the delay line and the enable chain are the same cells in the same orientation, so their delays track. XMD1, XM1, XM2 and XMD2 are mirrored about one centre line. Their strips are joined by Metal2 buses over the devices, one height per net (IRAMP, dump, mid, TOP), and their gates are contacted below each device. TOP is the middle strip of XM2 and one Metal2 bus of 4.6 um to the drain of XMRS. XMRS is the thick-oxide device, and its gate contact is placed above its channel inside the PCell's oxide marker. XRD lies along the row to the right of the reset switches. Ten tap cells (a ptap1 on VSSA and a 1 um ntap1 on VDDA) are spread along the row, and layout_rules reports lu_b = 0.
+
+Magic extracts 263 fF of wiring capacitance in all (edge_core.wiring_fF, `signoff run signoff/edge_core.toml` at f738307 plus the layout_rules bench). About 3.0 fF of it lands on TOP, and the INN network must copy it.
+
+| TOP to | fF |
+|---|---|
+| mid | 1.54 |
+| VSSA | 0.53 |
+| VDDA | 0.29 |
+| rsw | 0.19 |
+| dump | 0.17 |
+| g2 | 0.17 |
+| IRAMP | 0.05 |
+| g2b | 0.04 |
+| total | 2.98 |
+
+Most of the coupling to mid is the middle strip of XM2 between its two outer strips. The largest wire loads elsewhere are ckb (55 fF), ck (47 fF), rn (44 fF), rsw (30 fF) and sqi (19 fF), because the clock pair, the reset and the detector input run most of the row's length.
+
+`signoff run signoff/edge_core.toml` passes DRC, LVS (167 devices, 79 nets), extraction, the held-voltage row and layout_rules. The row is held_mv of core_hold, the voltage on a 20 um by 20 um cap_cmim 0.5 ns after EDGE2 for one 1 ns period, with the ramp current from an rppd of 16 um by 0.5 um. The whole run took 11.3 s of wall time and 45.2 s of CPU (43.0 s user, 2.2 s system).
+
+| figure | bench | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| held_mv, extracted | core_hold | 106.0 | 67.0 | 166.2 |
+| held_mv, schematic | core_hold | 111.2 | 68.9 | 171.4 |
+
+### Extracted core in the whole bench
+
+The extracted core was checked in a scratch copy of signoff/weatherband.toml with the edge core's `layout` key (`signoff sim ... --corner CORNER`, layout of f738307). It does not yet meet the rows that the schematic meets.
+
+| figure | bench | corner | extracted | schematic |
+|---|---|---|---|---|
+| error_mv | core_linearity | tt | 2.65 | 0.18 |
+| pulse_ps | core_timing | tt | 83.5 | 101.0 |
+| enable_early_margin_ps | core_timing | tt | 198.1 | 103.1 |
+| enable_late_margin_ps | core_timing | tt | 214.4 | 296.6 |
+| g2_edge_ps | core_timing | tt | 24.0 | 29.6 |
+| pulse_ps | core_timing | ff_hot | 56.8 | |
+| enable_early_margin_ps | core_timing | ff_hot | 142.9 | |
+| enable_late_margin_ps | core_timing | ff_hot | 300.0 | |
+| core_timing at ss_cold | core_timing | ss_cold | no first edge | |
+
+core_linearity took 6 min 12 s of CPU extracted and 6 min 32 s on the schematic at tt. core_timing took 16 s either way.
+
+At tt every held value of the extracted core is 8.9 mV below the schematic's from 1 to 4 ns, but 13.0 mV below at 0.5 ns, and that bend gives the 2.65 mV. At 2.0 GHz the retimer output en1 rises at 2.94 ns, while SQ is high (the buffered SQ falls at 3.14 ns), so the first detector fires 134 ps after en1 rather than on an SQ edge. In the schematic en1 rises 134 ps before the SQ edge. The clock pair and the retimer latches are slowed by their wire loads (ck and ckb about 50 fF each on the 1.5 um by 3 um buffers), which move en1 about 210 ps later. At ss_cold en1 never rises within the 5 ns of core_timing, so the ARM path loses data as the first latches did. At ff_hot the narrowed pulse is 56.8 ps against the 60 ps row. The clock buffers, the latches and the narrower need to be resized, or the clock and sqi wiring shortened, before the layout key can go into signoff/weatherband.toml.
+
 Design failures met on the way:
 
 The first transmission-gate latches of the ARM path lost data at ss_cold and 2.0 GHz. The slave latch was opened for only about 200 ps and its minimum-size gates could not flip the output in that time, so the feedback restored the old value and the first edge arrived cycles late. The latches were widened and given their own clock buffers, and the retimer now runs on the undelayed clock pair.
@@ -53,3 +116,14 @@ The M2 gate edge is 24 to 40 ps against 20 ps. A larger final driver made it slo
 A first fix of the reset leak was simulated and is not part of the design. The reset path became TOP to a thick-oxide switch in series with a thin-oxide switch to VSSA, and after RST fell the thick-oxide gate was tied to TOP through a small transmission gate while the middle node went to VDDA, so the thick-oxide switch sat at zero gate-source voltage above and below VSSA. One bit 9 trial then moved 17.5 aC at ff_hot and 7.8 aC at tt (droop bench with the trial charge integrated from the current into TOP), and core_linearity and the tt transfer still met their rows. The rest of the leak is the source junction of the switch, forward-biased at -0.3 V, at about 45 pA per um of width. The timing bench then stopped with a time step too small shortly before the end of every run, at every corner, so the change was held back until that is understood. Because the remaining leak is a junction that any switch on TOP carries, the fix is dropped. The search is to keep TOP at or above VSSA instead, with bit 9 decided against INN at VREF/2, so no junction on TOP is forward-biased.
 
 At ss process, 1.08 V and 85 C (the droop row's temperature at the ss_cold corner) the second detector does not fire on a 2.0 GHz carrier, so droop has no 0.5 ns hold there. At 250 MHz the same run holds normally. The pulse narrower and the enable delay have not yet been checked at that crossing.
+
+Failures met on the layout:
+
+The first DRC found Metal1 notches of 0.025 um in every NAND and NOR gate, because the output pad sat between the two strips of the output jog. The pad now sits on the PMOS output strip.
+
+The pSD of the four switch PMOS, drawn 0.6 um apart, left gaps of 0.24 um (pSD.b, 0.31 um). One pSD box now covers all four.
+
+The internal node of the series stack with 0.5 um fingers was a Metal1 strip of 0.08 um2 (M1.d, 0.09 um2). The strip is lengthened by 0.2 um towards VSSA.
+
+core_hold at ss_cold first found no EDGE2, because the extracted core took its first edge one period later than the schematic and the second edge came after the end of the 6 ns run. The run is now 8 ns long.
+
