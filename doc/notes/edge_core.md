@@ -46,13 +46,15 @@ The core is one row of cells, 155 um by 12.6 um, with an LVS area of 1963 um2. V
 | ARM path | XSYA, XSYB, XRTM, XRTS |
 | first edge | XDT1, XNG1, XIG1, XIE1, XOE1 |
 | second enable | XEN1 to XEN8 |
-| narrower | XDL1, XDL2, XPW1 to XPW3, XNP, XIP (the schematic of 129dea5) |
+| narrower | XDL1, XDL2, XPW1 to XPW3, XNP, XIP |
 | second edge | XDT2, XIE2, XOE2, XIG2, XJG2, XKG2, XDG2, XIH2 |
 | switches | XMD1, XM1, XM2, XMD2, then XMRM, XMRS and XRD |
 
+The narrower is the one of 129dea5. The self-timed narrower of 29faf73 (XPS1, XPS2, XMWP, XRW, XCW, XMWN) is not drawn yet, and its cap_cmim needs a top-plate strap on TopMetal1 and via stacks to Metal5 that the Metal4 tracks over the narrower leave no room for as placed.
+
 The two detectors, the delay line and the enable chain are the same cells in the same orientation, so their delays track. XMD1, XM1, XM2 and XMD2 are mirrored about one centre line. Their strips are joined by Metal2 buses over the devices, one height per net (IRAMP, dump, mid, TOP), and their gates are contacted below each device. TOP is the middle strip of XM2 and one Metal2 bus of 4.6 um to the drain of XMRS. XMRS is the thick-oxide device, and its gate contact is placed above its channel inside the PCell's oxide marker. XRD lies along the row to the right of the reset switches. Ten tap cells (a ptap1 on VSSA and a 1 um ntap1 on VDDA) are spread along the row, and layout_rules reports lu_b = 0.
 
-Magic extracts 263 fF of wiring capacitance in all (edge_core.wiring_fF, `signoff run signoff/edge_core.toml` at f738307 plus the layout_rules bench). About 3.0 fF of it lands on TOP, and the INN network must copy it.
+Magic extracts 263 fF of wiring capacitance in all (edge_core.wiring_fF, `signoff run signoff/edge_core.toml` at fec02e7). About 3.0 fF of it lands on TOP, and the INN network must copy it.
 
 | TOP to | fF |
 |---|---|
@@ -68,7 +70,7 @@ Magic extracts 263 fF of wiring capacitance in all (edge_core.wiring_fF, `signof
 
 Most of the coupling to mid is the middle strip of XM2 between its two outer strips. The largest wire loads elsewhere are ckb (55 fF), ck (47 fF), rn (44 fF), rsw (30 fF) and sqi (19 fF), because the clock pair, the reset and the detector input run most of the row's length.
 
-`signoff run signoff/edge_core.toml` passes DRC, LVS (167 devices, 79 nets), extraction, the held-voltage row and layout_rules. The row is held_mv of core_hold, the voltage on a 20 um by 20 um cap_cmim 0.5 ns after EDGE2 for one 1 ns period, with the ramp current from an rppd of 16 um by 0.5 um. The whole run took 11.3 s of wall time and 45.2 s of CPU (43.0 s user, 2.2 s system).
+`signoff run signoff/edge_core.toml` passes DRC, LVS (167 devices, 79 nets), extraction, the held-voltage row and layout_rules. The row is held_mv of core_hold, the voltage on a 20 um by 20 um cap_cmim 0.5 ns after EDGE2 for one 1 ns period, with the ramp current from an rppd of 16 um by 0.5 um. The run at fec02e7 took 14.7 s of wall time and 40.6 s of CPU (38.3 s user, 2.3 s system) on 8 cores.
 
 | figure | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
