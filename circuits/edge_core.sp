@@ -28,11 +28,15 @@ XOE1 e1b EDGE1 VDDA VSSA edge_core_inv wn=1u wp=2u
 * delay line and pulse narrower
 XDL1 sqi dl1 VDDA VSSA edge_core_inv wn=0.5u wp=1u l=0.2u
 XDL2 dl1 dl2 VDDA VSSA edge_core_inv wn=0.5u wp=1u l=0.2u
-* sizes chosen for the smallest spread of the pulse width over the corners
-XPW1 dl2 pw1 VDDA VSSA edge_core_inv wn=1.2u wp=3u
-XPW2 pw1 pw2 VDDA VSSA edge_core_inv wn=1.2u wp=3u
-XPW3 pw2 pw3 VDDA VSSA edge_core_inv wn=1.2u wp=3u
-XNP dl2 pw3 pulseb VDDA VSSA edge_core_nand2 wn=2u wp=3u
+* one-shot, its width set by xrw and xcw and not by the edge of sq
+XPS1 dl2 ps1 VDDA VSSA edge_core_inv wn=2u wp=2u $ strong pull-down keeps the low time of ps1 at 40 % duty
+XPS2 ps1 ps2 VDDA VSSA edge_core_inv wn=1u wp=2u
+XMWP rw ps1 VDDA VDDA sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ on-resistance well below xrw
+XRW rw rc VSSA rppd w=0.5u l=8u b=0 $ sets the pulse width with xcw
+XCW rc VSSA cap_cmim w=1.5u l=1.5u
+XMWN rc ps1 VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ clears rc while sq is low
+XPW1 rc pw1 VDDA VSSA edge_core_inv wn=2u wp=4u $ ends the pulse well before ps2 falls at ss
+XNP ps2 pw1 pulseb VDDA VSSA edge_core_nand2 wn=1.5u wp=2u
 XIP pulseb pulse VDDA VSSA edge_core_inv wn=1u wp=2u
 
 * second enable, same cells as the delay line
