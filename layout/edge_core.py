@@ -14,6 +14,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 
 ACTIV, POLY, CONT = (1, 0), (5, 0), (6, 0)
 M1, V1, M2, V2, M3, V3, M4 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0)
+V4, M5, TV1, TM1 = (66, 0), (67, 0), (125, 0), (126, 0)
 NWELL, PSD = (31, 0), (14, 0)
 PIN = {M1: (8, 2), M2: (10, 2), M3: (30, 2), M4: (50, 2)}
 
@@ -261,6 +262,70 @@ def pdev(wp, l):
     return block
 
 
+def ndev(wn):
+    """One NMOS to VSSA, drain leaves upwards into the empty PMOS row."""
+    block = Block(f"edge_core_ndev_{wn:g}".replace(".", "p"))
+    cell = block.cell
+    n = Device(cell, "n", 0.0, wn, 0.13)
+    rail(cell, n, 1)
+    strip_to(cell, n, 0, GAP + 1.3)
+    m1_pad(cell, n.centre(0), GAP + 1.15)
+
+    (left, right), = n.fingers
+    box(cell, POLY, left, GAP, right, GAP + 0.48)
+    box(cell, POLY, right, GAP + 0.18, n.centre(1) + 0.15, GAP + 0.48)
+    contact_pad(cell, n.centre(1), NPAD)
+
+    block.pins = {"x": (n.centre(0), GAP + 1.15), "g": (n.centre(1), NPAD)}
+    block.extent(0.0, n.x1)
+    block.band()
+    return block
+
+
+def resistor(w, l):
+    """rppd lying along the row in the empty NMOS half, one pin at each head."""
+    block = Block(f"edge_core_rppd_{w:g}_{l:g}".replace(".", "p"))
+    cell = block.cell
+    model = pcell("rppd", w=f"{w:g}u", l=f"{l:g}u", b="0")
+    turn = db.DTrans(db.DTrans.R270, db.DVector(0.0, 2.25))
+    cell.insert(db.CellInstArray(model.cell_index(), db.Trans(db.Trans.R270, 0, um(2.25))))
+    heads = sorted((b.transformed(turn) for b in shapes(model, M1)), key=lambda b: b.left)
+    block.pins = {"a": (heads[0].center().x, heads[0].center().y),
+                  "b": (heads[-1].center().x, heads[-1].center().y)}
+    block.extent(heads[0].left - 0.2, heads[-1].right + 0.2)
+    block.band()
+    return block
+
+
+def mim(w, l):
+    """cap_cmim with its plate on VSSA; the top plate reaches a Metal4 stub at the rail height."""
+    block = Block(f"edge_core_cmim_{w:g}_{l:g}".replace(".", "p"))
+    cell = block.cell
+    model = pcell("cmim", w=f"{w:g}u", l=f"{l:g}u")
+    cell.insert(db.CellInstArray(model.cell_index(), db.Trans(0, um(0.45))))
+    plate = shapes(model, M5)[0]
+    right = plate.right
+
+    # plate down to the VSSA rail
+    for layer, x0, y0, x1, y1 in ((M2, -0.43, -0.28, -0.17, 0.28), (M3, -0.4, -0.4, -0.2, 0.4),
+                                  (M4, -0.7, -0.1, 0.1, 0.1)):
+        box(cell, layer, x0, y0, x1, y1)
+    for via in (V1, V2, V3, V4):
+        square(cell, via, -0.3, 0.0, 0.095)
+
+    # top plate over to a Metal5 island beside the plate
+    island = right + 0.3
+    box(cell, M5, island, -0.15, island + 0.62, 0.9)
+    box(cell, TV1, island + 0.1, 0.34, island + 0.52, 0.76)
+    box(cell, TM1, 0.12, -0.1, island + 0.94, 0.45 + l + 0.33)
+    square(cell, V4, island + 0.31, 0.0, 0.095)
+
+    block.pins = {"top": (island + 0.31, 0.0)}
+    block.extent(-0.75, island + 0.94)
+    block.band()
+    return block
+
+
 def tap():
     block = Block("edge_core_tap")
     cell = block.cell
@@ -293,12 +358,15 @@ def drop(cell, pin, track, track_layer):
     square(cell, V2 if track_layer == M2 else V3, x, track, 0.095)
 
 
-def wire(cell, pins, track, layer):
-    """One net: a column at every pin and one horizontal track (M2 inside a block, M4 on top)."""
+def wire(cell, pins, track, layer, reach=()):
+    """One net: a column at every pin and one horizontal track (M2 inside a block, M4 on top).
+
+    reach lists points that already lie on the track's layer at its height."""
     for pin in pins:
         drop(cell, pin, track, layer)
-    left = min(x for x, _ in pins) - 0.2
-    right = max(x for x, _ in pins) + 0.2
+    xs = [x for x, _ in pins] + [x for x, _ in reach]
+    left = min(xs) - 0.2
+    right = max(xs) + 0.2
     if right - left < 0.8:
         right = left + 0.8
     box(cell, layer, left, track - 0.1, right, track + 0.1)
@@ -329,8 +397,8 @@ def latch():
     cell = block.cell
     wire(cell, [t1["b"], nr["a"], t2["b"]], 6.9, M2)
     wire(cell, [t1["gn"], t2["gp"]], 7.35, M2)
-    wire(cell, [t1["gp"], t2["gn"]], 7.8, M2)
-    wire(cell, [nr["y"], iq["a"]], 8.25, M2)
+    wire(cell, [nr["y"], iq["a"]], 7.8, M2)
+    wire(cell, [t1["gp"], t2["gn"]], 8.25, M2)
     wire(cell, [iq["y"], t2["a"]], 8.7, M2)
     block.pins = {"d": t1["a"], "ck": t1["gn"], "ckb": t1["gp"], "rn": nr["b"], "q": iq["y"]}
     block.extent(0.0, end - SPACE)
@@ -343,8 +411,8 @@ def dff(one):
     cell = block.cell
     wire(cell, [master["q"], slave["d"]], 9.15, M2)
     wire(cell, [master["ckb"], slave["ck"]], 9.6, M2)
-    wire(cell, [master["ck"], slave["ckb"]], 10.05, M2)
-    wire(cell, [master["rn"], slave["rn"]], 10.5, M2)
+    wire(cell, [master["rn"], slave["rn"]], 10.05, M2)
+    wire(cell, [master["ck"], slave["ckb"]], 10.5, M2)
     block.pins = {"d": master["d"], "ck": slave["ck"], "ckb": slave["ckb"], "rn": master["rn"],
                   "q": slave["q"]}
     block.extent(0.0, end - SPACE)
@@ -463,12 +531,12 @@ def edge_core(out):
 
     order = [
         ("TAP0", one_tap),
-        ("XISQ1", small), ("XISQ2", inv(1.0, 2.0)), ("XICK1", inv(1.5, 3.0)),
+        ("XICK1", inv(1.5, 3.0)),
         ("XICK2", inv(1.5, 3.0)), ("XIAR1", small), ("XIAR2", small),
         ("XNRS", gate2("nor2", 0.5, 2.0)), ("XIRS", inv(1.0, 2.0)),
         ("TAP1", one_tap), ("XSYA", one_dff), ("TAP2", one_tap), ("XSYB", one_dff),
         ("TAP3", one_tap), ("XRTM", one_latch), ("XRTS", one_latch), ("TAP4", one_tap),
-        ("XDT1", one_det), ("XNG1", gate2("nand2", 2.0, 2.0)), ("XIG1", inv(1.0, 2.0)),
+        ("XISQ1", small), ("XISQ2", inv(1.0, 2.0)), ("XDT1", one_det), ("XNG1", gate2("nand2", 2.0, 2.0)), ("XIG1", inv(1.0, 2.0)),
         ("XIE1", small), ("XOE1", inv(1.0, 2.0)), ("TAP5", one_tap),
     ] + [(f"XEN{k}", chain) for k in range(1, 9)] + [
         ("TAP6", one_tap),
@@ -492,6 +560,8 @@ def edge_core(out):
         if net in PORTS:
             x = min(p[0] for p in points)
             label(cell, M4, net, x - 0.2, track - 0.1, x + 0.6, track + 0.1)
+    points = [pin[name][port] for name, port in RC_NET]
+    wire(cell, points, 0.0, M4, reach=[pin["XCW"]["top"]])
 
     switch_x = placed[-2]["g1b"][0] - order[-2][1].pins["g1b"][0]
     for name, (x, y) in order[-2][1].labels.items():
@@ -511,9 +581,10 @@ def label(cell, layer, text, x0, y0, x1, y1):
 
 def narrower():
     slow = inv(0.5, 1.0, 0.2)
-    wide = inv(1.2, 3.0)
-    return [("XDL1", slow), ("XDL2", slow), ("XPW1", wide), ("XPW2", wide), ("XPW3", wide),
-            ("XNP", gate2("nand2", 2.0, 3.0)), ("XIP", inv(1.0, 2.0))]
+    return [("XDL1", slow), ("XDL2", slow), ("XPS1", inv(2.0, 2.0)), ("XMWP", pdev(4.0, 0.13)),
+            ("XCW", mim(1.5, 1.5)), ("XRW", resistor(0.5, 8.0)), ("XMWN", ndev(1.0)),
+            ("XPW1", inv(2.0, 4.0)), ("XPS2", inv(1.0, 2.0)), ("XNP", gate2("nand2", 1.5, 2.0)),
+            ("XIP", inv(1.0, 2.0))]
 
 
 # first-metal links between neighbouring cells
@@ -526,44 +597,49 @@ JUMPERS = [
     (("XJG2", "y"), ("XKG2", "a")),
     (("XKG2", "y"), ("XDG2", "a")),
     (("XDL1", "y"), ("XDL2", "a")),
-    (("XPW1", "y"), ("XPW2", "a")),
-    (("XPW2", "y"), ("XPW3", "a")),
+    (("XDL2", "y"), ("XPS1", "a")),
+    (("XPS2", "y"), ("XNP", "a")),
 ] + [((f"XEN{k}", "y"), (f"XEN{k + 1}", "a")) for k in range(1, 8)]
 
 PORTS = {"SQ", "ARM", "RST", "PD", "EDGE1", "EDGE2"}
 
-# net, fourth-metal track height, members
+# net, fourth-metal track index, members; a net that switches with the carrier has empty
+# tracks on both sides wherever it runs, and nets share a track only where they do not overlap
 NETS = [
-    ("SQ", 0, [("XISQ1", "a"), ("XICK1", "a")]),
-    ("sqi", 1, [("XISQ2", "y"), ("XDT1", "in"), ("XDL1", "a")]),
+    ("SQ", 0, [("XICK1", "a"), ("XISQ1", "a")]),
+    ("g2b", 0, [("XIH2", "y"), ("SW", "g2b")]),
     ("ckb", 2, [("XICK1", "y"), ("XICK2", "a"), ("XSYA", "ckb"), ("XSYB", "ckb"),
                 ("XRTM", "ckb"), ("XRTS", "ck")]),
-    ("ck", 3, [("XICK2", "y"), ("XSYA", "ck"), ("XSYB", "ck"), ("XRTM", "ck"), ("XRTS", "ckb")]),
-    ("ARM", 4, [("XIAR1", "a")]),
-    ("armi", 5, [("XIAR2", "y"), ("XSYA", "d"), ("XNG1", "b")]),
-    ("RST", 6, [("XNRS", "a")]),
-    ("PD", 7, [("XNRS", "b")]),
-    ("rn", 8, [("XNRS", "y"), ("XIRS", "a"), ("XSYA", "rn"), ("XSYB", "rn"), ("XRTM", "rn"),
+    ("sqi", 2, [("XISQ2", "y"), ("XDT1", "in"), ("XDL1", "a")]),
+    ("rw", 2, [("XMWP", "x"), ("XRW", "a")]),
+    ("pw1", 2, [("XPW1", "y"), ("XNP", "b")]),
+    ("pulse", 2, [("XIP", "y"), ("XDT2", "in")]),
+    ("out2", 2, [("XDT2", "out"), ("XIE2", "a"), ("XIG2", "a")]),
+    ("ck", 4, [("XICK2", "y"), ("XSYA", "ck"), ("XSYB", "ck"), ("XRTM", "ck"), ("XRTS", "ckb")]),
+    ("out1", 4, [("XDT1", "out"), ("XNG1", "a"), ("XIE1", "a"), ("XEN1", "a")]),
+    ("ps1", 4, [("XPS1", "y"), ("XPS2", "a"), ("XMWP", "g"), ("XMWN", "g")]),
+    ("pulseb", 4, [("XNP", "y"), ("XIP", "a")]),
+    ("g2", 4, [("XDG2", "y"), ("XIH2", "a"), ("SW", "g2")]),
+    ("rn", 6, [("XNRS", "y"), ("XIRS", "a"), ("XSYA", "rn"), ("XSYB", "rn"), ("XRTM", "rn"),
                ("XRTS", "rn"), ("XDT1", "rn"), ("XDT2", "rn")]),
-    ("rsw", 9, [("XIRS", "y"), ("SW", "rsw"), ("SW", "rsw_top")]),
-    ("sync1", 10, [("XSYA", "q"), ("XSYB", "d")]),
-    ("sync2", 11, [("XSYB", "q"), ("XRTM", "d")]),
-    ("retm", 12, [("XRTM", "q"), ("XRTS", "d")]),
-    ("en1", 13, [("XRTS", "q"), ("XDT1", "en")]),
-    ("out1", 14, [("XDT1", "out"), ("XNG1", "a"), ("XIE1", "a"), ("XEN1", "a")]),
-    ("g1", 15, [("XNG1", "y"), ("XIG1", "a"), ("SW", "g1")]),
-    ("g1b", 16, [("XIG1", "y"), ("SW", "g1b")]),
-    ("EDGE1", 17, [("XOE1", "y")]),
-    ("en2", 18, [("XEN8", "y"), ("XDT2", "en")]),
-    ("dl2", 19, [("XDL2", "y"), ("XPW1", "a"), ("XNP", "a")]),
-    ("pw3", 20, [("XPW3", "y"), ("XNP", "b")]),
-    ("pulseb", 21, [("XNP", "y"), ("XIP", "a")]),
-    ("pulse", 22, [("XIP", "y"), ("XDT2", "in")]),
-    ("out2", 23, [("XDT2", "out"), ("XIE2", "a"), ("XIG2", "a")]),
-    ("EDGE2", 24, [("XOE2", "y")]),
-    ("g2", 25, [("XDG2", "y"), ("XIH2", "a"), ("SW", "g2")]),
-    ("g2b", 26, [("XIH2", "y"), ("SW", "g2b")]),
+    ("rsw", 7, [("XIRS", "y"), ("SW", "rsw"), ("SW", "rsw_top")]),
+    ("armi", 8, [("XIAR2", "y"), ("XSYA", "d"), ("XNG1", "b")]),
+    ("ARM", 9, [("XIAR1", "a")]),
+    ("PD", 9, [("XNRS", "b")]),
+    ("RST", 9, [("XNRS", "a")]),
+    ("sync1", 9, [("XSYA", "q"), ("XSYB", "d")]),
+    ("sync2", 9, [("XSYB", "q"), ("XRTM", "d")]),
+    ("retm", 9, [("XRTM", "q"), ("XRTS", "d")]),
+    ("en1", 9, [("XRTS", "q"), ("XDT1", "en")]),
+    ("EDGE2", 9, [("XOE2", "y")]),
+    ("g1", 10, [("XNG1", "y"), ("XIG1", "a"), ("SW", "g1")]),
+    ("EDGE1", 11, [("XOE1", "y")]),
+    ("g1b", 12, [("XIG1", "y"), ("SW", "g1b")]),
+    ("en2", 14, [("XEN8", "y"), ("XDT2", "en")]),
 ]
+
+# the narrower's RC node runs at the rail height, where the capacitor's top plate lands
+RC_NET = [("XRW", "b"), ("XMWN", "x"), ("XPW1", "a")]
 
 
 if __name__ == "__main__":
