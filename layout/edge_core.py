@@ -395,11 +395,12 @@ def latch():
     (t1, nr, iq, t2), end = row(block, [tg(1.0, 1.5), gate2("nand2", 1.0, 1.5), inv(1.0, 2.0),
                                         tg(0.5, 0.5)])
     cell = block.cell
+    # clock pair below the pins, where its columns are shortest
+    wire(cell, [t1["gn"], t2["gp"]], 4.4, M2)
+    wire(cell, [nr["y"], iq["a"]], 3.95, M2)
+    wire(cell, [t1["gp"], t2["gn"]], 3.5, M2)
     wire(cell, [t1["b"], nr["a"], t2["b"]], 6.9, M2)
-    wire(cell, [t1["gn"], t2["gp"]], 7.35, M2)
-    wire(cell, [nr["y"], iq["a"]], 7.8, M2)
-    wire(cell, [t1["gp"], t2["gn"]], 8.25, M2)
-    wire(cell, [iq["y"], t2["a"]], 8.7, M2)
+    wire(cell, [iq["y"], t2["a"]], 7.35, M2)
     block.pins = {"d": t1["a"], "ck": t1["gn"], "ckb": t1["gp"], "rn": nr["b"], "q": iq["y"]}
     block.extent(0.0, end - SPACE)
     return block
@@ -409,10 +410,10 @@ def dff(one):
     block = Block("edge_core_dff")
     (master, slave), end = row(block, [one, one])
     cell = block.cell
-    wire(cell, [master["q"], slave["d"]], 9.15, M2)
-    wire(cell, [master["ckb"], slave["ck"]], 9.6, M2)
-    wire(cell, [master["rn"], slave["rn"]], 10.05, M2)
-    wire(cell, [master["ck"], slave["ckb"]], 10.5, M2)
+    wire(cell, [master["ckb"], slave["ck"]], 3.05, M2)
+    wire(cell, [master["rn"], slave["rn"]], 2.6, M2)
+    wire(cell, [master["ck"], slave["ckb"]], 2.15, M2)
+    wire(cell, [master["q"], slave["d"]], 7.8, M2)
     block.pins = {"d": master["d"], "ck": slave["ck"], "ckb": slave["ckb"], "rn": master["rn"],
                   "q": slave["q"]}
     block.extent(0.0, end - SPACE)
@@ -531,11 +532,11 @@ def edge_core(out):
 
     order = [
         ("TAP0", one_tap),
-        ("XICK1", inv(1.5, 3.0)),
-        ("XICK2", inv(1.5, 3.0)), ("XIAR1", small), ("XIAR2", small),
+        ("XIAR1", small), ("XIAR2", small),
         ("XNRS", gate2("nor2", 0.5, 2.0)), ("XIRS", inv(1.0, 2.0)),
         ("TAP1", one_tap), ("XSYA", one_dff), ("TAP2", one_tap), ("XSYB", one_dff),
         ("TAP3", one_tap), ("XRTM", one_latch), ("XRTS", one_latch), ("TAP4", one_tap),
+        ("XICK1", inv(1.5, 3.0)), ("XICK2", inv(1.5, 3.0)),
         ("XISQ1", small), ("XISQ2", inv(1.0, 2.0)), ("XDT1", one_det), ("XNG1", gate2("nand2", 2.0, 2.0)), ("XIG1", inv(1.0, 2.0)),
         ("XIE1", small), ("XOE1", inv(1.0, 2.0)), ("TAP5", one_tap),
     ] + [(f"XEN{k}", chain) for k in range(1, 9)] + [
@@ -606,16 +607,16 @@ PORTS = {"SQ", "ARM", "RST", "PD", "EDGE1", "EDGE2"}
 # net, fourth-metal track index, members; a net that switches with the carrier has empty
 # tracks on both sides wherever it runs, and nets share a track only where they do not overlap
 NETS = [
-    ("SQ", 0, [("XICK1", "a"), ("XISQ1", "a")]),
+    ("SQ", 9, [("XICK1", "a"), ("XISQ1", "a")]),
     ("g2b", 0, [("XIH2", "y"), ("SW", "g2b")]),
-    ("ckb", 2, [("XICK1", "y"), ("XICK2", "a"), ("XSYA", "ckb"), ("XSYB", "ckb"),
+    ("ckb", 12, [("XICK1", "y"), ("XICK2", "a"), ("XSYA", "ckb"), ("XSYB", "ckb"),
                 ("XRTM", "ckb"), ("XRTS", "ck")]),
     ("sqi", 2, [("XISQ2", "y"), ("XDT1", "in"), ("XDL1", "a")]),
     ("rw", 2, [("XMWP", "x"), ("XRW", "a")]),
     ("pw1", 2, [("XPW1", "y"), ("XNP", "b")]),
     ("pulse", 2, [("XIP", "y"), ("XDT2", "in")]),
     ("out2", 2, [("XDT2", "out"), ("XIE2", "a"), ("XIG2", "a")]),
-    ("ck", 4, [("XICK2", "y"), ("XSYA", "ck"), ("XSYB", "ck"), ("XRTM", "ck"), ("XRTS", "ckb")]),
+    ("ck", 10, [("XICK2", "y"), ("XSYA", "ck"), ("XSYB", "ck"), ("XRTM", "ck"), ("XRTS", "ckb")]),
     ("out1", 4, [("XDT1", "out"), ("XNG1", "a"), ("XIE1", "a"), ("XEN1", "a")]),
     ("ps1", 4, [("XPS1", "y"), ("XPS2", "a"), ("XMWP", "g"), ("XMWN", "g")]),
     ("pulseb", 4, [("XNP", "y"), ("XIP", "a")]),
@@ -627,10 +628,10 @@ NETS = [
     ("ARM", 9, [("XIAR1", "a")]),
     ("PD", 9, [("XNRS", "b")]),
     ("RST", 9, [("XNRS", "a")]),
-    ("sync1", 9, [("XSYA", "q"), ("XSYB", "d")]),
-    ("sync2", 9, [("XSYB", "q"), ("XRTM", "d")]),
-    ("retm", 9, [("XRTM", "q"), ("XRTS", "d")]),
-    ("en1", 9, [("XRTS", "q"), ("XDT1", "en")]),
+    ("sync1", 14, [("XSYA", "q"), ("XSYB", "d")]),
+    ("sync2", 14, [("XSYB", "q"), ("XRTM", "d")]),
+    ("retm", 14, [("XRTM", "q"), ("XRTS", "d")]),
+    ("en1", 14, [("XRTS", "q"), ("XDT1", "en")]),
     ("EDGE2", 9, [("XOE2", "y")]),
     ("g1", 10, [("XNG1", "y"), ("XIG1", "a"), ("SW", "g1")]),
     ("EDGE1", 11, [("XOE1", "y")]),
