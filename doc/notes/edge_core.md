@@ -38,64 +38,69 @@ The layout is drawn by layout/edge_core.py with the kit's PCells and written to 
 
 ![edge_core layout](edge_core.png)
 
-The core is one row of cells, 155 um by 12.6 um, with an LVS area of 1963 um2. VSSA runs on a Metal1 rail along the bottom and VDDA along the top, 10.9 um apart. Every NMOS hangs from a common line 4.8 um above VSSA and every PMOS stands 0.7 um above that line, in one NWell band for the whole row, so gate contacts and cell pins all sit in the 0.7 um gap between them. An inverter whose finger would exceed 4 um (NMOS) or 5 um (PMOS) is drawn with more fingers at the same total width, for example XDG2 with four. The latch, the flop and the detector are each one KLayout cell that is placed as often as the schematic uses it. Inside them the nets run on Metal2 tracks that Metal3 columns reach from the pins. At the top level every net has its own Metal4 track (the table NETS in the script) with a Metal3 column at each pin, and the inverter chains are joined by short Metal1 links (the table JUMPERS).
+The core is one row of cells, 172 um by 12.1 um, with an LVS area of 2084 um2. VSSA runs on a Metal1 rail along the bottom and VDDA along the top, 10.9 um apart. Every NMOS hangs from a common line 4.8 um above VSSA and every PMOS stands 0.7 um above that line, in one NWell band for the whole row, so gate contacts and cell pins all sit in the gap between them. An inverter whose finger would exceed 4 um (NMOS) or 5 um (PMOS) is drawn with more fingers at the same total width, for example XDG2 with four. The latch, the flop and the detector are each one KLayout cell that is placed as often as the schematic uses it. Inside them the nets run on Metal2 tracks that Metal3 columns reach from the pins, with the clock pair below the pins where its columns are shortest. At the top level each net runs on a Metal4 track given in the table NETS of the script, with a Metal3 column at each pin. Nets share a track only where they do not overlap, and every net that switches with the carrier has free tracks on both sides. The inverter chains are joined by short Metal1 links (the table JUMPERS).
 
 | part | placement, left to right |
 |---|---|
-| input buffers | XISQ1, XISQ2, XICK1, XICK2, XIAR1, XIAR2, XNRS, XIRS |
+| ARM and reset inputs | XIAR1, XIAR2, XNRS, XIRS |
 | ARM path | XSYA, XSYB, XRTM, XRTS |
+| SQ buffers | XICK1, XICK2, XISQ1, XISQ2 |
 | first edge | XDT1, XNG1, XIG1, XIE1, XOE1 |
 | second enable | XEN1 to XEN8 |
-| narrower | XDL1, XDL2, XPW1 to XPW3, XNP, XIP |
+| narrower | XDL1, XDL2, XPS1, XMWP, XCW, XRW, XMWN, XPW1, XPS2, XNP, XIP |
 | second edge | XDT2, XIE2, XOE2, XIG2, XJG2, XKG2, XDG2, XIH2 |
 | switches | XMD1, XM1, XM2, XMD2, then XMRM, XMRS and XRD |
 
-The narrower is the one of 129dea5. The self-timed narrower of 29faf73 (XPS1, XPS2, XMWP, XRW, XCW, XMWN) is not drawn yet, and its cap_cmim needs a top-plate strap on TopMetal1 and via stacks to Metal5 that the Metal4 tracks over the narrower leave no room for as placed.
+The two detectors, the delay line and the enable chain are the same cells in the same orientation, so their delays track. XMD1, XM1, XM2 and XMD2 are mirrored about one centre line. Their strips are joined by Metal2 buses over the devices, one height per net (IRAMP, dump, mid, TOP), and their gates are contacted below each device. TOP is the middle strip of XM2 and one Metal2 bus of 4.6 um to the drain of XMRS. XMRS is the thick-oxide device, and its gate contact is placed above its channel inside the PCell's oxide marker. XRD and the narrower's XRW lie along the row in the empty NMOS half. The top plate of XCW is strapped on TopMetal1 to a Metal5 island beside its plate and comes down to a Metal4 stub at the height of the VSSA rail, where the RC node of the narrower runs. Ten tap cells (a ptap1 on VSSA and a 1 um ntap1 on VDDA) are spread along the row, and layout_rules reports lu_b = 0.
 
-The two detectors, the delay line and the enable chain are the same cells in the same orientation, so their delays track. XMD1, XM1, XM2 and XMD2 are mirrored about one centre line. Their strips are joined by Metal2 buses over the devices, one height per net (IRAMP, dump, mid, TOP), and their gates are contacted below each device. TOP is the middle strip of XM2 and one Metal2 bus of 4.6 um to the drain of XMRS. XMRS is the thick-oxide device, and its gate contact is placed above its channel inside the PCell's oxide marker. XRD lies along the row to the right of the reset switches. Ten tap cells (a ptap1 on VSSA and a 1 um ntap1 on VDDA) are spread along the row, and layout_rules reports lu_b = 0.
-
-Magic extracts 263 fF of wiring capacitance in all (edge_core.wiring_fF, `signoff run signoff/edge_core.toml` at fec02e7). About 3.0 fF of it lands on TOP, and the INN network must copy it.
+Magic extracts 242 fF of wiring capacitance in all (edge_core.wiring_fF). About 2.9 fF of it lands on TOP, and the INN network must copy it.
 
 | TOP to | fF |
 |---|---|
-| mid | 1.54 |
+| mid | 1.55 |
 | VSSA | 0.53 |
 | VDDA | 0.29 |
 | rsw | 0.19 |
 | dump | 0.17 |
-| g2 | 0.17 |
+| g2 | 0.12 |
 | IRAMP | 0.05 |
-| g2b | 0.04 |
-| total | 2.98 |
+| g2b | 0.01 |
+| total | 2.91 |
 
-Most of the coupling to mid is the middle strip of XM2 between its two outer strips. The largest wire loads elsewhere are ckb (55 fF), ck (47 fF), rn (44 fF), rsw (30 fF) and sqi (19 fF), because the clock pair, the reset and the detector input run most of the row's length.
+Most of the coupling to mid is the middle strip of XM2 between its two outer strips. The largest wire loads elsewhere are rn (49 fF, half of it to the static rsw beside it), ckb (29 fF), ck (27 fF), g1 (12 fF) and g1b (11 fF).
 
-`signoff run signoff/edge_core.toml` passes DRC, LVS (167 devices, 79 nets), extraction, the held-voltage row and layout_rules. The row is held_mv of core_hold, the voltage on a 20 um by 20 um cap_cmim 0.5 ns after EDGE2 for one 1 ns period, with the ramp current from an rppd of 16 um by 0.5 um. The run at fec02e7 took 14.7 s of wall time and 40.6 s of CPU (38.3 s user, 2.3 s system) on 8 cores.
+`signoff run signoff/edge_core.toml` at eafd9e6 passes DRC, LVS (171 devices, 81 nets), extraction, the held-voltage row and layout_rules. The row is held_mv of core_hold, the voltage on a 20 um by 20 um cap_cmim 0.5 ns after EDGE2 for one 1 ns period, with the ramp current from an rppd of 16 um by 0.5 um. The run took 17.7 s of wall time and 50.4 s of CPU (48.5 s user, 1.9 s system) on 8 cores.
 
 | figure | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| held_mv, extracted | core_hold | 106.0 | 67.0 | 166.2 |
-| held_mv, schematic | core_hold | 111.2 | 68.9 | 171.4 |
+| held_mv, extracted | core_hold | 105.7 | 64.4 | 164.7 |
+| held_mv, schematic | core_hold | 110.8 | 68.9 | 170.6 |
 
 ### Extracted core in the whole bench
 
-The extracted core was checked in a scratch copy of signoff/weatherband.toml with the edge core's `layout` key (`signoff sim ... --corner CORNER`, layout of f738307). It does not yet meet the rows that the schematic meets.
+The extracted core was checked in a scratch copy of signoff/weatherband.toml with the edge core's `layout` key (`signoff sim ... --corner CORNER`, layout of eafd9e6, narrower of 29faf73). The schematic figures come from the same copy with `--schematic`.
 
 | figure | bench | corner | extracted | schematic |
 |---|---|---|---|---|
-| error_mv | core_linearity | tt | 2.65 | 0.18 |
-| pulse_ps | core_timing | tt | 83.5 | 101.0 |
-| enable_early_margin_ps | core_timing | tt | 198.1 | 103.1 |
-| enable_late_margin_ps | core_timing | tt | 214.4 | 296.6 |
-| g2_edge_ps | core_timing | tt | 24.0 | 29.6 |
-| pulse_ps | core_timing | ff_hot | 56.8 | |
-| enable_early_margin_ps | core_timing | ff_hot | 142.9 | |
-| enable_late_margin_ps | core_timing | ff_hot | 300.0 | |
-| core_timing at ss_cold | core_timing | ss_cold | no first edge | |
+| error_mv | core_linearity | tt | 0.16 | 0.21 |
+| error_mv | core_linearity | ss_cold | no EDGE2 at 0.5 ns | |
+| error_mv | core_linearity | ff_hot | 0.70 | |
+| pulse_ps | core_timing | tt | 122.7 | 93.1 |
+| enable_early_margin_ps | core_timing | tt | 167.3 | 112.2 |
+| enable_late_margin_ps | core_timing | tt | 211.7 | 295.2 |
+| g2_edge_ps | core_timing | tt | 23.3 | 29.6 |
+| pulse_ps | core_timing | ss_cold | 163.1 (8 ns run) | 124.8 |
+| enable_early_margin_ps | core_timing | ss_cold | 513.0 (8 ns run) | 155.9 |
+| enable_late_margin_ps | core_timing | ss_cold | -174.7 (8 ns run) | 219.2 |
+| g2_edge_ps | core_timing | ss_cold | 31.0 (8 ns run) | 39.6 |
+| pulse_ps | core_timing | ff_hot | 94.7 | 73.3 |
+| enable_early_margin_ps | core_timing | ff_hot | 109.3 | 95.8 |
+| enable_late_margin_ps | core_timing | ff_hot | 296.5 | 331.6 |
+| g2_edge_ps | core_timing | ff_hot | 18.9 | 24.1 |
 
-core_linearity took 6 min 12 s of CPU extracted and 6 min 32 s on the schematic at tt. core_timing took 16 s either way.
+core_linearity takes about 6 min 45 s of CPU at each corner and core_timing 16 s.
 
-At tt every held value of the extracted core is 8.9 mV below the schematic's from 1 to 4 ns, but 13.0 mV below at 0.5 ns, and that bend gives the 2.65 mV. At 2.0 GHz the retimer output en1 rises at 2.94 ns, while SQ is high (the buffered SQ falls at 3.14 ns), so the first detector fires 134 ps after en1 rather than on an SQ edge. In the schematic en1 rises 134 ps before the SQ edge. The clock pair and the retimer latches are slowed by their wire loads (ck and ckb about 50 fF each on the 1.5 um by 3 um buffers), which move en1 about 210 ps later. At ss_cold en1 never rises within the 5 ns of core_timing, so the ARM path loses data as the first latches did. At ff_hot the narrowed pulse is 56.8 ps against the 60 ps row. The clock buffers, the latches and the narrower need to be resized, or the clock and sqi wiring shortened, before the layout key can go into signoff/weatherband.toml.
+The extracted core meets core_linearity at tt and ff_hot and the timing rows at tt and ff_hot, but not at ss_cold, where none of the four 0.5 ns runs of core_linearity reaches EDGE2 (the periods from 1 to 4 ns hold normally). There the ARM path loses carrier cycles. In core_timing sync1 rises at 2.68 ns against 1.65 ns in the schematic, en1 at 4.52 ns against 2.88 ns, and the first detector fires at 4.82 ns, so late that the 5 ns run ends before the second pulse. With the run lengthened to 8 ns in a scratch copy of the deck, the narrowed pulse of the firing edge starts 43 ps before the first detector fires, against 197 ps after it in the schematic, so the first edge no longer follows SQ and the second enable arrives after the second narrowed pulse. The flops and the retimer need more speed at ss_cold with their wiring (for example a stronger clock pair or smaller clock loads), which is a change of the schematic. Doubling XICK1 and XICK2 alone, tried on a scratch copy of the schematic and layout of e0a7c4a, did not bring the ARM path back at ss_cold, because SQ from the bench's sg13g2_inv_1 then swung only to 0.94 V.
 
 Design failures met on the way:
 
@@ -129,3 +134,6 @@ The internal node of the series stack with 0.5 um fingers was a Metal1 strip of 
 
 core_hold at ss_cold first found no EDGE2, because the extracted core took its first edge one period later than the schematic and the second edge came after the end of the 6 ns run. The run is now 8 ns long.
 
+The first layout (20d9cf3) gave every top-level net its own Metal4 track at 0.45 um pitch, in the order of the netlist. Neighbouring tracks coupled 21 fF between ck and ckb, 11 fF between ckb and sqi and 25 fF between rn and rsw, so ck and ckb carried about 50 fF each. At tt and 2.0 GHz the retimer then raised en1 while SQ was high, the first detector fired on en1 and not on an SQ edge, and error_mv rose to 2.65 mV at the 0.5 ns point against 0.18 mV in the schematic. At ss_cold en1 never rose. Carrier-rate nets now have free tracks on both sides, the SQ and clock buffers sit beside the first detector and the retimer, and the clock pair runs next to the pins, which brought ck and ckb to 27 and 29 fF, sqi from 19 to 5 fF and error_mv at tt to 0.16 mV.
+
+At ff_hot the narrower of 129dea5, drawn in the first layout, gave 56.8 ps against the 60 ps row. The self-timed narrower of 29faf73, drawn since e0a7c4a, gives 94.7 ps there. In its first placement XPS2 drove ps2 across the RC one-shot, the ps2 track ran beside ps1, and at ss_cold the pulse shrank to 52 ps and no longer reached full swing. XPS2 now sits beside XNP and drives it through a Metal1 link.
