@@ -298,7 +298,7 @@ def resistor(w, l):
 
 
 def mim(w, l):
-    """cap_cmim with its plate on VSSA; the top plate reaches a Metal4 stub at the rail height."""
+    """cap_cmim with its plate on VSSA and its top plate brought down to Metal4 at the rail height."""
     block = Block(f"edge_core_cmim_{w:g}_{l:g}".replace(".", "p"))
     cell = block.cell
     model = pcell("cmim", w=f"{w:g}u", l=f"{l:g}u")
@@ -340,7 +340,7 @@ def tap():
 
 # wiring
 
-def place(parent, block, x, mirror=False):
+def place(parent, block, x):
     parent.cell.insert(db.CellInstArray(block.cell.cell_index(), db.Trans(um(x), 0)))
     return {name: (x + px, py) for name, (px, py) in block.pins.items()}
 
@@ -548,7 +548,7 @@ def edge_core(out):
         ("XDG2", inv(8.0, 18.0)), ("XIH2", inv(1.0, 2.0)), ("TAP8", one_tap),
         ("SW", switches()), ("TAP9", one_tap),
     ]
-    placed, end = row(top, [block for _, block in order])
+    placed, _ = row(top, [block for _, block in order])
     pin = {name: pins for (name, _), pins in zip(order, placed)}
 
     cell = top.cell
