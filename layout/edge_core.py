@@ -219,7 +219,7 @@ def tg(wn, wp):
 
 
 def nstack(wn):
-    """Two series NMOS, x on top, source at VSSA; x leaves upwards into the empty PMOS row."""
+    """Two series NMOS from x down to VSSA, with x taken up into the empty PMOS row."""
     block = Block(f"edge_core_nstack_{wn:g}".replace(".", "p"))
     cell = block.cell
     n = Device(cell, "n", 0.0, 2 * wn, 0.13, 2)
@@ -379,7 +379,7 @@ def jumper(cell, a, b):
 
 
 def row(parent, blocks, x=0.0):
-    """Place blocks left to right; returns their pins and the next free x."""
+    """Place blocks left to right and return their pins and the next free x."""
     placed = []
     for block in blocks:
         x -= block.left
@@ -482,7 +482,7 @@ def switches():
     box(cell, POLY, right, GAP + 0.18, reset_mid.centre(1) + 0.15, GAP + 0.48)
     contact_pad(cell, reset_mid.centre(1), NPAD)
 
-    # top reset, thick oxide; its gate contact stays inside the PCell's oxide marker
+    # top reset in thick oxide, gate contact kept inside the PCell's oxide marker
     reset_top = Device(cell, "hv", 8.4, 4.0, 0.45)
     rail(cell, reset_top, 1)
     strip_to(cell, reset_top, 0, GAP + 0.9)
@@ -604,8 +604,8 @@ JUMPERS = [
 
 PORTS = {"SQ", "ARM", "RST", "PD", "EDGE1", "EDGE2"}
 
-# net, fourth-metal track index, members; a net that switches with the carrier has empty
-# tracks on both sides wherever it runs, and nets share a track only where they do not overlap
+# net, fourth-metal track index, members. A net that switches with the carrier has empty
+# tracks on both sides wherever it runs, and nets share a track only where they do not overlap.
 NETS = [
     ("SQ", 9, [("XICK1", "a"), ("XISQ1", "a")]),
     ("g2b", 0, [("XIH2", "y"), ("SW", "g2b")]),
