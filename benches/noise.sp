@@ -33,43 +33,13 @@ XDAC top 0 0 0 0 0 0 0 0 0 0 vref vdda 0 cap_dac
 XCOMP top inn clkc comp pd vdda 0 comparator
 XBCOMP comp_out comp vdda 0 sg13g2_buf_2
 
-* comparator reference input, as in weatherband_analog
-XCinn_0 inn 0 cap_cmim w=3.17u l=3.17u
-XCinn_1 inn 0 cap_cmim w=3.17u l=3.17u
-XCinn_2 inn 0 cap_cmim w=3.17u l=3.17u
-XCinn_3 inn 0 cap_cmim w=3.17u l=3.17u
-XCinn_4 inn 0 cap_cmim w=3.17u l=3.17u
-XCinn_5 inn 0 cap_cmim w=3.17u l=3.17u
-XCinn_6 inn 0 cap_cmim w=3.17u l=3.17u
-XCinn_7 inn 0 cap_cmim w=3.17u l=3.17u
-XCinn_8 inn 0 cap_cmim w=3.17u l=3.17u
-XCinn_9 inn 0 cap_cmim w=3.17u l=3.17u
-XCinn_10 inn 0 cap_cmim w=3.17u l=3.17u
-XCinn_11 inn 0 cap_cmim w=3.17u l=3.17u
-XCinn_12 inn 0 cap_cmim w=3.17u l=3.17u
-XCinn_13 inn 0 cap_cmim w=3.17u l=3.17u
-XCinn_14 inn 0 cap_cmim w=3.17u l=3.17u
-XCinn_15 inn 0 cap_cmim w=3.17u l=3.17u
-XCinn_16 inn 0 cap_cmim w=3.17u l=3.17u
-XCinn_17 inn 0 cap_cmim w=3.17u l=3.17u
-XCinn_18 inn 0 cap_cmim w=3.17u l=3.17u
-XCinn_19 inn 0 cap_cmim w=3.17u l=3.17u
-XCinn_20 inn 0 cap_cmim w=3.17u l=3.17u
-XCinn_21 inn 0 cap_cmim w=3.17u l=3.17u
-XCinn_22 inn 0 cap_cmim w=3.17u l=3.17u
-XCinn_23 inn 0 cap_cmim w=3.17u l=3.17u
-XCinn_24 inn 0 cap_cmim w=3.17u l=3.17u
-XCinn_25 inn 0 cap_cmim w=3.17u l=3.17u
-XCinn_26 inn 0 cap_cmim w=3.17u l=3.17u
-XCinn_27 inn 0 cap_cmim w=3.17u l=3.17u
-XCinn_28 inn 0 cap_cmim w=3.17u l=3.17u
-XCinn_29 inn 0 cap_cmim w=3.17u l=3.17u
-XCinn_30 inn 0 cap_cmim w=3.17u l=3.17u
-XCinn_31 inn 0 cap_cmim w=3.17u l=3.17u
+* comparator reference input, as in weatherband_analog, bit 9's plate of the copy at VREF
+XINNDAC inn 0 0 0 0 0 0 0 0 0 0 vref vdda 0 cap_dac
 XMINNRST inn rst 0 0 sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * wire estimates as in weatherband_analog
 Ctop top 0 8f
+Cinn inn 0 8f
 Csq sq 0 5f
 Ciramp iramp 0 5f
 Ciblim iblim 0 5f
