@@ -43,7 +43,9 @@ foreach p 0.5e-9 4e-9
   alterparam per = $p
   reset
   let tstop = 1e-9 + 7 * $p + 402e-9
-  tran 20p $&tstop
+  * the hold is quiet, so steps may grow to 200 ps there. Against a 20 ps limit droop_mv at
+  * ff_hot moved by 0.03 uV and the run took half the CPU.
+  tran 20p $&tstop 0 200p
   let half = 0.5 * v(vdda)[0]
   meas tran t_edge2 when v(xcore.g2)=$&half rise=1
   let t_from = t_edge2 + 1e-9

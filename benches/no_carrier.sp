@@ -24,7 +24,9 @@ Csq SQ VSSA 5f
 .control
 set num_threads=1
 save v(SQ) v(VDDA) v(RFIN) v(xlim.o3)
-tran 10p 230n
+* 25 ps steps resolve the 100 ps noise samples. Against 10 ps the five tt samples gave the
+* same edge counts and third-stage noise at half the CPU.
+tran 10p 230n 0 25p
 let half = mean(v(vdda))/2
 meas tran rfin_rms rms v(RFIN) from=130n to=230n
 meas tran o3_mean avg v(xlim.o3) from=130n to=230n
