@@ -19,7 +19,9 @@ XBRST rst rstsrc vdda 0 sg13g2_buf_2
 
 * ramp current from a poly resistor, about 60 ua into the dump level
 XRI vdda iramp 0 rppd w=0.5u l=16u b=0
-XCORE sq arm rst iramp top edge1 edge2 pd vdda 0 edge_core
+XCORE sq arm rst iramp top inn edge1 edge2 pd vdda 0 edge_core
+* reference side loaded like TOP
+XCN inn 0 cap_cmim w=20u l=20u
 XCT top 0 cap_cmim w=20u l=20u
 XBE1 edge1_out edge1 vdda 0 sg13g2_buf_2
 XBE2 edge2_out edge2 vdda 0 sg13g2_buf_2

@@ -434,7 +434,7 @@ def det():
 
 
 def switches():
-    """XMD1 XM1 XM2 XMD2 mirrored about the centre, then the reset switches and the dump resistor."""
+    """XMD1 XM1 XM2 XMD2 mirrored about the centre, the reset switches, the INN copy and the dump resistor."""
     block = Block("edge_core_switches")
     cell = block.cell
     dump1 = Device(cell, "p", 0.0, 4.0, 0.13)
@@ -442,35 +442,6 @@ def switches():
     pass2 = Device(cell, "p", 3.33, 10.0, 0.13, 2)
     dump2 = Device(cell, "p", 5.25, 4.0, 0.13)
     box(cell, PSD, -0.18, PBOT - 0.3, dump2.x1 + 0.18, pass1.y1 + 0.3)
-
-    # strip buses over the PMOS, one height per net
-    buses = {"iramp": 9.9, "dump": 9.2, "mid": 8.5, "top": 7.8}
-    taps = {"iramp": [(dump1, 0), (pass1, 0), (pass1, 2), (dump2, 1)],
-            "dump": [(dump1, 1), (dump2, 0)],
-            "mid": [(pass1, 1), (pass2, 0), (pass2, 2)],
-            "top": [(pass2, 1)]}
-    for net, strips in taps.items():
-        y = buses[net]
-        for device, index in strips:
-            left, right = device.strips[index]
-            if y + 0.2 > device.y1:
-                box(cell, M1, left, device.y1 - 0.1, right, y + 0.2)
-            box(cell, M1, left - 0.05, y - 0.15, right + 0.05, y + 0.15)
-            square(cell, V1, (left + right) / 2, y, 0.095)
-
-    # gates: fingers run down to pads under each device
-    gates = {}
-    for name, device in (("g1b", dump1), ("g1", pass1), ("g2", pass2), ("g2b", dump2)):
-        for left, right in device.fingers:
-            box(cell, POLY, left, GAP + 0.18, right, PBOT)
-        if len(device.fingers) == 1:
-            (left, right), = device.fingers
-            x = (left + right) / 2
-        else:
-            box(cell, POLY, device.fingers[0][0], GAP + 0.18, device.fingers[1][1], GAP + 0.48)
-            x = device.centre(1)
-        contact_pad(cell, x, NPAD)
-        gates[name] = (x, NPAD)
 
     # mid reset, a thin NMOS like an inverter half
     reset_mid = Device(cell, "n", 6.7, 0.5, 0.13)
@@ -482,28 +453,83 @@ def switches():
     box(cell, POLY, right, GAP + 0.18, reset_mid.centre(1) + 0.15, GAP + 0.48)
     contact_pad(cell, reset_mid.centre(1), NPAD)
 
-    # top reset in thick oxide, gate contact kept inside the PCell's oxide marker
+    # TOP and INN reset in thick oxide, mirrored about the gap between them, gate contacts kept
+    # inside the PCell's oxide marker
     reset_top = Device(cell, "hv", 8.4, 4.0, 0.45)
-    rail(cell, reset_top, 1)
-    strip_to(cell, reset_top, 0, GAP + 0.9)
-    m1_pad(cell, reset_top.centre(0), GAP + 0.75)
-    (left, right), = reset_top.fingers
-    x = (left + right) / 2
-    box(cell, POLY, left, reset_top.y1, right, GAP + 0.06)
-    square(cell, CONT, x, GAP - 0.09, 0.08)
-    box(cell, M1, x - 0.15, GAP - 0.24, x + 0.15, GAP + 0.06)
+    reset_inn = Device(cell, "hv", 10.0, 4.0, 0.45)
+    gate_pins = []
+    for device, drain, source in ((reset_top, 0, 1), (reset_inn, 1, 0)):
+        rail(cell, device, source)
+        strip_to(cell, device, drain, GAP + 0.9)
+        m1_pad(cell, device.centre(drain), GAP + 0.75)
+        (left, right), = device.fingers
+        x = (left + right) / 2
+        box(cell, POLY, left, device.y1, right, GAP + 0.06)
+        square(cell, CONT, x, GAP - 0.09, 0.08)
+        box(cell, M1, x - 0.15, GAP - 0.24, x + 0.15, GAP + 0.06)
+        gate_pins.append((x, GAP - 0.09))
+    axis = (reset_top.centre(0) + reset_inn.centre(1)) / 2
 
-    # dump resistor lying along the row, left head to the dump bus, right head to VSSA
+    def mirror(x):
+        return 2 * axis - x
+
+    # off copy of XM2, its middle strip on INN where XM2 has TOP, the outer strips on VSSA
+    pass_inn = Device(cell, "p", mirror(pass2.x1), 10.0, 0.13, 2)
+
+    # strip buses over the PMOS, one height per net. INN and its VSSA neighbour are the
+    # mirror images of TOP and mid.
+    buses = {"iramp": 9.9, "dump": 9.2, "mid": 8.5, "top": 7.8, "inn": 7.8, "shield": 8.5}
+    taps = {"iramp": [(dump1, 0), (pass1, 0), (pass1, 2), (dump2, 1)],
+            "dump": [(dump1, 1), (dump2, 0)],
+            "mid": [(pass1, 1), (pass2, 0), (pass2, 2)],
+            "top": [(pass2, 1)],
+            "inn": [(pass_inn, 1)],
+            "shield": [(pass_inn, 0), (pass_inn, 2)]}
+    for net, strips in taps.items():
+        y = buses[net]
+        for device, index in strips:
+            left, right = device.strips[index]
+            if y + 0.2 > device.y1:
+                box(cell, M1, left, device.y1 - 0.1, right, y + 0.2)
+            box(cell, M1, left - 0.05, y - 0.15, right + 0.05, y + 0.15)
+            square(cell, V1, (left + right) / 2, y, 0.095)
+
+    # gates: fingers run down to pads under each device
+    gates = {}
+    for name, device in (("g1b", dump1), ("g1", pass1), ("g2", pass2), ("g2b", dump2),
+                         ("vdda", pass_inn)):
+        for left, right in device.fingers:
+            box(cell, POLY, left, GAP + 0.18, right, PBOT)
+        if len(device.fingers) == 1:
+            (left, right), = device.fingers
+            x = (left + right) / 2
+        else:
+            box(cell, POLY, device.fingers[0][0], GAP + 0.18, device.fingers[1][1], GAP + 0.48)
+            x = device.centre(1)
+        contact_pad(cell, x, NPAD)
+        gates[name] = (x, NPAD)
+
+    # gate of the INN copy to VDDA beside its last strip
+    x, y = gates.pop("vdda")
+    riser = pass_inn.x1 + 0.3
+    box(cell, M1, x, y - 0.15, riser + 0.2, y + 0.15)
+    box(cell, M1, riser, y - 0.15, riser + 0.2, HEIGHT)
+
+    # dump resistor lying along the row, right head to the dump bus, left head to VSSA
     resistor = pcell("rppd", w="1u", l="6u", b="0")
-    cell.insert(db.CellInstArray(resistor.cell_index(), db.Trans(db.Trans.R270, um(10.8), um(2.5))))
-    heads = sorted((b.transformed(db.DTrans(db.DTrans.R270, db.DVector(10.8, 2.5)))
+    origin = db.DVector(12.45, 2.5)
+    cell.insert(db.CellInstArray(resistor.cell_index(),
+                                 db.Trans(db.Trans.R270, um(origin.x), um(origin.y))))
+    heads = sorted((b.transformed(db.DTrans(db.DTrans.R270, origin))
                     for b in shapes(resistor, M1)), key=lambda b: b.left)
-    near, far = heads[0], heads[-1]
-    box(cell, M1, far.left, 0.0, far.right, far.top)
-    dump_pin = (near.center().x, near.center().y)
+    ground, far = heads[0], heads[-1]
+    box(cell, M1, ground.left, 0.0, ground.right, ground.top)
+    dump_pin = (far.center().x, far.center().y)
 
     pins = {"dump": [dump_pin], "mid": [(reset_mid.centre(0), NPAD)],
-            "top": [(reset_top.centre(0), GAP + 0.75)]}
+            "top": [(reset_top.centre(0), GAP + 0.75)],
+            "inn": [(reset_inn.centre(1), GAP + 0.75)],
+            "shield": [(mirror(reset_mid.centre(0)), 0.0)]}
     for net, points in pins.items():
         for point in points:
             drop(cell, point, buses[net], M2)
@@ -511,9 +537,11 @@ def switches():
         xs = [sum(d.strips[i]) / 2 for d, i in taps[net]] + [p[0] for p in pins.get(net, [])]
         box(cell, M2, min(xs) - 0.3, y - 0.13, max(xs) + 0.3, y + 0.13)
 
-    block.pins = dict(gates, rsw=(reset_mid.centre(1), NPAD), rsw_top=(x, GAP - 0.09))
+    block.pins = dict(gates, rsw=(reset_mid.centre(1), NPAD), rsw_top=gate_pins[0],
+                      rsw_inn=gate_pins[1])
     block.labels = {"IRAMP": (dump1.centre(0), buses["iramp"]),
-                    "TOP": (pass2.centre(1), buses["top"])}
+                    "TOP": (pass2.centre(1), buses["top"]),
+                    "INN": (pass_inn.centre(1), buses["inn"])}
     block.extent(0.0, far.right + 0.2)
     block.band()
     return block
@@ -623,7 +651,7 @@ NETS = [
     ("g2", 4, [("XDG2", "y"), ("XIH2", "a"), ("SW", "g2")]),
     ("rn", 6, [("XNRS", "y"), ("XIRS", "a"), ("XSYA", "rn"), ("XSYB", "rn"), ("XRTM", "rn"),
                ("XRTS", "rn"), ("XDT1", "rn"), ("XDT2", "rn")]),
-    ("rsw", 7, [("XIRS", "y"), ("SW", "rsw"), ("SW", "rsw_top")]),
+    ("rsw", 7, [("XIRS", "y"), ("SW", "rsw"), ("SW", "rsw_top"), ("SW", "rsw_inn")]),
     ("armi", 8, [("XIAR2", "y"), ("XSYA", "d"), ("XNG1", "b")]),
     ("ARM", 9, [("XIAR1", "a")]),
     ("PD", 9, [("XNRS", "b")]),
