@@ -3,8 +3,12 @@
 * input buffers
 XISQ1 SQ sqb VDDA VSSA edge_core_inv wn=0.5u wp=1u
 XISQ2 sqb sqi VDDA VSSA edge_core_inv wn=1u wp=2u
-XICK1 SQ ckb VDDA VSSA edge_core_inv wn=1.5u wp=3u
-XICK2 ckb ck VDDA VSSA edge_core_inv wn=1.5u wp=3u
+* clock pair, one strong driver for each phase after a shared first stage. A single chain
+* from SQ left ck at half swing with its wiring at ss_cold and 2.0 GHz.
+XICK1 SQ cka VDDA VSSA edge_core_inv wn=2u wp=4u $ keeps the load on SQ small
+XICK2 cka ck VDDA VSSA edge_core_inv wn=3u wp=6u $ about 45 fF of wire and gates
+XICK3 cka ckc VDDA VSSA edge_core_inv wn=2u wp=4u $ ckb within 60 ps of ck at ss_cold
+XICK4 ckc ckb VDDA VSSA edge_core_inv wn=3u wp=6u $ about 45 fF of wire and gates
 XIAR1 ARM armb VDDA VSSA edge_core_inv wn=0.5u wp=1u
 XIAR2 armb armi VDDA VSSA edge_core_inv wn=0.5u wp=1u
 XNRS RST PD rn VDDA VSSA edge_core_nor2 wn=0.5u wp=2u
@@ -100,10 +104,10 @@ XMPB y b s vdda sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} ps=
 
 * latch, transparent while ck is high, q low while rn is low
 .subckt edge_core_latch d ck ckb rn q vdda vssa
-XMTN d ck n vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ resolves in 150 ps at ss_cold
-XMTP d ckb n vdda sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ resolves in 150 ps at ss_cold
-XNR n rn qb vdda vssa edge_core_nand2 wn=1u wp=1.5u
-XIQ qb q vdda vssa edge_core_inv wn=1u wp=2u
+XMTN d ck n vssa sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ passes d within a half period at ss_cold with wiring
+XMTP d ckb n vdda sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ passes d within a half period at ss_cold with wiring
+XNR n rn qb vdda vssa edge_core_nand2 wn=2u wp=2u $ series pull-down sets the rising delay of q
+XIQ qb q vdda vssa edge_core_inv wn=2u wp=3u $ next latch and its wire
 XMFN q ckb n vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum
 XMFP q ck n vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum
 .ends edge_core_latch

@@ -392,7 +392,7 @@ def row(parent, blocks, x=0.0):
 
 def latch():
     block = Block("edge_core_latch")
-    (t1, nr, iq, t2), end = row(block, [tg(1.0, 1.5), gate2("nand2", 1.0, 1.5), inv(1.0, 2.0),
+    (t1, nr, iq, t2), end = row(block, [tg(1.5, 3), gate2("nand2", 2, 2), inv(2, 3),
                                         tg(0.5, 0.5)])
     cell = block.cell
     # clock pair below the pins, where its columns are shortest
@@ -564,7 +564,8 @@ def edge_core(out):
         ("XNRS", gate2("nor2", 0.5, 2.0)), ("XIRS", inv(1.0, 2.0)),
         ("TAP1", one_tap), ("XSYA", one_dff), ("TAP2", one_tap), ("XSYB", one_dff),
         ("TAP3", one_tap), ("XRTM", one_latch), ("XRTS", one_latch), ("TAP4", one_tap),
-        ("XICK1", inv(1.5, 3.0)), ("XICK2", inv(1.5, 3.0)),
+        ("XICK2", inv(3, 6)), ("XICK1", inv(2, 4)), ("XICK3", inv(2, 4)),
+        ("XICK4", inv(3, 6)),
         ("XISQ1", small), ("XISQ2", inv(1.0, 2.0)), ("XDT1", one_det), ("XNG1", gate2("nand2", 2.0, 2.0)), ("XIG1", inv(1.0, 2.0)),
         ("XIE1", small), ("XOE1", inv(1.0, 2.0)), ("TAP5", one_tap),
     ] + [(f"XEN{k}", chain) for k in range(1, 9)] + [
@@ -619,6 +620,8 @@ def narrower():
 # first-metal links between neighbouring cells
 JUMPERS = [
     (("XISQ1", "y"), ("XISQ2", "a")),
+    (("XICK1", "y"), ("XICK3", "a")),
+    (("XICK3", "y"), ("XICK4", "a")),
     (("XIAR1", "y"), ("XIAR2", "a")),
     (("XIE1", "y"), ("XOE1", "a")),
     (("XIE2", "y"), ("XOE2", "a")),
@@ -637,7 +640,8 @@ PORTS = {"SQ", "ARM", "RST", "PD", "EDGE1", "EDGE2"}
 NETS = [
     ("SQ", 9, [("XICK1", "a"), ("XISQ1", "a")]),
     ("g2b", 0, [("XIH2", "y"), ("SW", "g2b")]),
-    ("ckb", 12, [("XICK1", "y"), ("XICK2", "a"), ("XSYA", "ckb"), ("XSYB", "ckb"),
+    ("cka", 0, [("XICK1", "y"), ("XICK2", "a")]),
+    ("ckb", 12, [("XICK4", "y"), ("XSYA", "ckb"), ("XSYB", "ckb"),
                 ("XRTM", "ckb"), ("XRTS", "ck")]),
     ("sqi", 2, [("XISQ2", "y"), ("XDT1", "in"), ("XDL1", "a")]),
     ("rw", 2, [("XMWP", "x"), ("XRW", "a")]),
