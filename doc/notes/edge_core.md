@@ -1,8 +1,10 @@
 # edge_core
 
-The edge core gates the 60 uA ramp current onto TOP for exactly one carrier period. SQ is buffered twice for the detectors and twice more, separately, for the clocks of the ARM path. ARM passes two rising-edge flops clocked by SQ and then a retimer of two latches, so the enable of the first detector can only rise while SQ is low. The first detector (input device on SQ, enable device, feedback device that holds the fired state) then fires on the next rising edge and pulls the gate of M1 low through a NAND with ARM, so ARM low always opens M1. The second detector sees SQ through two inverters and a NAND pulse narrower. Its enable is EDGE1 delayed by eight inverters of the same cell as the delay line, and it raises the gate of M2 through a four-stage taper at the next rising edge.
+The edge core gates the 60 uA ramp current onto TOP for exactly one carrier period. SQ is buffered twice for the detectors. A separate first stage feeds one strong driver for each clock phase of the ARM path, so ck follows SQ after two inverters and ckb after three. ARM passes two rising-edge flops clocked by SQ and then a retimer of two latches, so the enable of the first detector can only rise while SQ is low. The first detector (input device on SQ, enable device, feedback device that holds the fired state) then fires on the next rising edge and pulls the gate of M1 low through a NAND with ARM, so ARM low always opens M1. The second detector sees SQ through two inverters and a NAND pulse narrower. Its enable is EDGE1 delayed by eight inverters of the same cell as the delay line, and it raises the gate of M2 through a four-stage taper at the next rising edge.
 
 M1 and M2 are 10 um PMOS switches in series from IRAMP to TOP, with their wells at VDDA. While they are not both on, IRAMP flows through one of two 4 um PMOS dump switches into a 1.5 kohm rppd to VSSA (about 0.1 V). The dump level keeps IRAMP within about 0.05 V of its value during the ramp, so the mirror stays saturated. The node between M1 and M2 is pulled to VSSA during reset, so every ramp starts from the same state. RST or PD clears the flops, the retimer and both detectors and closes the reset switch, a 4 um by 0.45 um sg13_hv_nmos from TOP to VSSA.
+
+INN is the comparator's reference input, and the core gives it a copy of TOP's load. XMRN is a copy of XMRS on the same gate (rsw), and XM2N is an off PMOS of M2's size with its gate at VDDA, its outer diffusions at VSSA and INN on its middle diffusion, as TOP is on M2's. Every code moves by 512 (C_TOP - C_INN) / C_INN, about 1 LSB per fF, so INN must see the same junctions, the same wire and the same reset edge as TOP.
 
 | port | direction | function |
 |---|---|---|
@@ -11,6 +13,7 @@ M1 and M2 are 10 um PMOS switches in series from IRAMP to TOP, with their wells 
 | RST | input | high resets TOP, detectors and ARM path |
 | IRAMP | input | 60 uA from ramp_mirror |
 | TOP | inout | top plate of cap_dac |
+| INN | inout | reference input of the comparator, reset and loaded like TOP |
 | EDGE1, EDGE2 | output | detector states to the controller |
 | PD | input | high acts as RST |
 | VDDA, VSSA | supply | |
@@ -30,7 +33,7 @@ The held voltage is the ramp current times the period plus a constant offset, se
 | arm_sweep_error_lsb | arm_sweep | 0.006 | 0.019 | not run |
 | supply current with PD high, bench current off | scratch transient | | | 245 nA |
 
-These figures are from the schematic with the real cap_dac and comparator on TOP. The arm_sweep values are the deck's own reduction in the `make review` run of commit 0397019. The tt and ss_cold droop decks used .temp 85.
+These figures are from the schematic with the real cap_dac and comparator on TOP. They were taken before the clock drivers and the latches were resized in 8d4c65b, and the schematic figures after that change are in the table of the extracted core below. The arm_sweep values are the deck's own reduction in the `make review` run of commit 0397019. The tt and ss_cold droop decks used .temp 85.
 
 ## Layout
 
@@ -38,69 +41,99 @@ The layout is drawn by layout/edge_core.py with the kit's PCells and written to 
 
 ![edge_core layout](edge_core.png)
 
-The core is one row of cells, 172 um by 12.1 um, with an LVS area of 2084 um2. VSSA runs on a Metal1 rail along the bottom and VDDA along the top, 10.9 um apart. Every NMOS hangs from a common line 4.8 um above VSSA and every PMOS stands 0.7 um above that line, in one NWell band for the whole row, so gate contacts and cell pins all sit in the gap between them. An inverter whose finger would exceed 4 um (NMOS) or 5 um (PMOS) is drawn with more fingers at the same total width, for example XDG2 with four. The latch, the flop and the detector are each one KLayout cell that is placed as often as the schematic uses it. Inside them the nets run on Metal2 tracks that Metal3 columns reach from the pins, with the clock pair below the pins where its columns are shortest. At the top level each net runs on a Metal4 track given in the table NETS of the script, with a Metal3 column at each pin. Nets share a track only where they do not overlap, and every net that switches with the carrier has free tracks on both sides. The inverter chains are joined by short Metal1 links (the table JUMPERS).
+The core is one row of cells, 177 um by 12.1 um, with an LVS area of 2145 um2. VSSA runs on a Metal1 rail along the bottom and VDDA along the top, 10.9 um apart. Every NMOS hangs from a common line 4.8 um above VSSA and every PMOS stands 0.7 um above that line, in one NWell band for the whole row, so gate contacts and cell pins all sit in the gap between them. An inverter whose finger would exceed 4 um (NMOS) or 5 um (PMOS) is drawn with more fingers at the same total width, for example XDG2 with four. The latch, the flop and the detector are each one KLayout cell that is placed as often as the schematic uses it. Inside them the nets run on Metal2 tracks that Metal3 columns reach from the pins, with the clock pair below the pins where its columns are shortest. At the top level each net runs on a Metal4 track given in the table NETS of the script, with a Metal3 column at each pin. Nets share a track only where they do not overlap, and every net that switches with the carrier has free tracks on both sides. The inverter chains are joined by short Metal1 links (the table JUMPERS).
 
 | part | placement, left to right |
 |---|---|
 | ARM and reset inputs | XIAR1, XIAR2, XNRS, XIRS |
 | ARM path | XSYA, XSYB, XRTM, XRTS |
-| SQ buffers | XICK1, XICK2, XISQ1, XISQ2 |
+| SQ buffers | XICK2, XICK1, XICK3, XICK4, XISQ1, XISQ2 |
 | first edge | XDT1, XNG1, XIG1, XIE1, XOE1 |
 | second enable | XEN1 to XEN8 |
 | narrower | XDL1, XDL2, XPS1, XMWP, XCW, XRW, XMWN, XPW1, XPS2, XNP, XIP |
 | second edge | XDT2, XIE2, XOE2, XIG2, XJG2, XKG2, XDG2, XIH2 |
-| switches | XMD1, XM1, XM2, XMD2, then XMRM, XMRS and XRD |
+| switches | XMD1, XM1, XM2, XMD2, then XMRM, XMRS, XMRN, XM2N and XRD |
 
-The two detectors, the delay line and the enable chain are the same cells in the same orientation, so their delays track. XMD1, XM1, XM2 and XMD2 are mirrored about one centre line. Their strips are joined by Metal2 buses over the devices, one height per net (IRAMP, dump, mid, TOP), and their gates are contacted below each device. TOP is the middle strip of XM2 and one Metal2 bus of 4.6 um to the drain of XMRS. XMRS is the thick-oxide device, and its gate contact is placed above its channel inside the PCell's oxide marker. XRD and the narrower's XRW lie along the row in the empty NMOS half. The top plate of XCW is strapped on TopMetal1 to a Metal5 island beside its plate and comes down to a Metal4 stub at the height of the VSSA rail, where the RC node of the narrower runs. Ten tap cells (a ptap1 on VSSA and a 1 um ntap1 on VDDA) are spread along the row, and layout_rules reports lu_b = 0.
+The two detectors, the delay line and the enable chain are the same cells in the same orientation, so their delays track. XMD1, XM1, XM2 and XMD2 are mirrored about one centre line. Their strips are joined by Metal2 buses over the devices, one height per net (IRAMP, dump, mid, TOP), and their gates are contacted below each device. TOP is the middle strip of XM2 and one Metal2 bus of 4.6 um to the drain of XMRS. XMRS is the thick-oxide device, and its gate contact is placed above its channel inside the PCell's oxide marker. The INN copy is the mirror image of TOP's part about the gap between XMRS and XMRN. XM2N stands where the mirror of XM2 falls, and INN runs on a Metal2 bus of the same 4.6 um from its middle strip to the drain of XMRN, at the height of TOP's bus. Above it a VSSA bus ties the outer strips of XM2N and drops to the rail where the mirror of XMRM's drain would be, in place of the mid bus above TOP, and the dump bus continues over both because XRD now lies beyond XM2N with its dump head at the far end. The gate of XM2N rises to the VDDA rail on Metal1 beside its last strip. XRD and the narrower's XRW lie along the row in the empty NMOS half. The top plate of XCW is strapped on TopMetal1 to a Metal5 island beside its plate and comes down to a Metal4 stub at the height of the VSSA rail, where the RC node of the narrower runs. Ten tap cells (a ptap1 on VSSA and a 1 um ntap1 on VDDA) are spread along the row, and layout_rules reports lu_b = 0.
 
-Magic extracts 242 fF of wiring capacitance in all (edge_core.wiring_fF). About 2.9 fF of it lands on TOP, and the INN network must copy it.
+Magic extracts 261 fF of wiring capacitance in all (edge_core.wiring_fF). TOP carries 2.90 fF of it and INN 2.82 fF, so INN is 0.08 fF (about 0.08 LSB) lighter. The device junctions of the two nodes are drawn alike and extract with the same areas and perimeters.
 
-| TOP to | fF |
-|---|---|
-| mid | 1.55 |
-| VSSA | 0.53 |
-| VDDA | 0.29 |
-| rsw | 0.19 |
-| dump | 0.17 |
-| g2 | 0.12 |
-| IRAMP | 0.05 |
-| g2b | 0.01 |
-| total | 2.91 |
+| to | TOP, fF | INN, fF |
+|---|---|---|
+| mid and VSSA | 2.07 | 2.08 |
+| VDDA and g2 | 0.40 | 0.42 |
+| rsw | 0.19 | 0.15 |
+| dump | 0.10 | 0.09 |
+| each other | 0.08 | 0.08 |
+| IRAMP | 0.05 | |
+| g2b and others | 0.01 | 0.01 |
+| total | 2.90 | 2.82 |
 
-Most of the coupling to mid is the middle strip of XM2 between its two outer strips. The largest wire loads elsewhere are rn (49 fF, half of it to the static rsw beside it), ckb (29 fF), ck (27 fF), g1 (12 fF) and g1b (11 fF).
+Where TOP couples to mid and g2, INN couples to VSSA and to the gate of XM2N at VDDA. Every net in the table is static when the comparator decides, so only the totals matter.
 
-`signoff run signoff/edge_core.toml` at eafd9e6 passes DRC, LVS (171 devices, 81 nets), extraction, the held-voltage row and layout_rules. The row is held_mv of core_hold, the voltage on a 20 um by 20 um cap_cmim 0.5 ns after EDGE2 for one 1 ns period, with the ramp current from an rppd of 16 um by 0.5 um. The run took 17.7 s of wall time and 50.4 s of CPU (48.5 s user, 1.9 s system) on 8 cores.
+Most of the coupling to mid is the middle strip of XM2 between its two outer strips, and the same geometry couples INN to VSSA in XM2N. The largest wire loads elsewhere are rn (51 fF, half of it to the static rsw beside it), ckb (29 fF), ck (27 fF), g1 (12 fF) and g1b (11 fF).
+
+`signoff run signoff/edge_core.toml` at 8d4c65b passes DRC, LVS (178 devices, 84 nets), extraction, the held-voltage row and layout_rules. The row is held_mv of core_hold, the voltage on a 20 um by 20 um cap_cmim 0.5 ns after EDGE2 for one 1 ns period, with the ramp current from an rppd of 16 um by 0.5 um and INN on a second cap_cmim of the same size. The run took 10.7 s of wall time and 40.2 s of CPU (38.3 s user, 1.8 s system) on 8 cores.
 
 | figure | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| held_mv, extracted | core_hold | 105.7 | 64.4 | 164.7 |
-| held_mv, schematic | core_hold | 110.8 | 68.9 | 170.6 |
+| held_mv, extracted | core_hold | 105.5 | 64.0 | 164.7 |
+| held_mv, schematic | core_hold | 110.8 | 68.9 | 170.7 |
 
 ### Extracted core in the whole bench
 
-The extracted core was checked in a scratch copy of signoff/weatherband.toml with the edge core's `layout` key (`signoff sim ... --corner CORNER`, layout of eafd9e6, narrower of 29faf73). The schematic figures come from the same copy with `--schematic`.
+The extracted core was checked at 8d4c65b in a scratch copy of signoff/weatherband.toml that adds the edge core's `layout` key, with `signoff sim COPY BENCH --corner CORNER`. core_timing ran with `--at temp=-40,85`, first with `--samples 0` and then with `--samples 5`, and droop with `--at temp=85`. The schematic figures come from the same copy with `--schematic`. Every figure below is from one nominal run unless it gives a range.
 
-| figure | bench | corner | extracted | schematic |
-|---|---|---|---|---|
-| error_mv | core_linearity | tt | 0.16 | 0.21 |
-| error_mv | core_linearity | ss_cold | no EDGE2 at 0.5 ns | |
-| error_mv | core_linearity | ff_hot | 0.70 | |
-| pulse_ps | core_timing | tt | 122.7 | 93.1 |
-| enable_early_margin_ps | core_timing | tt | 167.3 | 112.2 |
-| enable_late_margin_ps | core_timing | tt | 211.7 | 295.2 |
-| g2_edge_ps | core_timing | tt | 23.3 | 29.6 |
-| pulse_ps | core_timing | ss_cold | 163.1 (8 ns run) | 124.8 |
-| enable_early_margin_ps | core_timing | ss_cold | 513.0 (8 ns run) | 155.9 |
-| enable_late_margin_ps | core_timing | ss_cold | -174.7 (8 ns run) | 219.2 |
-| g2_edge_ps | core_timing | ss_cold | 31.0 (8 ns run) | 39.6 |
-| pulse_ps | core_timing | ff_hot | 94.7 | 73.3 |
-| enable_early_margin_ps | core_timing | ff_hot | 109.3 | 95.8 |
-| enable_late_margin_ps | core_timing | ff_hot | 296.5 | 331.6 |
-| g2_edge_ps | core_timing | ff_hot | 18.9 | 24.1 |
+| figure | bench | corner | temp, C | extracted | schematic |
+|---|---|---|---|---|---|
+| error_mv | core_linearity | tt | 27 | 0.19 | 0.25 |
+| error_mv | core_linearity | ss_cold | -40 | 0.36 | 0.26 |
+| error_mv | core_linearity | ff_hot | 85 | 0.79 | 0.72 |
+| slope, mV/ns (own fit of held.txt) | core_linearity | tt | 27 | 109.2 | 109.4 |
+| slope, mV/ns (own fit of held.txt) | core_linearity | ss_cold | -40 | 100.0 | 100.2 |
+| slope, mV/ns (own fit of held.txt) | core_linearity | ff_hot | 85 | 119.4 | 119.6 |
+| pulse_ps | core_timing | tt | -40, 85 | 126.0, 119.2 | 96.8, 88.9 |
+| enable_early_margin_ps | core_timing | tt | -40, 85 | 113.5, 156.4 | 94.0, 134.9 |
+| enable_late_margin_ps | core_timing | tt | -40, 85 | 261.3, 224.6 | 310.2, 277.0 |
+| g2_edge_ps | core_timing | tt | -40, 85 | 23.6, 26.8 | 28.2, 32.2 |
+| pulse_ps | core_timing | ss_cold | -40, 85 | 167.6, 151.3 | 124.9, 109.5 |
+| enable_early_margin_ps | core_timing | ss_cold | -40, 85 | 206.7, 255.3 | 155.5, 208.0 |
+| enable_late_margin_ps | core_timing | ss_cold | -40, 85 | 125.0, 92.9 | 219.6, 182.5 |
+| g2_edge_ps | core_timing | ss_cold | -40, 85 | 33.8, 37.7 | 40.9, 45.4 |
+| pulse_ps | core_timing | ff_hot | -40, 85 | 97.1, 95.0 | 77.2, 73.6 |
+| enable_early_margin_ps | core_timing | ff_hot | -40, 85 | 76.2, 110.5 | 64.3, 97.0 |
+| enable_late_margin_ps | core_timing | ff_hot | -40, 85 | 327.1, 295.1 | 359.3, 330.2 |
+| g2_edge_ps | core_timing | ff_hot | -40, 85 | 17.4, 20.0 | 21.2, 24.6 |
+| droop_mv | droop | tt | 85 | 0.75 | 0.08 |
+| droop_mv | droop | ss_cold | 85 | 0.58 | 0.07 |
+| droop_mv | droop | ff_hot | 85 | 0.94 | 0.11 |
 
-core_linearity takes about 6 min 45 s of CPU at each corner and core_timing 16 s.
+With five mismatch samples at each of -40 and 85 C (ten runs a corner) the extracted core gives these ranges.
 
-The extracted core meets core_linearity at tt and ff_hot and the timing rows at tt and ff_hot, but not at ss_cold, where none of the four 0.5 ns runs of core_linearity reaches EDGE2 (the periods from 1 to 4 ns hold normally). There the ARM path loses carrier cycles. In core_timing sync1 rises at 2.68 ns against 1.65 ns in the schematic, en1 at 4.52 ns against 2.88 ns, and the first detector fires at 4.82 ns, so late that the 5 ns run ends before the second pulse. With the run lengthened to 8 ns in a scratch copy of the deck, the narrowed pulse of the firing edge starts 43 ps before the first detector fires, against 197 ps after it in the schematic, so the first edge no longer follows SQ and the second enable arrives after the second narrowed pulse. The flops and the retimer need more speed at ss_cold with their wiring (for example a stronger clock pair or smaller clock loads), which is a change of the schematic. Doubling XICK1 and XICK2 alone, tried on a scratch copy of the schematic and layout of e0a7c4a, did not bring the ARM path back at ss_cold, because SQ from the bench's sg13g2_inv_1 then swung only to 0.94 V.
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| pulse_ps | 114.5 to 129.7 | 133.7 to 170.8, six runs above 150 | 92.1 to 100.2 |
+| enable_early_margin_ps | 112.9 to 169.3 | 205.8 to 283.2 | 74.7 to 120.1 |
+| enable_late_margin_ps | 212.0 to 265.0 | 73.1 to 124.4 | 285.7 to 329.8 |
+
+| bench | corner | CPU, extracted | CPU, schematic |
+|---|---|---|---|
+| core_linearity | tt | 452 s | 346 s |
+| core_linearity | ss_cold | 463 s | 326 s |
+| core_linearity | ff_hot | 531 s | 387 s |
+| core_timing, 2 runs | tt | 84 s | 61 s |
+| core_timing, 2 runs | ss_cold | 57 s | 49 s |
+| core_timing, 2 runs | ff_hot | 131 s | 84 s |
+| core_timing, 10 runs | tt | 368 s | not run |
+| core_timing, 10 runs | ss_cold | 278 s | not run |
+| core_timing, 10 runs | ff_hot | 453 s | not run |
+| droop | tt | 351 s | 256 s |
+| droop | ss_cold | 381 s | 228 s |
+| droop | ff_hot | 363 s | 239 s |
+
+CPU is user plus system time from /usr/bin/time for the whole `signoff sim` command, run with `-j 1` except the nominal ss_cold core_timing (`-j 2`).
+
+With the clock pair and latches of 8d4c65b the extracted core meets core_linearity at every corner, and its 0.5 ns holds at ss_cold lie on the line of the longer periods. The enable margins of core_timing hold at every corner and sample, the tightest being 73 ps (late, ss_cold, 85 C) and 75 ps (early, ff_hot, -40 C). The ss_cold droop run now holds after a 0.5 ns period at 85 C as well. core_timing misses only its pulse_width row, at ss_cold, and droop meets its row at every corner but is eight times the schematic's (both under Still open).
 
 Design failures met on the way:
 
@@ -122,7 +155,9 @@ The M2 gate edge is 24 to 40 ps against 20 ps. A larger final driver made it slo
 
 A first fix of the reset leak was simulated and is not part of the design. The reset path became TOP to a thick-oxide switch in series with a thin-oxide switch to VSSA, and after RST fell the thick-oxide gate was tied to TOP through a small transmission gate while the middle node went to VDDA, so the thick-oxide switch sat at zero gate-source voltage above and below VSSA. One bit 9 trial then moved 17.5 aC at ff_hot and 7.8 aC at tt (droop bench with the trial charge integrated from the current into TOP), and core_linearity and the tt transfer still met their rows. The rest of the leak is the source junction of the switch, forward-biased at -0.3 V, at about 45 pA per um of width. The timing bench then stopped with a time step too small shortly before the end of every run, at every corner, so the change was held back until that is understood. Because the remaining leak is a junction that any switch on TOP carries, the fix is dropped. The search is to keep TOP at or above VSSA instead, with bit 9 decided against INN at VREF/2, so no junction on TOP is forward-biased.
 
-At ss process, 1.08 V and 85 C (the droop row's temperature at the ss_cold corner) the second detector does not fire on a 2.0 GHz carrier, so droop has no 0.5 ns hold there. At 250 MHz the same run holds normally. The pulse narrower and the enable delay have not yet been checked at that crossing.
+With the extracted core the narrowed pulse is 158 to 171 ps at ss_cold and -40 C and up to 156 ps at 85 C (five samples each), above the 150 ps row, against 125 ps in the schematic at -40 C. The RC node of the narrower carries 5.1 fF of wire (2.2 fF to VSSA, 1.3 fF to ps1 and 0.8 fF to pw1, both of which swing against it), which adds to the 1.5 um by 1.5 um XCW. The layout of the narrower was not changed with the ARM path.
+
+The extracted droop is 0.58 to 0.94 mV against 0.07 to 0.11 mV in the schematic. It is no leak but one step on TOP when ARM falls, 30 ns after it rose. At ff_hot and 85 C TOP rises by 0.87 mV between 30.5 and 32 ns while mid rises from 0.62 V to 0.90 V, and TOP then stays at its new level to the end of the run (scratch copy of droop with the 0.5 ns period alone and probes on TOP and mid). TOP couples to mid through 1.55 fF of wire, mostly the middle strip of XM2 between its outer strips, and no neighbour of INN moves, so the step appears between TOP and INN wherever ARM falls during a hold.
 
 Failures met on the layout:
 
@@ -137,3 +172,5 @@ core_hold at ss_cold first found no EDGE2, because the extracted core took its f
 The first layout (20d9cf3) gave every top-level net its own Metal4 track at 0.45 um pitch, in the order of the netlist. Neighbouring tracks coupled 21 fF between ck and ckb, 11 fF between ckb and sqi and 25 fF between rn and rsw, so ck and ckb carried about 50 fF each. At tt and 2.0 GHz the retimer then raised en1 while SQ was high, the first detector fired on en1 and not on an SQ edge, and error_mv rose to 2.65 mV at the 0.5 ns point against 0.18 mV in the schematic. At ss_cold en1 never rose. Carrier-rate nets now have free tracks on both sides, the SQ and clock buffers sit beside the first detector and the retimer, and the clock pair runs next to the pins, which brought ck and ckb to 27 and 29 fF, sqi from 19 to 5 fF and error_mv at tt to 0.16 mV.
 
 At ff_hot the narrower of 129dea5, drawn in the first layout, gave 56.8 ps against the 60 ps row. The self-timed narrower of 29faf73, drawn since e0a7c4a, gives 94.7 ps there. In its first placement XPS2 drove ps2 across the RC one-shot, the ps2 track ran beside ps1, and at ss_cold the pulse shrank to 52 ps and no longer reached full swing. XPS2 now sits beside XNP and drives it through a Metal1 link.
+
+With the wiring of eafd9e6 the ARM path lost carrier cycles at ss_cold and 2.0 GHz. XICK1 drove ckb from SQ and XICK2 drove ck from ckb, both 1.5 um by 3 um. With 29 fF of wire on ckb, 27 fF on ck and 7 fF between the two, ckb fell only to 0.15 V and ck rose only to 0.57 V, so the transmission gates never opened fully and every latch passed its data one or more cycles late. Larger drivers in the same chain (2 um by 4 um and 3 um by 6 um) still left ck at a peak of 0.98 V and a high time of 150 ps, because XICK1 could not follow the slow edges of SQ with XICK2 on its output. Since 8d4c65b the clock pair comes from one shared first stage, XICK1 at 2 um by 4 um, which keeps the load on SQ small, and one 3 um by 6 um driver for each phase, XICK2 for ck and XICK3 with XICK4 for ckb. Both phases then swing fully, with ckb 40 to 60 ps after ck. Each latch still took about 250 ps from its clock to its output, so en1 rose within about 20 ps of sqi and the first detector was left to a race between en1 and its SQ edge. Wider transmission gates (1.5 um and 3 um), a 2 um NAND and a 2 um by 3 um output inverter in the latch brought en1 to 75 ps before sqi rises, at ss process, 1.08 V and -40 C with the extracted core (a scratch copy of core_timing that saves the ARM path nodes).
