@@ -31,8 +31,10 @@ XMPB3 PB3 pdb VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68
 
 * stages taper 1.7, 1.2, 0.6 because each drives a smaller next stage
 * coupling caps keep about 90 % of the swing on the gates
-* rppd of 52 kohm from output to nmos gate, 26 kohm from the stage's own
+* rppd of 10.4 kohm from output to nmos gate, 26 kohm from the stage's own
 * pmos diode to its pmos gate, which sets the start-up time
+* the low feedback rppd cuts the gain below 1 ghz to about that at 2 ghz, so noise
+* without a carrier is not amplified more than the carrier is
 * xms holds the output at vssa in power-down
 .subckt limiter_stage1 IN OUT RFB GN PBIAS PD VDDA VSSA
 XRT IN VSSA VSSA rppd w=12u l=2.2u b=0 $ 50 ohm termination
@@ -40,7 +42,7 @@ XCN GN IN cap_cmim w=15.65u l=15.65u
 XCP gp IN cap_cmim w=20.86u l=20.86u
 XMN OUT GN VSSA VSSA sg13_lv_nmos w=13.6u l=0.13u ng=4 as=3.468p ad=2.312p ps=22.44u pd=14.96u
 XMP OUT gp VDDA VDDA sg13_lv_pmos w=20.4u l=0.13u ng=4 as=5.202p ad=3.468p ps=32.64u pd=21.76u
-XRF OUT RFB VSSA rppd w=0.5u l=100u b=0
+XRF OUT RFB VSSA rppd w=0.5u l=20u b=0
 XRB PBIAS gp VSSA rppd w=0.5u l=50u b=0
 XMS OUT PD VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * wire estimate
@@ -52,7 +54,7 @@ XCN GN IN cap_cmim w=13.15u l=13.15u
 XCP gp IN cap_cmim w=17.53u l=17.53u
 XMN OUT GN VSSA VSSA sg13_lv_nmos w=9.6u l=0.13u ng=4 as=2.448p ad=1.632p ps=16.44u pd=10.96u
 XMP OUT gp VDDA VDDA sg13_lv_pmos w=14.4u l=0.13u ng=4 as=3.672p ad=2.448p ps=23.64u pd=15.76u
-XRF OUT RFB VSSA rppd w=0.5u l=100u b=0
+XRF OUT RFB VSSA rppd w=0.5u l=20u b=0
 XRB PBIAS gp VSSA rppd w=0.5u l=50u b=0
 XMS OUT PD VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * wire estimate
@@ -64,7 +66,7 @@ XCN GN IN cap_cmim w=9.3u l=9.3u
 XCP gp IN cap_cmim w=12.39u l=12.39u
 XMN OUT GN VSSA VSSA sg13_lv_nmos w=4.8u l=0.13u ng=4 as=1.224p ad=0.816p ps=9.24u pd=6.16u
 XMP OUT gp VDDA VDDA sg13_lv_pmos w=7.2u l=0.13u ng=4 as=1.836p ad=1.224p ps=12.84u pd=8.56u
-XRF OUT RFB VSSA rppd w=0.5u l=100u b=0
+XRF OUT RFB VSSA rppd w=0.5u l=20u b=0
 XRB PBIAS gp VSSA rppd w=0.5u l=50u b=0
 XMS OUT PD VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * wire estimate
