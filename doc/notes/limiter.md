@@ -40,7 +40,7 @@ The limiter feeds the edge core in core_timing (2.0 GHz, 50 mV at RFIN through t
 
 With the 52 kohm feedback (commit 11a262b) the ss_cold runs gave an SQ high time of 229.2 and 247.1 ps, and pulse and margins within 1 ps of those above. With the 5 mismatch samples of the rows at ss_cold, the SQ high time at -40 C spread from 206.0 to 231.2 ps (220.4 to 241.5 ps with 52 kohm), and every row was met (pulse_ps 103.4 to 131.4, enable_early_margin_ps from 146.9, enable_late_margin_ps from 178.3 at -40 and 85 C). The bench gives no figure below 200 ps.
 
-With the kit's mismatch sections at tt (seeds 1 to 5) the 52 kohm design gave a duty spread of 50.6 to 51.6 % and a delay spread of 270 to 281 ps at 2 GHz and 100 mV. These were not run again on eb5c9c6.
+With the kit's mismatch sections at tt (seeds 1 to 5), the 2 GHz, 100 mV duty spreads from 49.9 to 50.8 % and the delay from 248 to 257 ps (50.6 to 51.6 % and 270 to 281 ps with 52 kohm).
 
 | crossing, 2 GHz, 100 mV peak, 52 kohm feedback (fe4f5c9) | duty | full swing |
 |---|---|---|
