@@ -10,7 +10,8 @@ Vrst_n rst_n 0 pwl(0 0 20n 0 20.1n {vdd})
 Vpd pd 0 0
 
 * the bursts end as ARM falls
-Bcarrier carrier 0 V = 0.05 * burst(time, 350n, 0.5n, 0) + 0.6 * burst(time, 850n, 0.5n, 0)
+* the source sees the 50 ohm termination of the limiter, so it is twice the peak at RFIN
+Bcarrier carrier 0 V = 0.1 * burst(time, 350n, 0.5n, 0) + 1.2 * burst(time, 850n, 0.5n, 0)
 
 .control
 set num_threads=1

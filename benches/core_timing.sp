@@ -11,7 +11,8 @@ VPD pdsrc 0 0
 XBPD pd pdsrc vdda 0 sg13g2_buf_2
 
 * carrier through a 50 ohm source, limiter biased from the mirror as in the macro
-Vsrc src 0 sin(0 0.1 2G)
+* 0.2 V at the source is 100 mV peak at RFIN, the low end of the amplitude row
+Vsrc src 0 sin(0 0.2 2G)
 Rsrc src rfin 50
 Xlim rfin sq iblim pd vdda 0 limiter
 * wire estimate

@@ -32,7 +32,8 @@ XCORE sq arm rst iramp top inn edge1 edge2 pd vdda 0 edge_core
 XMLIM iblim iblim 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XDAC top b9 b8 0 0 0 0 0 0 0 0 vref vdda 0 cap_dac
 XINNDAC inn step 0 0 0 0 0 0 0 0 0 vref vdda 0 cap_dac
-XSTEP step rst vdda 0 sg13g2_dlygate4sd3_1
+XSTEP stepd rst vdda 0 sg13g2_dlygate4sd3_1
+XSTEPB step stepd vdda 0 sg13g2_dlygate4sd3_1
 XCOMP top inn 0 comp pd vdda 0 comparator
 * wire estimates as in weatherband_analog
 Ctop top 0 8f

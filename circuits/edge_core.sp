@@ -36,7 +36,7 @@ XDL2 dl1 dl2 VDDA VSSA edge_core_inv wn=0.5u wp=1u l=0.2u
 XPS1 dl2 ps1 VDDA VSSA edge_core_inv wn=2u wp=2u $ strong pull-down keeps the low time of ps1 at 40 % duty
 XPS2 ps1 ps2 VDDA VSSA edge_core_inv wn=1u wp=2u
 XMWP rw ps1 VDDA VDDA sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ on-resistance well below xrw
-XRW rw rc VSSA rppd w=0.5u l=6.4u b=0 $ sets the pulse width with xcw and 5 fF of extracted wire on rc
+XRW rw rc VSSA rppd w=0.5u l=8u b=0 $ sets the pulse width with xcw
 XCW rc VSSA cap_cmim w=1.5u l=1.5u
 XMWN rc ps1 VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ clears rc while sq is low
 XPW1 rc pw1 VDDA VSSA edge_core_inv wn=2u wp=4u $ ends the pulse well before ps2 falls at ss

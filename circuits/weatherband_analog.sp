@@ -13,7 +13,10 @@ Xcomparator TOP INN CLKC_A COMP_A PD_A VDDA VSSA comparator
 * the copy steps from VSSA to VREF once TOP's reset switch is open, which sets INN to VREF/2 by
 * the same capacitor ratio as bit 9 of the array.
 Xinn_array INN STEP_A VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VREF VDDA VSSA cap_dac
-Xdly_step STEP_A RST_A VDDD VSSD sg13g2_dlygate4sd3_1 $ steps INN after the reset switches open
+* two delay cells, so INN steps well after rsw has opened XMRN, whose gate path from RST_A is
+* a NOR and an inverter with about 30 um of gate on rn
+Xdly_step STEP_D RST_A VDDD VSSD sg13g2_dlygate4sd3_1
+Xbuf_step STEP_A STEP_D VDDD VSSD sg13g2_dlygate4sd3_1
 
 * controller to analog, kit buffers on the logic supply
 Xbuf_pd PD_A PDA VDDD VSSD sg13g2_buf_2
@@ -21,10 +24,10 @@ Xbuf_rst RST_A RST VDDD VSSD sg13g2_buf_2
 Xbuf_arm ARM_A ARM VDDD VSSD sg13g2_buf_2
 Xbuf_clkc CLKC_A CLKC VDDD VSSD sg13g2_buf_2
 Xbuf_b9 B9_A B9 VDDD VSSD sg13g2_buf_2
-* bit 8's pull-down waits for a rejected bit 9 to return on the same edge, so TOP stays
-* above VSSA and the reset switch does not conduct
+* bit 8's pull-down waits for a rejected bit 9 to return on the same edge, so the dip of TOP
+* below VSSA stays short and moves less charge than droop_negative_trial allows
 Xbuf_b8 B8_D B8 VDDD VSSD sg13g2_dlygate4sd3_1
-Xdly_b8 B8_A B8_D VDDD VSSD sg13g2_dlygate4sd3_1 $ one cell left 0.36 ns at ff_hot, as long as bit 9's rise
+Xdly_b8 B8_A B8_D VDDD VSSD sg13g2_dlygate4sd3_1
 Xbuf_b7 B7_A B7 VDDD VSSD sg13g2_buf_2
 Xbuf_b6 B6_A B6 VDDD VSSD sg13g2_buf_2
 Xbuf_b5 B5_A B5 VDDD VSSD sg13g2_buf_2

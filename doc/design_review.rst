@@ -211,3 +211,80 @@ now stands.
      - minor
      - B idles with bit 9 set in all three places, and the fault patch is made again on the new code.
      - reset and its fault (made again on the new code); transfer.
+
+Review of the search as built
+-----------------------------
+
+The search that keeps TOP at or above VSSA was built as cases 11 to 17 ask, and the change was reviewed
+by reading the specification, the plan and the new circuits and controller, without simulation. Cases 18
+to 21 come from that review. Cases 22 to 25 were met in the runs that built and checked the change, and
+are kept here with their fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - INN's step and the gate of the reset switches come from RST_A by two paths. With one delay cell
+       (about 0.36 ns at ff_hot) against the NOR and inverter that drive about 30 um of gate on rn, the
+       step may start while XMRN still conducts, and part of INN's step is lost as an offset of every
+       code that no row flags.
+     - minor
+     - The step passes two delay cells, and the margin is printed.
+     - transfer prints step_after_reset_ps, the time from rsw falling to INN's bit 9 plate leaving VSSA.
+   * - 19
+     - The comment on bit 8's delay said that TOP stays above VSSA, while the runs show about -50 mV for
+       0.1 ns at ff_hot and -0.15 V for a few ns at ss_cold on that edge.
+     - minor
+     - The comment now says that the dip stays short enough for the charge budget. The figure of bit 9's
+       rise is given once, in the cap_dac notes.
+     - droop_negative_trial at 85 C on every corner.
+   * - 20
+     - The plan lists no INN port on the edge core and describes INN's reference as half of its units
+       stepping from VSSA, while the netlist holds bits 8 to 0 of the copy at VREF throughout. With the
+       netlist's version a drift of VREF between reset and a decision acts as a plain change of the
+       reference, and with the plan's it would add an offset of (C_array - C9) times the drift.
+     - minor
+     - The netlist's version is kept, and the plan is to be brought in line with it.
+     - none needed.
+   * - 21
+     - A rejected bit 8 now returns through two delay cells, and no bench measured its settling at
+       ss_cold, where the 12.5 ns of a trial must bring it within 0.1 LSB of VREF.
+     - minor
+     - dac_settle also rejects bit 8 through the real delay cells, and its figure is the worse of the two
+       plates.
+     - dac_settling with five samples at every corner.
+   * - 22
+     - With bit 9 idling set, a rejected bit 9 returns on the edge that sets bit 8. Bit 8's pull-down
+       outran bit 9's pull-up, and with an empty hold TOP fell to -0.23 V at ff_hot and 85 C. The edge
+       moved hundreds of aC, and one delay cell on bit 8 still left 2.3 aC against 2.5 aC.
+     - serious
+     - Bit 8 passes two kit delay cells (0.7 ns at ff_hot).
+     - droop_negative_trial (bench trial_dip): -0.52, 0.26 and 0.10 aC at ff_hot, ss_cold and tt at 85 C.
+   * - 23
+     - The decision bench clocked the comparator during its two ramps. At ss the first clock edge fell
+       inside the 4 ns ramp, and its kickback added 33 mV to the hold that gives code_long.
+     - minor
+     - The comparator clock stays low in the ramps, as in the macro.
+     - code_long_inside.
+   * - 24
+     - The amplitude benches set the source to the row's peak values, and the 50 ohm termination halved
+       them at RFIN, so the row from 100 to 600 mV was judged from 50 to 300 mV.
+     - serious
+     - The sources are twice the peak at RFIN, in amplitude, amplitude_low and core_timing.
+     - amplitude and amplitude_low at every corner.
+   * - 25
+     - With the edge core extracted, the narrowed pulse was 158 to 171 ps at ss_cold, because its RC
+       node carries 5 fF of wire. A 6.4 um rppd brought it inside 150 ps, but the second detector then
+       missed a 104 ps pulse at ss, 1.08 V, 85 C in one sample.
+     - serious
+     - Not mended. A 2 um detector and then a 2 um XIP each made the pulse at ss and 85 C a runt, so
+       the narrower keeps its first sizes and pulse_width stays pending with its figure after three
+       recorded attempts (edge_core notes). Both enable margins hold in every sample.
+     - pulse_width, second_enable_early and second_enable_late at -40 and 85 C with five samples, on
+       the extracted core.

@@ -612,7 +612,7 @@ def label(cell, layer, text, x0, y0, x1, y1):
 def narrower():
     slow = inv(0.5, 1.0, 0.2)
     return [("XDL1", slow), ("XDL2", slow), ("XPS1", inv(2.0, 2.0)), ("XMWP", pdev(4.0, 0.13)),
-            ("XCW", mim(1.5, 1.5)), ("XRW", resistor(0.5, 6.4)), ("XMWN", ndev(1.0)),
+            ("XCW", mim(1.5, 1.5)), ("XRW", resistor(0.5, 8.0)), ("XMWN", ndev(1.0)),
             ("XPW1", inv(2.0, 4.0)), ("XPS2", inv(1.0, 2.0)), ("XNP", gate2("nand2", 1.5, 2.0)),
             ("XIP", inv(1.0, 2.0))]
 

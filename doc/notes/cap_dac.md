@@ -15,7 +15,7 @@ The capacitor DAC is a 5+5-bit split array of cap_cmim units with a bridge capac
 
 A bit input high pulls that bit's bottom plate to VSSA, and a bit input low ties it to VREF. Through reset and ramp every bottom plate sits at VREF except bit 9's, which the controller holds at VSSA. Bit 9 is then decided without a trial, on the held voltage against INN at VREF/2, and a rejected bit 9 returns its plate to VREF, which lifts TOP by VREF/2 of the array. Each later trial on bit k moves TOP down by VREF * 2^k / 1024 of the array, so TOP stays at or above VSSA through the whole search and ends within one LSB above INN.
 
-INN's reference is a second instance of this block (Xinn_array in weatherband_analog) with bits 8 to 0 held low. Its bit 9 input is RST through a kit delay cell, so its bit 9 plate moves from VSSA to VREF about 0.5 ns after the reset switches of TOP and INN have opened, and INN settles at VREF/2 of the same capacitor ratio as bit 9 of the array. A mismatch between the two ratios shifts every code alike and is left untrimmed.
+INN's reference is a second instance of this block (Xinn_array in weatherband_analog) with bits 8 to 0 held low. Its bit 9 input is RST through two kit delay cells, so its bit 9 plate moves from VSSA to VREF after the reset switches of TOP and INN have opened (transfer prints the margin as step_after_reset_ps), and INN settles at VREF/2 of the same capacitor ratio as bit 9 of the array. A mismatch between the two ratios shifts every code alike and is left untrimmed.
 
 ## Array
 

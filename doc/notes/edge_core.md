@@ -158,7 +158,7 @@ Still open:
 
 The M2 gate edge is 21 to 46 ps against 20 ps. A larger final driver made it slower because the taper before it could not keep up.
 
-With the extracted core the narrowed pulse is 158 to 171 ps at ss_cold and -40 C and up to 156 ps at 85 C (five samples each), above the 150 ps row, against 125 ps in the schematic at -40 C. The RC node of the narrower carries 5.1 fF of wire (2.2 fF to VSSA, 1.3 fF to ps1 and 0.8 fF to pw1, both of which swing against it), which adds to the 1.5 um by 1.5 um XCW. The layout of the narrower was not changed with the ARM path.
+With the extracted core the narrowed pulse was 158 to 171 ps at ss_cold and -40 C and up to 156 ps at 85 C (five samples each), above the 150 ps row, against 125 ps in the schematic at -40 C. The RC node of the narrower carries 5.1 fF of wire (2.2 fF to VSSA, 1.3 fF to ps1 and 0.8 fF to pw1, both of which swing against it), which adds to the 1.5 um by 1.5 um XCW. Three attempts to bring it inside 150 ps were made and are not kept, so the row stays pending with its figure. First, XRW was shortened from 8 um to 6.4 um for that wire: the pulse fell to 133 to 144 ps at ss_cold and -40 C, but at ss, 1.08 V, 85 C it was 100 to 112 ps, and in one of five samples the second detector missed a 104 ps pulse, because its 1 um input and enable devices could not pull x through the inverter threshold within it. Second, with both devices of the detector cell at 2 um, the extra gate load on the pulse node left the second pulse at 0.86 V, a runt, in that sample. Third, with XIP at 2 um and 4 um to drive that load, the larger input of XIP slowed the NAND output instead, and three of the five samples at 85 C gave runts (0.77 to 1.0 V peak). The rppd sets a shorter pulse when hot while the gates around it get slower, so the one-shot has too little margin at ss and 85 C for a shorter RC. The design keeps XRW at 8 um, 1 um detector devices and XIP at 1 um, where every sample gives both pulses and both margins.
 
 The extracted droop is 0.58 to 0.94 mV against 0.07 to 0.11 mV in the schematic. It is no leak but one step on TOP when ARM falls, 30 ns after it rose. At ff_hot and 85 C TOP rises by 0.87 mV between 30.5 and 32 ns while mid rises from 0.62 V to 0.90 V, and TOP then stays at its new level to the end of the run (scratch copy of droop with the 0.5 ns period alone and probes on TOP and mid). TOP couples to mid through 1.55 fF of wire, mostly the middle strip of XM2 between its outer strips, and no neighbour of INN moves, so the step appears between TOP and INN wherever ARM falls during a hold.
 

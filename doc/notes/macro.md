@@ -89,3 +89,5 @@ transfer and wakeup stopped with "timestep too small" at node vref at a comparat
 `.option klu` saved about 4 % of a frame, because the device evaluation takes about 90 % of the CPU time
 and factoring and solving about 6 %. Its one run without the step limit stopped at the same decision as
 the Sparse runs. The benches keep the default solver, since the saving is small.
+
+The amplitude benches first set the carrier source to the peak values of the rows (0.1, 0.3 and 0.6 V, and 0.05 V for the stretch row). The source drives RFIN through 50 ohm into the limiter's 50 ohm termination, so RFIN saw half of that, and the row from 100 to 600 mV peak was judged from 50 to 300 mV. The sources are now twice the peak at RFIN (0.2, 0.6 and 1.2 V, and 0.1 V for 50 mV). core_timing, whose carrier was 0.1 V at the source, now takes 0.2 V, the low end of the row at RFIN. transfer, wakeup and power already used 0.2 V, 100 mV at RFIN.
