@@ -43,14 +43,22 @@ signoff: rtl layout
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-# long block benches, results recorded in doc/review_runs.md
-review: rtl
-	@for corner in tt ss_cold; do \
-	  signoff sim review/weatherband_review.toml arm_sweep --corner $$corner; \
-	done
-	@for corner in tt ss_cold ff_hot; do \
-	  signoff sim review/weatherband_review.toml comparator --corner $$corner; \
-	done
+# long block benches, the crossings of the corners and a 2.0 GHz conversion at ss_hot_low,
+# results recorded in doc/review_runs.md
+CROSSINGS := ss_hot_low,ff_hot_low,ff_cold,ss_cold_bcs,ff_hot_wcs
+REVIEW_SIM := signoff sim review/weatherband_review.toml
+
+review: rtl layout
+	@status=0; \
+	$(REVIEW_SIM) arm_sweep --corner tt,ss_cold -j 2 --out build/review/arm_sweep || status=1; \
+	$(REVIEW_SIM) comparator --corner tt,ss_cold,ff_hot -j 2 --out build/review/comparator || status=1; \
+	for bench in stability startup dac_settle decision core_timing; do \
+	  $(REVIEW_SIM) $$bench --corner $(CROSSINGS) -j 2 --out build/review/$$bench || status=1; \
+	done; \
+	signoff sim review/ramp_mirror_review.toml mirror_output --corner $(CROSSINGS) -j 2 \
+	  --out build/review/mirror_output || status=1; \
+	$(REVIEW_SIM) convert_2ghz --corner ss_hot_low --out build/review/convert_2ghz || status=1; \
+	exit $$status
 
 ci: test signoff
 	@echo "== signoff/pending"

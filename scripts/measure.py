@@ -198,6 +198,12 @@ def command_shift(arguments):
     print(f"{arguments.name} = {code_shift(codes)}")
 
 
+def command_code(arguments):
+    [(_, valid, code)] = read_frames(arguments.waves, [arguments.at], arguments.supply)
+    print(f"code = {code}")
+    print(f"valid = {int(valid)}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     supply = float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else None
@@ -229,6 +235,12 @@ def main(argv=None):
     shift.add_argument("--name", required=True)
     shift.add_argument("--supply", type=float, default=supply)
     shift.set_defaults(run=command_shift)
+
+    single = commands.add_parser("code", help="code and VALID of one frame")
+    single.add_argument("waves")
+    single.add_argument("--at", type=float, required=True, help="sample time of the code, ns")
+    single.add_argument("--supply", type=float, default=supply)
+    single.set_defaults(run=command_code)
 
     arguments = parser.parse_args(argv)
     if hasattr(arguments, "supply") and arguments.supply is None:

@@ -211,6 +211,26 @@ def test_command_shift(tmp_path, capsys):
     assert "code_shift_lsb = 3" in capsys.readouterr().out
 
 
+def test_command_code(tmp_path, capsys):
+    path = waves(tmp_path, [(300, 1, 123), (800, 0, 768)])
+    assert measure.main(["code", path, "--at", "680", "--supply", str(SUPPLY)]) == 0
+    assert capsys.readouterr().out == "code = 123\nvalid = 1\n"
+    assert measure.main(["code", path, "--at", "850", "--supply", str(SUPPLY)]) == 0
+    assert capsys.readouterr().out == "code = 768\nvalid = 0\n"
+
+
+def test_command_code_fails_outside_run(tmp_path):
+    path = waves(tmp_path, [(300, 1, 123)], end_ns=600)
+    assert measure.main(["code", path, "--at", "680", "--supply", str(SUPPLY)]) == 1
+
+
+def test_command_code_fails_on_mid_rail_bit(tmp_path):
+    text = "  ".join(NAMES) + "\n" + "\n".join(
+        " ".join([f"{index}e-9", "1.2", "0.6"] + ["0"] * 9) for index in range(3)) + "\n"
+    path = write(tmp_path, "waves.txt", text)
+    assert measure.main(["code", path, "--at", "1", "--supply", str(SUPPLY)]) == 1
+
+
 def test_command_fails_on_missing_input(tmp_path):
     assert measure.main(["line-error", str(tmp_path / "none.txt"), "--name", "error_mv"]) == 1
 
