@@ -1,6 +1,6 @@
 # edge_core
 
-The edge core gates the 60 uA ramp current onto TOP for exactly one carrier period. SQ is buffered twice for the detectors and twice more, separately, for the clocks of the ARM path. ARM passes two rising-edge flops clocked by SQ and then a retimer of two latches, so the enable of the first detector can only rise while SQ is low. The first detector (input device on SQ, enable device, feedback device that holds the fired state) then fires on the next rising edge and pulls the gate of M1 low through a NAND with ARM, so ARM low always opens M1. The second detector sees SQ through two inverters and a NAND pulse narrower. Its enable is EDGE1 delayed by eight inverters of the same cell as the delay line, and it raises the gate of M2 through a four-stage taper at the next rising edge.
+The edge core gates the 60 uA ramp current onto TOP for exactly one carrier period. SQ is buffered twice for the detectors and twice more, separately, for the clocks of the ARM path. ARM passes two rising-edge flops clocked by SQ and then a retimer of two latches, so the enable of the first detector can only rise while SQ is low. The first detector (input device on SQ, enable device, feedback device that holds the fired state) then fires on the next rising edge and pulls the gate of M1 low through a NAND with ARM, so ARM low always opens M1. The second detector sees SQ through two inverters, a delay line of two inverters and a self-timed NAND pulse narrower. Two sharpening inverters follow the delay line. When SQ rises, a 4 um PMOS charges a 1.5 um by 1.5 um cap_cmim through an 8 um rppd (about 4 kohm), and an inverter on that node drives the second NAND input, so the pulse ends a fixed RC delay after it begins, whatever the slope of SQ. A 1 um NMOS clears the node while SQ is low. The enable of the second detector is EDGE1 delayed by eight inverters of the same cell as the delay line, and the detector raises the gate of M2 through a four-stage taper at the next rising edge.
 
 M1 and M2 are 10 um PMOS switches in series from IRAMP to TOP, with their wells at VDDA. While they are not both on, IRAMP flows through one of two 4 um PMOS dump switches into a 1.5 kohm rppd to VSSA (about 0.1 V). The dump level keeps IRAMP within about 0.05 V of its value during the ramp, so the mirror stays saturated. The node between M1 and M2 is pulled to VSSA during reset, so every ramp starts from the same state. RST or PD clears the flops, the retimer and both detectors and closes the reset switch, a 4 um by 0.45 um sg13_hv_nmos from TOP to VSSA.
 
@@ -19,18 +19,91 @@ The held voltage is the ramp current times the period plus a constant offset, se
 
 | figure | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| error_mv (8 periods, 4 ARM phases) | core_linearity | 0.18 | 0.18 | 0.73 |
-| slope, mV/ns | core_linearity | 109.4 | 100.0 | 119.6 |
-| pulse_ps | core_timing | 101 | 134 | 70 |
-| enable_early_margin_ps | core_timing | 103 | 153 | 95 |
-| enable_late_margin_ps | core_timing | 297 | 213 | 336 |
-| M2 gate edge, 10 to 90 %, ps | core_timing | 30 | 40 | 24 |
-| droop_mv at 85 C | droop | 0.09 | 0.06 | 0.12 |
+| error_mv (8 periods, 4 ARM phases) | core_linearity | 0.21 | 0.19 | 0.73 |
+| slope, mV/ns | core_linearity | 109.4 | 100.1 | 119.6 |
+| pulse_ps | core_timing | 87.2 to 100.4 | 104.7 to 129.4 | 73.1 to 79.9 |
+| enable_early_margin_ps | core_timing | 80.8 to 140.4 | 133.2 to 220.3 | 56.6 to 100.0 |
+| enable_late_margin_ps | core_timing | 273.3 to 322.1 | 174.1 to 240.0 | 327.3 to 365.8 |
+| M2 gate edge, 10 to 90 %, ps | core_timing | 27.9 to 33.0 | 40.5 to 46.0 | 20.9 to 25.0 |
+| SQ high time at the first edge, ps | core_timing | 247 to 258 | 220 to 260 | 250 to 259 |
+| droop_mv at 85 C | droop | 0.086 | 0.083 | 0.117 |
 | neg_trial_charge_ac at 85 C (negative: TOP gains charge) | droop | -578 | -138 | -2620 |
 | arm_sweep_error_lsb | arm_sweep | 0.006 | 0.019 | not run |
 | supply current with PD high, bench current off | scratch transient | | | 245 nA |
 
-These figures are from the schematic with the real cap_dac and comparator on TOP. The arm_sweep values are the deck's own reduction in the `make review` run of commit 0397019. The tt and ss_cold droop decks used .temp 85.
+These figures are from the schematic with the real cap_dac and comparator on TOP. The core_linearity and droop figures are from `signoff sim` runs of commit 29faf73, one corner each, with droop at 85 C on every corner. The core_timing ranges cover -40 and 85 C with 5 mismatch samples each (`signoff sim` with `--samples 5 --at temp=-40,85` of commit 79aaec8). The arm_sweep values are the deck's own reduction in the `make review` run of commit 0397019, and they and the supply current predate the present pulse narrower.
+
+In core_timing the limiter drives SQ from a 2.0 GHz sine of 100 mV peak behind 50 ohm, biased from IBLIM of the mirror. The run starts from the operating point, where the limiter bias is already settled. At ss_cold SQ is then captured from the low side of the hysteresis and its high time grows from about 50 ps at the first edge (5 ns) to 200 ps at 14 ns, so RST falls at 17.6 ns and ARM rises at 18 ns. The deck gives no figure when SQ is below 40 % duty at the first edge, when the first detector does not fire, when a narrowed pulse is missing or does not reach 90 % of VDDA, or when the second detector does not fire.
+
+## Layout
+
+The layout is drawn by layout/edge_core.py with the kit's PCells and written to build/layout/edge_core.gds by `make layout`. `make plots` renders it to doc/edge_core.png.
+
+![edge_core layout](edge_core.png)
+
+The core is one row of cells, 172 um by 12.1 um, with an LVS area of 2084 um2. VSSA runs on a Metal1 rail along the bottom and VDDA along the top, 10.9 um apart. Every NMOS hangs from a common line 4.8 um above VSSA and every PMOS stands 0.7 um above that line, in one NWell band for the whole row, so gate contacts and cell pins all sit in the gap between them. An inverter whose finger would exceed 4 um (NMOS) or 5 um (PMOS) is drawn with more fingers at the same total width, for example XDG2 with four. The latch, the flop and the detector are each one KLayout cell that is placed as often as the schematic uses it. Inside them the nets run on Metal2 tracks that Metal3 columns reach from the pins, with the clock pair below the pins where its columns are shortest. At the top level each net runs on a Metal4 track given in the table NETS of the script, with a Metal3 column at each pin. Nets share a track only where they do not overlap, and every net that switches with the carrier has free tracks on both sides. The inverter chains are joined by short Metal1 links (the table JUMPERS).
+
+| part | placement, left to right |
+|---|---|
+| ARM and reset inputs | XIAR1, XIAR2, XNRS, XIRS |
+| ARM path | XSYA, XSYB, XRTM, XRTS |
+| SQ buffers | XICK1, XICK2, XISQ1, XISQ2 |
+| first edge | XDT1, XNG1, XIG1, XIE1, XOE1 |
+| second enable | XEN1 to XEN8 |
+| narrower | XDL1, XDL2, XPS1, XMWP, XCW, XRW, XMWN, XPW1, XPS2, XNP, XIP |
+| second edge | XDT2, XIE2, XOE2, XIG2, XJG2, XKG2, XDG2, XIH2 |
+| switches | XMD1, XM1, XM2, XMD2, then XMRM, XMRS and XRD |
+
+The two detectors, the delay line and the enable chain are the same cells in the same orientation, so their delays track. XMD1, XM1, XM2 and XMD2 are mirrored about one centre line. Their strips are joined by Metal2 buses over the devices, one height per net (IRAMP, dump, mid, TOP), and their gates are contacted below each device. TOP is the middle strip of XM2 and one Metal2 bus of 4.6 um to the drain of XMRS. XMRS is the thick-oxide device, and its gate contact is placed above its channel inside the PCell's oxide marker. XRD and the narrower's XRW lie along the row in the empty NMOS half. The top plate of XCW is strapped on TopMetal1 to a Metal5 island beside its plate and comes down to a Metal4 stub at the height of the VSSA rail, where the RC node of the narrower runs. Ten tap cells (a ptap1 on VSSA and a 1 um ntap1 on VDDA) are spread along the row, and layout_rules reports lu_b = 0.
+
+Magic extracts 242 fF of wiring capacitance in all (edge_core.wiring_fF). About 2.9 fF of it lands on TOP, and the INN network must copy it.
+
+| TOP to | fF |
+|---|---|
+| mid | 1.55 |
+| VSSA | 0.53 |
+| VDDA | 0.29 |
+| rsw | 0.19 |
+| dump | 0.17 |
+| g2 | 0.12 |
+| IRAMP | 0.05 |
+| g2b | 0.01 |
+| total | 2.91 |
+
+Most of the coupling to mid is the middle strip of XM2 between its two outer strips. The largest wire loads elsewhere are rn (49 fF, half of it to the static rsw beside it), ckb (29 fF), ck (27 fF), g1 (12 fF) and g1b (11 fF).
+
+`signoff run signoff/edge_core.toml` at eafd9e6 passes DRC, LVS (171 devices, 81 nets), extraction, the held-voltage row and layout_rules. The row is held_mv of core_hold, the voltage on a 20 um by 20 um cap_cmim 0.5 ns after EDGE2 for one 1 ns period, with the ramp current from an rppd of 16 um by 0.5 um. The run took 17.7 s of wall time and 50.4 s of CPU (48.5 s user, 1.9 s system) on 8 cores.
+
+| figure | bench | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| held_mv, extracted | core_hold | 105.7 | 64.4 | 164.7 |
+| held_mv, schematic | core_hold | 110.8 | 68.9 | 170.6 |
+
+### Extracted core in the whole bench
+
+The extracted core was checked in a scratch copy of signoff/weatherband.toml with the edge core's `layout` key (`signoff sim ... --corner CORNER`, layout of eafd9e6, narrower of 29faf73). The schematic figures come from the same copy with `--schematic`.
+
+| figure | bench | corner | extracted | schematic |
+|---|---|---|---|---|
+| error_mv | core_linearity | tt | 0.16 | 0.21 |
+| error_mv | core_linearity | ss_cold | no EDGE2 at 0.5 ns | |
+| error_mv | core_linearity | ff_hot | 0.70 | |
+| pulse_ps | core_timing | tt | 122.7 | 93.1 |
+| enable_early_margin_ps | core_timing | tt | 167.3 | 112.2 |
+| enable_late_margin_ps | core_timing | tt | 211.7 | 295.2 |
+| g2_edge_ps | core_timing | tt | 23.3 | 29.6 |
+| pulse_ps | core_timing | ss_cold | 163.1 (8 ns run) | 124.8 |
+| enable_early_margin_ps | core_timing | ss_cold | 513.0 (8 ns run) | 155.9 |
+| enable_late_margin_ps | core_timing | ss_cold | -174.7 (8 ns run) | 219.2 |
+| g2_edge_ps | core_timing | ss_cold | 31.0 (8 ns run) | 39.6 |
+| pulse_ps | core_timing | ff_hot | 94.7 | 73.3 |
+| enable_early_margin_ps | core_timing | ff_hot | 109.3 | 95.8 |
+| enable_late_margin_ps | core_timing | ff_hot | 296.5 | 331.6 |
+| g2_edge_ps | core_timing | ff_hot | 18.9 | 24.1 |
+
+core_linearity takes about 6 min 45 s of CPU at each corner and core_timing 16 s.
+
+The extracted core meets core_linearity at tt and ff_hot and the timing rows at tt and ff_hot, but not at ss_cold, where none of the four 0.5 ns runs of core_linearity reaches EDGE2 (the periods from 1 to 4 ns hold normally). There the ARM path loses carrier cycles. In core_timing sync1 rises at 2.68 ns against 1.65 ns in the schematic, en1 at 4.52 ns against 2.88 ns, and the first detector fires at 4.82 ns, so late that the 5 ns run ends before the second pulse. With the run lengthened to 8 ns in a scratch copy of the deck, the narrowed pulse of the firing edge starts 43 ps before the first detector fires, against 197 ps after it in the schematic, so the first edge no longer follows SQ and the second enable arrives after the second narrowed pulse. The flops and the retimer need more speed at ss_cold with their wiring (for example a stronger clock pair or smaller clock loads), which is a change of the schematic. Doubling XICK1 and XICK2 alone, tried on a scratch copy of the schematic and layout of e0a7c4a, did not bring the ARM path back at ss_cold, because SQ from the bench's sg13g2_inv_1 then swung only to 0.94 V.
 
 Design failures met on the way:
 
@@ -38,18 +111,30 @@ The first transmission-gate latches of the ARM path lost data at ss_cold and 2.0
 
 A pulse narrower of three minimum inverters gave 64 ps at ff_hot and 158 ps at ss_cold, which is a spread of 2.5 against the allowed 60 to 150 ps. An rppd delay made it worse, because a slow RC edge into an inverter at 1.08 V is itself strongly corner-dependent. Wider inverters (1.2 um and 3 um) with a 2 um and 3 um NAND gave the smallest spread found, 70 to 134 ps.
 
+That narrower then gave no pulse at all at ss, 1.08 V and 85 C when SQ came through a kit NAND and inverter (42 % duty), so the second detector never fired and droop had no 0.5 ns hold at the ss_cold corner. The NAND and the first narrower inverter were driven straight from the second delay-line inverter, which reached only 0.7 V within the high time, below the switching point of the series pull-down of the NAND. Part of the width came from the slope of that edge, which also made the spread over the corners look smaller than that of the inverters alone. Two sharpening inverters now follow the delay line, and an RC one-shot ends the pulse. Behind the sharpening inverters, the three-inverter chain gave 60 to 146 ps over the corners at -40 and 85 C (scratch runs without mismatch), too close to both limits, while the RC brings it to 73 to 129 ps. Feeding the RC node straight into the NAND made the width depend on the switching point of the NAND, so at ss it fell to 15 to 73 ps or rose to 180 ps with small changes of the NAND sizes, and an inverter now sits between them. The first sharpening inverter has a strong pull-down because at 40 % duty its output must stay low long enough for the RC to end the pulse before SQ falls.
+
 With the gates of M1 and M2 at VSSA the switches conduct only once the node between them is one PMOS threshold above VSSA. IRAMP therefore sits near 0.7 V at ss_cold whatever TOP is, and the pair drop is about 0.3 V at the top of the ramp instead of 0.15 V. This is acceptable only because the mirror keeps 0.36 V of headroom there. Wells tied to IRAMP lowered IRAMP by 0.04 V but doubled the bend of the transfer at ff_hot (2.5 mV), so the wells went back to VDDA.
 
 The ff_hot transfer bent by 1.1 to 2.5 mV at 4 ns. The mirror current fell during the ramp because the cascode bias node of the mirror coupled to IRAMP. A gate capacitor on that node in ramp_mirror brought error_mv to 0.73 mV.
 
 Held values were first sampled a fixed time after ARM. At ss_cold some ARM phases put the second edge only 170 ps before the sample and the figure jumped by 2.7 mV. The benches now sample TOP 0.5 ns after EDGE2 rises.
 
+The reset switch leaked far more than its 0.1 nA budget while the first search took TOP to about -0.3 V in every bit 9 trial. At ff_hot and 85 C one trial added 2620 aC to TOP (5 mV, about 9 LSB), and 578 aC at tt. A 1 um by 0.45 um sg13_hv_nmos with its gate at VSSA and its source at -0.3 V conducts 68 nA (15 nA at 3 um length), so a thick-oxide device alone cannot meet the budget in this kit. A reset path with a gate that followed TOP (a thick-oxide switch in series with a thin one, the thick gate tied to TOP after reset) still moved 17.5 aC at ff_hot through the forward-biased source junction, which any switch on TOP carries, and the timing bench then stopped with a time step too small near the end of every run. The fix is in the search instead. Bit 9 idles set and is decided against INN at VREF/2, so TOP stays at or above VSSA (cap_dac notes), and droop_negative_trial now reads -0.52 to 0.26 aC at 85 C.
+
 Still open:
 
-The reset switch leaks far more than its 0.1 nA budget. At ff_hot and 85 C one bit-9 trial with TOP at about -0.27 V adds 2620 aC to TOP (5 mV, about 9 LSB), and 578 aC at tt. A 1 um by 0.45 um sg13_hv_nmos with its gate at VSSA and its source at -0.3 V conducts 68 nA (15 nA at 3 um length), so a thick-oxide device alone cannot meet the budget in this kit. A gate below VSSA, a bootstrapped reset switch, or a positive reset level would be needed.
+The M2 gate edge is 21 to 46 ps against 20 ps. A larger final driver made it slower because the taper before it could not keep up.
 
-The M2 gate edge is 24 to 40 ps against 20 ps. A larger final driver made it slower because the taper before it could not keep up.
+Failures met on the layout:
 
-A first fix of the reset leak was simulated and is not part of the design. The reset path became TOP to a thick-oxide switch in series with a thin-oxide switch to VSSA, and after RST fell the thick-oxide gate was tied to TOP through a small transmission gate while the middle node went to VDDA, so the thick-oxide switch sat at zero gate-source voltage above and below VSSA. One bit 9 trial then moved 17.5 aC at ff_hot and 7.8 aC at tt (droop bench with the trial charge integrated from the current into TOP), and core_linearity and the tt transfer still met their rows. The rest of the leak is the source junction of the switch, forward-biased at -0.3 V, at about 45 pA per um of width. The timing bench then stopped with a time step too small shortly before the end of every run, at every corner, so the change was held back until that is understood. Because the remaining leak is a junction that any switch on TOP carries, the fix is dropped. The search is to keep TOP at or above VSSA instead, with bit 9 decided against INN at VREF/2, so no junction on TOP is forward-biased.
+The first DRC found Metal1 notches of 0.025 um in every NAND and NOR gate, because the output pad sat between the two strips of the output jog. The pad now sits on the PMOS output strip.
 
-At ss process, 1.08 V and 85 C (the droop row's temperature at the ss_cold corner) the second detector does not fire on a 2.0 GHz carrier, so droop has no 0.5 ns hold there. At 250 MHz the same run holds normally. The pulse narrower and the enable delay have not yet been checked at that crossing.
+The pSD of the four switch PMOS, drawn 0.6 um apart, left gaps of 0.24 um (pSD.b, 0.31 um). One pSD box now covers all four.
+
+The internal node of the series stack with 0.5 um fingers was a Metal1 strip of 0.08 um2 (M1.d, 0.09 um2). The strip is lengthened by 0.2 um towards VSSA.
+
+core_hold at ss_cold first found no EDGE2, because the extracted core took its first edge one period later than the schematic and the second edge came after the end of the 6 ns run. The run is now 8 ns long.
+
+The first layout (20d9cf3) gave every top-level net its own Metal4 track at 0.45 um pitch, in the order of the netlist. Neighbouring tracks coupled 21 fF between ck and ckb, 11 fF between ckb and sqi and 25 fF between rn and rsw, so ck and ckb carried about 50 fF each. At tt and 2.0 GHz the retimer then raised en1 while SQ was high, the first detector fired on en1 and not on an SQ edge, and error_mv rose to 2.65 mV at the 0.5 ns point against 0.18 mV in the schematic. At ss_cold en1 never rose. Carrier-rate nets now have free tracks on both sides, the SQ and clock buffers sit beside the first detector and the retimer, and the clock pair runs next to the pins, which brought ck and ckb to 27 and 29 fF, sqi from 19 to 5 fF and error_mv at tt to 0.16 mV.
+
+At ff_hot the narrower of 129dea5, drawn in the first layout, gave 56.8 ps against the 60 ps row. The self-timed narrower of 29faf73, drawn since e0a7c4a, gives 94.7 ps there. In its first placement XPS2 drove ps2 across the RC one-shot, the ps2 track ran beside ps1, and at ss_cold the pulse shrank to 52 ps and no longer reached full swing. XPS2 now sits beside XNP and drives it through a Metal1 link.
