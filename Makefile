@@ -43,7 +43,7 @@ signoff: rtl layout
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-# long block benches, the crossings of the corners and a 2.0 GHz conversion at ss_hot_low,
+# long block benches, the crossings of the corners and whole-circuit frames at two of them,
 # results recorded in doc/review_runs.md
 CROSSINGS := ss_hot_low,ff_hot_low,ff_cold,ss_cold_bcs,ff_hot_wcs
 REVIEW_SIM := signoff sim review/weatherband_review.toml
@@ -58,6 +58,7 @@ review: rtl layout
 	signoff sim review/ramp_mirror_review.toml mirror_output --corner $(CROSSINGS) -j 2 \
 	  --out build/review/mirror_output || status=1; \
 	$(REVIEW_SIM) convert_2ghz --corner ss_hot_low --out build/review/convert_2ghz || status=1; \
+	$(REVIEW_SIM) convert_250mhz --corner ss_cold_bcs --out build/review/convert_250mhz || status=1; \
 	exit $$status
 
 ci: test signoff

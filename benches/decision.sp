@@ -29,7 +29,9 @@ VSTEP stepsrc 0 pwl(0 {vdd} {inn_step} {vdd} {inn_step+50p} 0)
 XBSTEP step stepsrc vdda 0 sg13g2_buf_2
 
 * comparator clock through the controller's buffer, rising at 17 and 44 ns
-VCLKC clkcsrc 0 pulse(0 {vdd} 17n 50p 50p 12.45n 27n)
+* it stays low in the two ramps, as in the macro. At ss the first rise fell inside the 4 ns ramp,
+* and its kickback added 33 mV to the hold.
+VCLKC clkcsrc 0 pulse(0 {vdd*(1-carrier)} 17n 50p 50p 12.45n 27n)
 XBCLKC clkc clkcsrc vdda 0 sg13g2_buf_2
 
 XMIRROR ibias iramp iblim pd vdda 0 ramp_mirror

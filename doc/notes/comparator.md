@@ -73,3 +73,4 @@ Both inputs at 0.6 V at ss_cold leave the pair with at most 0.48 V of source-gat
 - With the tail at VDDA for the whole clock-high phase, thin-oxide gate tunnelling pulled about 2 nA from TOP at ff_hot (0.5 uV/ns, 48 uV per decision). The done latch now ends the evaluation right after the decision.
 - The done latch added gates that toggled with CLKC, so a running clock drew 0.24 uA in power-down at ff_hot. PD now freezes the inverted clock as well.
 - A first power-down reading of 0.1 uA came from averaging right after the PD edge, which includes switching charge. The testbench now averages over one whole clock period 55 ns after PD rises.
+- In the decision bench the comparator clock first rose at 17 ns, which lies inside the 4 ns ramp at the ss corners and before the hold is read at every corner. At ss, 1.08 V, -40 C with passives bcs the clocked input pair added 33 mV to the 4 ns hold (0.530 instead of 0.497 V), so code_long read 1032 against 1022, while the whole circuit converted the same period to 962. The clock now stays low in the ramps, as the controller keeps it, and code_long reads 968.6 there.
