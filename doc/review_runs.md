@@ -30,7 +30,7 @@ seeds at tt was 9.68, 0.23, -0.77, 7.30 and -2.03 mV, untrimmed, from earlier ru
 The corners of CI leave five crossings of the supply, temperature and passive ranges out. `make review`
 runs the shortest bench of every block once at each of them, at the corner's own temperature and without
 mismatch, through `review/weatherband_review.toml` and, for the extracted ramp mirror,
-`review/ramp_mirror_review.toml`. Both include the CI configurations' limits, so the rows are the same.
+`review/ramp_mirror_review.toml`. Their rows carry the limits of the CI configurations.
 
 | corner | process | VDDA | temperature | rppd, cap_cmim, HBT |
 |---|---|---|---|---|
@@ -42,7 +42,9 @@ mismatch, through `review/weatherband_review.toml` and, for the extracted ramp m
 
 `make review` was run whole on commit 09398dc, which holds the self-timed pulse narrower and the
 limiter-driven core_timing. It took 43.0 minutes of wall time and 70.1 CPU minutes, and ended with exit
-status 1 because of the one missed row below. Every figure in the table is from that run.
+status 1 because code_long_inside missed at ss_cold_bcs. The decision bench was then mended and rerun at
+the crossings and at ss_cold on commit 4e09824 (`signoff sim` with `-j 2`, 18.3 CPU minutes), and every
+row was met. The decision figures in the table are from that rerun, the others from the whole run.
 
 | block | bench | figure | limit | ss_hot_low | ff_hot_low | ff_cold | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|---|---|---|---|
@@ -55,7 +57,7 @@ status 1 because of the one missed row below. Every figure in the table is from 
 | cap_dac | dac_settle | settle_error_mv | 0.06 mV | 0.0001 | 0.0024 | 0 | 0 | 0.0024 |
 | comparator | decision | decision_ns | 12.5 ns | 7.01 | 3.48 | 2.25 | 6.78 | 2.67 |
 | comparator | decision | code_short | at least 1 | 137.6 | 134.9 | 100.5 | 166.7 | 90.3 |
-| comparator | decision | code_long | at most 1022 | 844.6 | 963.4 | 910.5 | 1032.3, missed | 756.7 |
+| comparator | decision | code_long | at most 1022 | 797.1 | 938.3 | 916.4 | 968.6 | 759.0 |
 
 The same run repeated arm_sweep at tt and ss_cold (0.0077 and 0.0103 LSB, held voltage 60.11 and
 69.53 to 69.54 mV) and the comparator bench at tt, ss_cold and ff_hot, with the same figures as the
@@ -63,20 +65,23 @@ earlier run above. It converted one 2.0 GHz carrier of 200 mV peak through the w
 ss_hot_low (`benches/convert_2ghz.sp`). The frame came out with VALID and code 143, from a held voltage of
 72.27 mV. A run of the same bench alone took 2.8 CPU minutes.
 
-A whole run of commit 05271c7, before the present narrower and core_timing were merged, met every row
-at the crossings. Its core_timing drove SQ from ideal edges and gave pulse widths of 65.4 to 134.1 ps,
-and its 2.0 GHz conversion at ss_hot_low gave code 138 with VALID (held 69.64 mV, 3.0 CPU minutes for the same bench alone on those circuits).
+A whole run of commit 05271c7, before the present narrower and core_timing were merged, met every row of
+its configuration at the crossings. Its core_timing drove SQ from ideal edges and gave pulse widths of
+65.4 to 134.1 ps. Its 2.0 GHz conversion at ss_hot_low gave code 138 with VALID from a held voltage of
+69.64 mV, and the same bench alone on those circuits took 3.0 CPU minutes.
 
 ### Code of a 4 ns period at ss_cold_bcs
 
-The decision bench puts a 4 ns period at code 1032 at ss_cold_bcs, past full scale. Its 4 ns hold is
-0.530 V against a full scale of 2 x 262.75 mV set by INN. The whole circuit disagrees. One 250 MHz frame
-converted at the same corner (`benches/convert_250mhz.sp`, row convert_250mhz_code) came out with VALID
-and code 962 from a held voltage of 499.8 mV, in 2.5 CPU minutes (`signoff sim` of commit 09398dc with
-that bench added). A scratch copy of the decision deck at ss_cold_bcs, with a probe on the ramp current, showed 59.5 uA and a
-slope of 117 mV/ns. The ramp alone then accounts for 469 mV of the 4 ns hold, and the other 61 mV come
-from the two edge paths. TOP starts to rise 0.7 ns after the first SQ edge (kit inverters with 25 ps
-edges), stops 1.0 ns after the second, and gains 16 mV more after the gate of M2 crosses half of VDDA. In
-the macro SQ comes from the limiter, and the same slope would leave about 31 mV of offset in its hold.
-The cause is not settled, so the case stays a row of the review configuration and is listed in
-`signoff/pending`. Either way the 4 ns code at this crossing has about 60 LSB of headroom at most.
+In the whole run of 09398dc the decision bench put a 4 ns period at code 1032.3 at ss_cold_bcs, past full
+scale, from a hold of 0.530 V against a full scale of 2 x 262.75 mV set by INN. The whole circuit
+disagreed. One 250 MHz frame converted at the same corner (`benches/convert_250mhz.sp`, row
+convert_250mhz_code) came out with VALID and code 962 from a held voltage of 499.8 mV, in 2.5 CPU minutes
+(`signoff sim` of commit 09398dc with that bench added). A 2.0 GHz frame of the same commit at that corner
+held 86.28 mV (code 174), against 85.62 mV in the decision bench, so only the long hold was off.
+
+The bench clocked the comparator at 17 ns in its ramps as well. At the ss corners that edge lies inside
+the 4 ns ramp (the second edge fires at 17.19 ns at ss_cold_bcs), and at every corner it comes before the
+hold is read, 0.5 ns after the second edge. A scratch copy of the deck with the clock held low read
+0.497 V instead of 0.530 V. The clock now stays low in both ramps, as the controller keeps it, and code_long
+reads 968.6 at ss_cold_bcs and 789.8 at ss_cold. The rerun at tt and ff_hot and with mismatch was not done.
+The 4 ns code at this crossing keeps about 55 to 60 LSB of headroom below 1023.
