@@ -83,5 +83,6 @@ The bench clocked the comparator at 17 ns in its ramps as well. At the ss corner
 the 4 ns ramp (the second edge fires at 17.19 ns at ss_cold_bcs), and at every corner it comes before the
 hold is read, 0.5 ns after the second edge. A scratch copy of the deck with the clock held low read
 0.497 V instead of 0.530 V. The clock now stays low in both ramps, as the controller keeps it, and code_long
-reads 968.6 at ss_cold_bcs and 789.8 at ss_cold. The rerun at tt and ff_hot and with mismatch was not done.
+reads 968.6 at ss_cold_bcs and 789.8 at ss_cold. A `signoff sim` of commit 2fac874 at tt and ff_hot
+gave 844.4 and 924.0 (5.5 CPU minutes). The CI rows with mismatch were not rerun.
 The 4 ns code at this crossing keeps about 55 to 60 LSB of headroom below 1023.
