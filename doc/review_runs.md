@@ -24,3 +24,65 @@ than its threshold of source-gate voltage, and the bench then reads the end of i
 the present converter INN sits at VSSA and TOP is within about 0.3 V of it at every decision, so this case
 does not arise, but the common-mode range of the plan is not met at 0.6 V. Its offset over five mismatch
 seeds at tt was 9.68, 0.23, -0.77, 7.30 and -2.03 mV, untrimmed, from earlier runs of the same deck.
+
+## Corner crossings
+
+The corners of CI leave five crossings of the supply, temperature and passive ranges out. `make review`
+runs the shortest bench of every block once at each of them, at the corner's own temperature and without
+mismatch, through `review/weatherband_review.toml` and, for the extracted ramp mirror,
+`review/ramp_mirror_review.toml`. Their rows carry the limits of the CI configurations.
+
+| corner | process | VDDA | temperature | rppd, cap_cmim, HBT |
+|---|---|---|---|---|
+| ss_hot_low | ss | 1.08 V | 85 C | wcs |
+| ff_hot_low | ff | 1.08 V | 85 C | bcs |
+| ff_cold | ff | 1.32 V | -40 C | bcs |
+| ss_cold_bcs | ss | 1.08 V | -40 C | bcs |
+| ff_hot_wcs | ff | 1.32 V | 85 C | wcs |
+
+`make review` was run whole on commit 09398dc, which holds the self-timed pulse narrower and the
+limiter-driven core_timing. It took 43.0 minutes of wall time and 70.1 CPU minutes, and ended with exit
+status 1 because code_long_inside missed at ss_cold_bcs. The decision bench was then mended and rerun at
+the crossings and at ss_cold on commit 4e09824 (`signoff sim` with `-j 2`, 18.3 CPU minutes), and every
+row was met. The decision figures in the table are from that rerun, the others from the whole run.
+
+| block | bench | figure | limit | ss_hot_low | ff_hot_low | ff_cold | ss_cold_bcs | ff_hot_wcs |
+|---|---|---|---|---|---|---|---|---|
+| limiter | stability | phase_margin_deg | 60 deg | 88.9 | 88.1 | 84.9 | 85.9 | 87.9 |
+| limiter | startup | settle_ns | 300 ns | 134.9 | 89.7 | 87.4 | 94.2 | 125.7 |
+| ramp_mirror (extracted) | mirror_output | change_pct | 0.5 % | -0.22 | -0.32 | -0.18 | -0.28 | -0.12 |
+| edge_core | core_timing | pulse_ps | 60 to 150 ps | 109.3 | 76.8 | 77.3 | 97.2 | 90.9 |
+| edge_core | core_timing | enable_early_margin_ps | 30 ps | 207.5 | 148.5 | 64.7 | 182.2 | 79.4 |
+| edge_core | core_timing | enable_late_margin_ps | 30 ps | 182.4 | 275.3 | 358.8 | 219.4 | 330.2 |
+| cap_dac | dac_settle | settle_error_mv | 0.06 mV | 0.0001 | 0.0024 | 0 | 0 | 0.0024 |
+| comparator | decision | decision_ns | 12.5 ns | 7.01 | 3.48 | 2.25 | 6.78 | 2.67 |
+| comparator | decision | code_short | at least 1 | 137.6 | 134.9 | 100.5 | 166.7 | 90.3 |
+| comparator | decision | code_long | at most 1022 | 797.1 | 938.3 | 916.4 | 968.6 | 759.0 |
+
+The same run repeated arm_sweep at tt and ss_cold (0.0077 and 0.0103 LSB, held voltage 60.11 and
+69.53 to 69.54 mV) and the comparator bench at tt, ss_cold and ff_hot, with the same figures as the
+earlier run above. It converted one 2.0 GHz carrier of 200 mV peak through the whole circuit at
+ss_hot_low (`benches/convert_2ghz.sp`). The frame came out with VALID and code 143, from a held voltage of
+72.27 mV. A run of the same bench alone took 2.8 CPU minutes.
+
+A whole run of commit 05271c7, before the present narrower and core_timing were merged, met every row of
+its configuration at the crossings. Its core_timing drove SQ from ideal edges and gave pulse widths of
+65.4 to 134.1 ps. Its 2.0 GHz conversion at ss_hot_low gave code 138 with VALID from a held voltage of
+69.64 mV, and the same bench alone on those circuits took 3.0 CPU minutes.
+
+### Code of a 4 ns period at ss_cold_bcs
+
+In the whole run of 09398dc the decision bench put a 4 ns period at code 1032.3 at ss_cold_bcs, past full
+scale, from a hold of 0.530 V against a full scale of 2 x 262.75 mV set by INN. The whole circuit
+disagreed. One 250 MHz frame converted at the same corner (`benches/convert_250mhz.sp`, row
+convert_250mhz_code) came out with VALID and code 962 from a held voltage of 499.8 mV, in 2.5 CPU minutes
+(`signoff sim` of commit 09398dc with that bench added). A 2.0 GHz frame of the same commit at that corner
+held 86.28 mV (code 174), against 85.62 mV in the decision bench, so only the long hold was off.
+
+The bench clocked the comparator at 17 ns in its ramps as well. At the ss corners that edge lies inside
+the 4 ns ramp (the second edge fires at 17.19 ns at ss_cold_bcs), and at every corner it comes before the
+hold is read, 0.5 ns after the second edge. A scratch copy of the deck with the clock held low read
+0.497 V instead of 0.530 V. The clock now stays low in both ramps, as the controller keeps it, and code_long
+reads 968.6 at ss_cold_bcs and 789.8 at ss_cold. A `signoff sim` of commit 2fac874 at tt and ff_hot
+gave 844.4 and 924.0 (5.5 CPU minutes). The CI rows with mismatch were not rerun.
+The 4 ns code at this crossing keeps about 55 to 60 LSB of headroom below 1023.
