@@ -44,7 +44,8 @@ mismatch, through `review/weatherband_review.toml` and, for the extracted ramp m
 limiter-driven core_timing. It took 43.0 minutes of wall time and 70.1 CPU minutes, and ended with exit
 status 1 because code_long_inside missed at ss_cold_bcs. The decision bench was then mended and rerun at
 the crossings and at ss_cold on commit 4e09824 (`signoff sim` with `-j 2`, 18.3 CPU minutes), and every
-row was met. The decision figures in the table are from that rerun, the others from the whole run.
+row was met. The decision figures in the table are from that rerun, the others from the whole run. All of
+them are on the schematic edge core and the limiter with 52 kohm feedback.
 
 | block | bench | figure | limit | ss_hot_low | ff_hot_low | ff_cold | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|---|---|---|---|
@@ -86,3 +87,37 @@ hold is read, 0.5 ns after the second edge. A scratch copy of the deck with the 
 reads 968.6 at ss_cold_bcs and 789.8 at ss_cold. A `signoff sim` of commit 2fac874 at tt and ff_hot
 gave 844.4 and 924.0 (5.5 CPU minutes). The CI rows with mismatch were not rerun.
 The 4 ns code at this crossing keeps about 55 to 60 LSB of headroom below 1023.
+
+### Edge core from its layout
+
+Main then brought the limiter with 10.4 kohm feedback and the edge core simulated from its layout. The
+benches of those two blocks, decision and both whole-circuit frames were rerun at the crossings on commit
+727397c, one `signoff sim` per bench. mirror_output, dac_settle and the comparator bench have the same
+circuits as before and were not rerun, nor was arm_sweep.
+
+| bench | figure | limit | ss_hot_low | ff_hot_low | ff_cold | ss_cold_bcs | ff_hot_wcs |
+|---|---|---|---|---|---|---|---|
+| stability | phase_margin_deg | 60 deg | 78.9 | 78.2 | 73.9 | 76.1 | 77.1 |
+| startup | settle_ns | 300 ns | 148.6 | 98.7 | 97.4 | 106.6 | 138.0 |
+| core_timing | pulse_ps | 60 to 150 ps | 127.9 | 88.4 | 82.0 | 119.9 | 95.2 |
+| core_timing | enable_early_margin_ps | 30 ps | 277.9 | 186.6 | 90.9 | 256.5 | 109.8 |
+| core_timing | enable_late_margin_ps | 30 ps | 93.2 | 225.5 | 327.5 | 122.8 | 295.5 |
+| decision | decision_ns | 12.5 ns | no value | 3.49 | 2.26 | no value | 2.68 |
+| decision | code_short | at least 1 | no value | 126.1 | 92.6 | no value | 83.1 |
+| decision | code_long | at most 1022 | no value | 928.4 | 906.1 | no value | 750.4 |
+
+Two crossings fail there, and both stand in `signoff/pending`.
+
+At ss_hot_low and ss_cold_bcs the decision bench gives no value. The decision 0.06 mV above the trip
+point, taken after TOP's plate steps at 31 ns, never flips the comparator, so the trip point found with the
+plate stepped at 4 ns no longer holds 27 ns later. The layout is the cause. With `--schematic` the same
+commit met at ss_hot_low (7.01 ns, codes 162.1 and 820.9), and the bench met at every crossing on the
+schematic edge core of 4e09824. The CI row comparator_decision_hot (ss_cold at 85 C) fails the same way
+in a `signoff sim` of signoff/weatherband.toml at 727397c with `--samples 0`.
+
+The whole circuit converts one 250 MHz frame at ss_cold_bcs to code 1023, full scale, from a held voltage
+of 549.4 mV (2.0 CPU minutes), against 962 and 499.8 mV on the schematic edge core of 09398dc. Its 2.0 GHz
+frame at ss_hot_low came out with VALID and code 199 from 103.1 mV (2.4 CPU minutes), against 143 and
+72.27 mV before. The offset of the held voltage has grown by about 30 to 50 mV, which the 4 ns code at
+this crossing cannot absorb.
+
