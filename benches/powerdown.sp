@@ -12,7 +12,9 @@ Bcarrier carrier 0 V = 0
 .control
 set num_threads=1
 save i(vdda) i(vddd)
-tran 1n 2000n 0 1n
+* the operating point of the extracted edge core does not converge at ss_cold with PD high, so
+* the run starts from zero and settles over the first microsecond
+tran 1n 2000n 0 1n uic
 
 * average over the last microsecond, after the nodes have settled
 meas tran idda avg i(vdda) from=1000n to=2000n

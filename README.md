@@ -126,6 +126,28 @@ ef9008d took 1688 and 1841 s, of which 568 and 655 s went to a planted fault on 
 reran that bench at every corner. That fault was replaced by one on powerdown (doc/notes/macro.md).
 Before these changes a clean-clone run of commit 0f6586a took 2419 s.
 
+## Layout
+
+The edge core and the ramp mirror are drawn by one klayout.db script each (layout/edge_core.py and
+layout/ramp_mirror.py) with the kit's PCells, and `make layout` writes their GDS into build/layout/.
+Each has its own configuration of kind analog (signoff/edge_core.toml and signoff/ramp_mirror.toml) with
+DRC, LVS, extraction, one row on the block alone and the project's own check of LU.b and the wide-metal
+spacing rules (scripts/layout_rules.py). signoff/weatherband.toml gives both blocks their layout, so every
+bench of the macro simulates their extracted netlists, and the other blocks stay schematic with their wire
+estimates. The planted layout fault leaves out the substrate tie of the mirror's power-down NMOS, and
+the own rule check catches it.
+
+| block | area (signoff) | LVS | extracted wire |
+|---|---|---|---|
+| edge_core | 2125 um2 | 178 devices, 84 nets | TOP 2.90 fF, INN 2.82 fF |
+| ramp_mirror | 1042 um2 | match | 99.4 fF in all |
+
+![edge core](doc/edge_core.png)
+
+![ramp mirror](doc/ramp_mirror.png)
+
+`make plots` renders both pictures from the GDS.
+
 ## Use
 
 The project needs the sign-off command `signoff`, ngspice with XSPICE and d_cosim, Icarus Verilog, Yosys
@@ -147,9 +169,11 @@ measurement scripts (this is what CI runs):
 | folder | contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block, the analog top level and the macro with its controller |
+| layout/ | the klayout.db scripts of the drawn blocks |
 | rtl/ | the controller in SystemVerilog |
 | benches/ | ngspice decks and the reset test of the controller |
-| scripts/ | the measurements that benches run on their own output |
-| signoff/ | the configuration, the locked limits and the pending list |
+| scripts/ | the measurements that benches run on their own output, the layout rule check and the layout pictures |
+| signoff/ | the configurations, the locked limits and the pending list |
+| review/ | the configurations of the crossing runs outside CI (`make review`) |
 | tests/ | unit tests of the measurements and the planted faults |
 | doc/ | design review, block notes and design failures |
