@@ -288,3 +288,22 @@ are kept here with their fixes.
        recorded attempts (edge_core notes). Both enable margins hold in every sample.
      - pulse_width, second_enable_early and second_enable_late at -40 and 85 C with five samples, on
        the extracted core.
+   * - 26
+     - With the edge core from its layout, the 0.06 mV decision of the bench decision does not come at
+       ss_cold, at ss, 1.08 V, 85 C and at ss, 1.08 V, -40 C with passives bcs, while the schematic core
+       meets it there (7.0 to 7.9 ns). The bench finds the trip point on decisions 13 ns after both
+       plates step and then tests one direction with TOP stepping 27 ns later, so any drift of TOP in
+       an empty hold (M2 on, mid and its reset NMOS on TOP) moves the trip between the two runs.
+     - serious
+     - Not mended. The rows stand in signoff/pending. The next step is a bench whose trip search and
+       tests share one timing, with M2 off as after a second edge.
+     - comparator_decision_corners and comparator_decision_hot; the crossings in doc/review_runs.md.
+   * - 27
+     - With the edge core from its layout, TOP steps by about 0.9 mV at ff_hot when ARM falls during a
+       hold, because M1 turning off lifts mid and TOP couples to mid through 1.55 fF of wire in XM2.
+       INN's copy of M2 has VSSA in that place, so the step is an offset between TOP and INN. The
+       extracted droop reads 0.61 to 0.95 mV against 0.08 to 0.12 mV on the schematic.
+     - minor
+     - Not mended. It stays inside the 1.2 mV of droop. Shielding TOP from mid in the layout would
+       remove it.
+     - droop at 85 C on every corner.

@@ -37,94 +37,85 @@ IBIAS ------------------------------[ramp_mirror]--IBLIM--> limiter        CLK, 
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from the `signoff run` inside `.ci/run`
-of commit 30507fa in a fresh clone with an empty HOME on 8 cores. Rows of the specification come first,
-then the project's own rows from the design review.
+The figures below are from the `signoff run` inside `.ci/run` of commit b1ae32b in a fresh clone with an
+empty HOME on 8 cores. The edge core and the ramp mirror are simulated from their extracted layouts in every
+bench of the macro configuration, and the limiter, the DAC, the comparator and the controller's boundary
+buffers from their schematics, so every figure below comes from the extracted core and mirror with the other
+blocks schematic (signoff labels such mixed runs "schematic"). reset runs the RTL alone. Rows with mismatch samples run five fixed seeds at tt,
+and their `_corners` twins run ss_cold and ff_hot once without mismatch. A range covers the samples and the
+temperatures of the row.
 
 | row | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| transfer_typical | fit_error_lsb | 3 LSB, tt | 0.43 | (1.62) | (0.64) |
-| transfer_corners | lsb_ps | 3.9 to 5.86 ps | 4.92 | 5.43 | 4.46 |
-| core_linearity | error_mv | 1.2 mV | 0.18 | 0.18 | 0.73 |
-| amplitude | code_shift_lsb, 100 to 600 mV | 2 LSB | 1 | 1 | 0 |
-| amplitude_low (stretch) | code_shift_lsb, 50 and 600 mV | 2 LSB | 1 | 0 | 0 |
-| noise (stretch) | code_noise_lsb, estimate from .noise | 0.5 LSB | 0.95, missed | 0.84, missed | 1.05, missed |
-| droop | droop_mv at 85 C | 1.2 mV | 0.086 | no value, pending | 0.117 |
+| transfer_typical | fit_error_lsb | 3 LSB, tt | 0.748 | (tt only) | (tt only) |
+| transfer_corners | lsb_ps | 3.9 to 5.86 ps | 4.9 | 5.42 | 4.44 |
+| core_linearity | error_mv | 1.2 mV | 0.192 | 0.359 | 0.786 |
+| amplitude | code_shift_lsb | 2 LSB | 0 | 1 | 0 |
+| amplitude_low | code_shift_lsb | 2 LSB, stretch | 0 | 1 | 0 |
+| droop | droop_mv | 1.2 mV, 85 C | 0.76 | 0.611 | 0.946 |
 | wakeup | wake_ns | 1000 ns | 680 | 680 | 680 |
-| powerdown | idd_ua | 2 uA | 0.018 | 0.0008 | 0.88 |
-| power | active_mw | 3.0 mW, tt | pending: analog 1.85 mW, controller not added | | |
-| stability | phase_margin_deg | 60 deg | 86.4 | 87.3 | 86.6 |
-| startup | settle_ns | 300 ns | 110 | 132 | 89 |
-| reset | unknown_outputs | 0 | 0 | | |
-| droop_negative_trial | neg_trial_charge_ac at 85 C | 2.5 aC | -578, pending | -138, pending | -2620, pending |
-| second_enable_early | enable_early_margin_ps | 30 ps | 103 | 153 | 95 |
-| second_enable_late | enable_late_margin_ps | 30 ps | 297 | 213 | 336 |
-| pulse_width | pulse_ps | 60 to 150 ps | 101 | 134 | 70 |
+| powerdown | idd_ua | 2 uA | 0.0204 | 0.00149 | 0.985 |
+| stability | phase_margin_deg | 60 deg | 75.7 | 76.8 | 76.2 |
+| startup | settle_ns | 300 ns | 121 | 148 | 98 |
+| reset | unknown_outputs | 0 | 0 |  |  |
+| droop_negative_trial | neg_trial_charge_ac | 2.5 aC, 85 C | 0.104 | 0.156 | -0.312 |
+| second_enable_early | enable_early_margin_ps | 30 ps, -40 and 85 C | 113 to 169 | 210 to 255 | 76 to 110 |
+| second_enable_late | enable_late_margin_ps | 30 ps, -40 and 85 C | 212 to 265 | 92.4 to 121 | 295 to 327 |
+| pulse_width | pulse_ps | 60 to 150 ps, -40 and 85 C | 115 to 130 | 151 to 168, pending | 95 to 97.2 |
 | no_carrier_edges | sq_edges | 0 | 0 | 0 | 0 |
-| dac_settling | settle_error_mv | 0.06 mV | 0.0001 | 0.0000 | 0.0024 |
+| dac_settling | settle_error_mv | 0.06 mV | 0.0001 | 0 | 0.0024 |
+| comparator_decision | decision_ns | 12.5 ns | 3.81 to 3.85 | no decision, pending | 2.36 |
+| comparator_decision_hot | decision_ns | 12.5 ns, ss_cold at 85 C |  | no decision, pending |  |
+| code_short_inside | code_short | at least 1 | 93.6 to 109 | 112 | 101 |
+| code_long_inside | code_long | at most 1022 | 830 to 843 | 770 | 913 |
+| noise | code_noise_lsb | 0.5 LSB, stretch | no value, pending | no value, pending | no value, pending |
+| power | active_mw | 3.0 mW, tt | pending: analog 2.34 mW, controller not added |  |  |
 
-The codes of transfer at 0.5, 1, 2 and 4 ns were 126, 227, 431 and 837 at tt, 135, 230, 414 and 781 at
-ss_cold, and 129, 240, 465 and 913 at ff_hot. The droop run at ss_cold has no 0.5 ns hold, so the bench
-gives no figure there, and its -138 aC is the value that the same run printed. The power bench printed
-1.854 mW of analog and 0.001 mW of boundary power at tt, without the controller. The noise row is an
-estimate from .noise at frozen operating points (doc/notes/noise.md), and the ramp current of the plain
-mirror gives most of it. The model rows, the controller's flow and logic bench and the layouts are not
-built yet and stand in `signoff/pending` with the unmet rows and their best figures.
+The codes of transfer at 0.5, 1, 2 and 4 ns were 109, 211, 416 and 823 at tt, 116, 207, 392 and 761 at
+ss_cold, and 114, 227, 453 and 902 at ff_hot, with a code offset (the fitted line at zero period) of 7.2, 23.2
+and 1.9 LSB. INN's step came 278, 297 and 326 ps after the reset switches opened (step_after_reset_ps).
+The extracted TOP carries 2.90 fF of wire in the core and INN 2.82 fF. Rows that stand in `signoff/pending` are listed there with their best figures: power (it needs the
+controller's flow), the model and controller rows, pulse_width_corners (158 to 172 ps at ss_cold on the
+extracted core after three recorded attempts), comparator_decision_corners and comparator_decision_hot (no
+decision at ss on the extracted core, design review case 26), two crossings of the review and the noise
+stretch row.
 
 ### CPU
 
-About 90 % of the CPU time of a whole-circuit run goes into evaluating the devices, so the cost follows
-the number of time points. A deck with XSPICE devices runs at trtol 1 in ngspice, where a 2.0 GHz carrier
-takes about 97 accepted time points per ns, against 36 at the usual 7. A quiet stretch takes 20 per ns
-under the 50 ps step limit, which the searches need. The carrier therefore runs from 100 ns before ARM
-until ARM falls, except in the three amplitude frames, the 4 ns transfer frame and the power frame, which
-keep it on through the search. Integration runs at trtol 1 only from 30 ns into each frame until 5 ns
-after ARM falls, and at 7 elsewhere (`benches/frames.inc`, with the measurements in
-`doc/notes/macro.md`), except in power, which keeps trtol 1 throughout because 7 raised its analog
-average by 0.4 %. The runs end 10 ns after the last decision of their last frame, and power at the
-end of its averaged frame.
+`.ci/run` in a fresh clone of commit b1ae32b, with an empty HOME, took 1629 s of wall time on 8 cores and
+ended in SIGNOFF OPEN, with every failed item on the pending list. The spec check of the macro took 1552 s,
+its three planted faults 53 s, and the configurations of the two drawn blocks about 20 s each. The first
+integration run of the day (commit 60ca0f9, before the slow and fast twins of the sampled rows and with the
+powerdown bench failing at ss_cold) took 1808 s for the same spec check.
 
-CPU minutes (user and system time of `signoff sim`) of the whole-circuit benches of commit 9f5445f
-(power of commit ad931d0, wakeup of commit cc574d1), with the figures of the same runs:
+CPU minutes (user time of `signoff sim`, one bench at one corner) of the whole-circuit benches, measured on
+the working tree of 24 December before the integration run, while other runs shared the machine, so they read high by up to about a third:
 
 | bench | frames | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| transfer | 4 | 6.5 (lsb_ps 4.92, fit_error_lsb 0.43, codes 126, 227, 431, 837) | 6.4 (5.43, 1.62, codes 135, 230, 414, 781) | 6.4 (4.46, 0.64, codes 129, 240, 465, 913) |
-| amplitude | 3 | 11.0 (code_shift_lsb 1, codes 126, 125, 125) | 9.1 (1, codes 135, 134, 135) | 12.6 (0, codes 129, 129, 129) |
-| amplitude_low | 2 | 3.9 (1, codes 126, 125) | 3.4 (0, codes 134, 134) | 4.4 (0, codes 129, 129) |
-| wakeup | 2 | 4.2 (wake_ns 680) | 4.4 (680) | 5.0 (680) |
-| power | 1 | 9.8 (analog 1.85 mW) | | |
+| transfer, schematic edge core | 4 | 8.4 | 9.6 | 10.4 |
+| amplitude | 3 | 15.1 | 12.3 | 16.4 |
+| wakeup | 2 | 6.4 | not run | not run |
 
-The whole-circuit benches take 88 CPU minutes over all corners. The wakeup carrier is on from 50 ns
-before the power-down release until ARM falls in the first frame, which costs about 1 CPU minute a
-corner over a burst around ARM alone. The amplitude bench stays above
-10 minutes at tt and ff_hot, because its three 2.0 GHz frames keep the carrier on for 377.5 ns each.
-The transfer bench printed min_top_mv of -468.9, -511.4 and -417.7 mV. At tt the lowest point lies at
-451 ns, on the edge where a rejected bit 9 returns and bit 8 is tried in the 0.5 ns frame, and the deck of
-fe4f5c9 gave -469.9 mV there. Before these changes transfer took 15.5, amplitude 19 and wakeup 11 CPU
-minutes at tt, and power 10.3.
+Block benches, same kind of runs (samples and temperatures of the rows included):
 
-CPU minutes of the block benches, from `signoff sim` runs of commit 4042c38, one bench at one corner
-each (droop at 85 C on every corner):
+| bench | runs a corner | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| core_linearity, extracted | 1 | 7.5 | 7.7 | 8.9 |
+| droop, at 85 C, 20 ps steps | 1 | 5.9 | 6.4 | 6.1 |
+| droop, at 85 C, 200 ps steps in the hold | 1 | not run | not run | 2.9 |
+| core_timing, extracted | 10 | 6.1 | 4.5 | 7.6 |
+| no_carrier, 25 ps steps | 5 | 3.1 | not run | not run |
+| decision, with the hot row at ff_hot | 10 | not run | not run | 31.8 |
+| trial_dip, at 85 C | 1 | 2.0 | 2.2 | 2.0 |
+| dac_settle | 5 | not run | 0.4 | not run |
 
-| bench | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| core_linearity | 4.9 | 4.4 | 5.4 |
-| droop | 4.3 | 4.3 | 4.0 |
-| no_carrier | 1.0 | 1.0 | 1.0 |
-| dac_settle | 0.7 | 0.8 | 0.7 |
-| startup | 0.7 | 0.7 | 0.7 |
-| powerdown | 0.3 | 0.3 | 0.3 |
-| core_timing | 0.2 | 0.2 | 0.2 |
-| noise | 0.2 | 0.2 | 0.2 |
-| stability | 0.1 | 0.1 | 0.1 |
-
-`.ci/run` in a fresh clone of commit 30507fa, with an empty HOME, took 1204 s of wall time on 8 cores and
-ended in SIGNOFF OPEN with every failed item on the pending list. The spec check took 1165 s and the
-three planted faults 38 s. It prints its wall time at the end. The clean-clone runs of cc574d1 and
-ef9008d took 1688 and 1841 s, of which 568 and 655 s went to a planted fault on core_linearity that
-reran that bench at every corner. That fault was replaced by one on powerdown (doc/notes/macro.md).
-Before these changes a clean-clone run of commit 0f6586a took 2419 s.
+The whole-circuit benches cost more than before, because INN now has its own copy of the array and its
+drivers, and because the carrier of the amplitude bench runs through the search. The decision bench bisects
+the comparator's trip point in 12 runs for every sample. droop and no_carrier were cut to half by longer
+steps in their quiet stretches (benches/droop.sp, benches/no_carrier.sp). A breakpoint train that kept 50 ps
+steps only in the searches and let the rest of a frame take 1 ns steps saved 21 % of transfer at tt, but
+moved the 2 and 4 ns codes by 3 and 4 LSB and is not used.
 
 ## Layout
 
