@@ -1,43 +1,46 @@
 decision: comparator decision near INN's level on the real array, bit 9's decision point and the codes it gives
 
-.option method=gear reltol=1e-5
-.param delta=0 top_step=4n inn_step=4n per=0.5n carrier=0
+* reltol 1e-4 left one of the two 0.06 mV tests unflipped at ss_cold, at -40 and at 85 C; gear at
+* 1e-5 gave offsets within 9 uV of trap at 1.3 times the CPU
+.option method=trap reltol=1e-5
+.param knob=0 kick=0 knobc=20f per=2.4n np=5 clk=1 clk_td=47n
 
 VDDA vdda 0 {vdd}
 Vref vref_source 0 {vref}
 Rref vref_source vref 10
-* TOP's array takes its plates from a reference delta above INN's, which sets TOP against INN
-Vreftop vreftop_source vref_source {delta}
-Rreftop vreftop_source vreftop 10
 I1 ibias 0 {ibias}
 VPD pdsrc 0 0
 XBPD pd pdsrc vdda 0 sg13g2_buf_2
 
-* carrier with real edges for the two ramps, off for the decisions
-VSQ sqsrc 0 pulse(0 {vdd*carrier} 4.2n 25p 25p {per/2-25p} {per})
+* carrier with real edges. For the decisions a burst of np periods of 2.4 ns, which holds about
+* INN's level at every corner (the second edge on the fifth rise at ss_cold), so that the core
+* holds after its second edge with M2 off, as in the search. With no edges M2 stays on and TOP
+* leaks through M1's channel: at ff_hot it fell by more than 3.6 mV in 27 ns.
+VSQ sqsrc 0 pulse(0 {vdd} 4.2n 25p 25p {per/2-25p} {per} {np})
 XSQ1 sqb sqsrc vdda 0 sg13g2_inv_1
 XSQ2 sq sqb vdda 0 sg13g2_inv_1
-VARM armsrc 0 pwl(0 0 4n 0 4.04n {vdd*carrier})
+VARM armsrc 0 pwl(0 0 4n 0 4.04n {vdd})
 XBARM arm armsrc vdda 0 sg13g2_buf_2
 
-* reset until 3 ns, then bit 9's plate of each array steps to its reference
+* reset until 3 ns, then INN's half array steps to VREF before ARM, as in the macro
+* bit 9 of the array stays set, its plate at VSSA, as while bit 9 is decided.
 VRST rstsrc 0 pwl(0 {vdd} 3n {vdd} 3.05n 0)
 XBRST rst rstsrc vdda 0 sg13g2_buf_2
-VB9 b9src 0 pwl(0 {vdd} {top_step} {vdd} {top_step+50p} 0)
-XBB9 b9 b9src vdda 0 sg13g2_buf_2
-VSTEP stepsrc 0 pwl(0 {vdd} {inn_step} {vdd} {inn_step+50p} 0)
+VSTEP stepsrc 0 pwl(0 {vdd} 4n {vdd} 4.05n 0)
 XBSTEP step stepsrc vdda 0 sg13g2_buf_2
+XBB9 b9 vdda vdda 0 sg13g2_buf_2
 
-* comparator clock through the controller's buffer, rising at 17 and 44 ns
-* it stays low in the two ramps, as in the macro. At ss the first rise fell inside the 4 ns ramp,
-* and its kickback added 33 mV to the hold.
-VCLKC clkcsrc 0 pulse(0 {vdd*(1-carrier)} 17n 50p 50p 12.45n 27n)
+* comparator clock through the controller's buffer, rising at clk_td and 27 ns later: once at 47 ns
+* in the trip search, at 20 and 47 ns in the tests, so that both read the hold at the same time.
+* it stays low in the ramps of the code runs, as in the macro. At ss a rise inside the 4 ns ramp
+* added 33 mV to the hold by its kickback.
+VCLKC clkcsrc 0 pulse(0 {vdd*clk} {clk_td} 50p 50p 12.45n 27n)
 XBCLKC clkc clkcsrc vdda 0 sg13g2_buf_2
 
 XMIRROR ibias iramp iblim pd vdda 0 ramp_mirror
 XCORE sq arm rst iramp top inn edge1 edge2 pd vdda 0 edge_core
 XMLIM iblim iblim 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XDAC top b9 0 0 0 0 0 0 0 0 0 vreftop vdda 0 cap_dac
+XDAC top b9 0 0 0 0 0 0 0 0 0 vref vdda 0 cap_dac
 XINNDAC inn step 0 0 0 0 0 0 0 0 0 vref vdda 0 cap_dac
 XCOMP top inn clkc comp pd vdda 0 comparator
 XBCOMP comp_out comp vdda 0 sg13g2_buf_2
@@ -45,76 +48,81 @@ XBCOMP comp_out comp vdda 0 sg13g2_buf_2
 Ctop top 0 8f
 Cinn inn 0 8f
 
+* TOP is set against INN by knob through knobc, after the hold at 18 ns, with no driver to settle.
+* The tests' first decision the other way comes from kick, taken back at 33.5 ns, so that the second
+* decision meets the charge of the trip search. A step of TOP's bit 9 plate after the first decision
+* instead moved INN through the comparator by 65 uV at ss_cold, more than the test.
+VKNOB knobsrc 0 pwl(0 0 18n 0 18.05n {knob-kick} 33.5n {knob-kick} 33.55n {knob})
+Cknob top knobsrc {knobc}
+Cknobn inn 0 {knobc} $ the same load on INN
+
 .control
 set num_threads=1
-save v(top) v(inn) v(comp) v(clkc) v(vdda)
-let lo = -0.056
-let hi = 0.056
-let slope = 0
-let first_top = 0
-let first_delta = 0
+save v(top) v(inn) v(comp) v(clkc) v(vdda) v(xcore.g2)
+let lo = 0
+let hi = 0
+let gain = 0
 let offset_mv = 0
-let decision_point_mv = 0
-let inn_mv = 0
 let up_ns = 0
 let down_ns = 0
 let found = 0
 
-* bisect the trip point on the plate reference, about 25 mV either way at TOP, to 12 uV
-* a trip point outside that range leaves one decision unflipped, which fails the bench.
-* the first two steps give the gain from the reference to TOP.
-foreach step 1 2 3 4 5 6 7 8 9 10 11 12
-  let mid = (lo + hi) / 2
-  alterparam delta = $&mid
-  reset
-  tran 200p 27n
-  let half = 0.5 * v(vdda)[0]
-  meas tran out find v(comp) at=27n
-  meas tran top_at find v(top) at=16.9n
-  meas tran inn_at find v(inn) at=16.9n
+* the first run, at knob = 1 V, gives the gain from knob to TOP by TOP's step at 18 ns and the knob
+* that sets TOP on INN at 47 ns. Twelve halvings of a window 16 mV either way at TOP, which holds
+* the comparator's offset over the samples, then end within 4 uV at TOP of the trip, each by one
+* decision at 47 ns. A trip point outside the window leaves one test unflipped, which fails the bench.
+foreach step 1 2 3 4 5 6 7 8 9 10 11 12 13
   if $step = 1
-    let first_top = top_at
-    let first_delta = mid
-  end
-  if $step = 2
-    let slope = (top_at - first_top) / (mid - first_delta)
-  end
-  if out > half
-    let hi = mid
+    let mid = 1
   else
-    let lo = mid
+    let mid = (lo + hi) / 2
   end
-  let offset_mv = 1000 * (top_at - inn_at)
-  let decision_point_mv = 1000 * top_at
-  let inn_mv = 1000 * inn_at
+  alterparam knob = $&mid
+  reset
+  tran 200p 60n
+  let half = 0.5 * v(vdda)[0]
+  meas tran out find v(comp) at=59.5n
+  meas tran top_at find v(top) at=46.9n
+  meas tran inn_at find v(inn) at=46.9n
+  if $step = 1
+    meas tran top_before find v(top) at=17.9n
+    meas tran top_after find v(top) at=18.5n
+    let gain = (top_after - top_before) / mid
+    let centre = mid + (inn_at - top_at) / gain
+    let lo = centre - 16e-3 / gain
+    let hi = centre + 16e-3 / gain
+  else
+    if out > half
+      let hi = mid
+    else
+      let lo = mid
+    end
+    let offset_mv = 1000 * (top_at - inn_at)
+  end
   destroy all
 end
 let trip = (lo + hi) / 2
 
-* decisions 0.06 mV past the trip, each after a first decision the other way
-* TOP's plate steps only after the first decision for a rising OUT, and INN's for a falling one.
+* decisions 0.06 mV past the trip at 47 ns, each after a first decision at 20 ns about 3.5 mV
+* the other way
+alterparam clk_td = 20n
 foreach way 1 -1
-  let test = trip + $way * 60e-6 / slope
-  alterparam delta = $&test
-  if $way > 0
-    alterparam top_step = 31n
-    alterparam inn_step = 4n
-  else
-    alterparam top_step = 4n
-    alterparam inn_step = 31n
-  end
+  let test = trip + $way * 60e-6 / gain
+  let away = $way * 0.1
+  alterparam knob = $&test
+  alterparam kick = $&away
   reset
-  tran 50p 57n
+  tran 50p 60n
   let half = 0.5 * v(vdda)[0]
-  meas tran first find v(comp) at=29n
+  meas tran first find v(comp) at=32n
   meas tran tclk when v(clkc)=$&half rise=2
   let moved = 0
   if $way > 0
-    meas tran tout when v(comp)=$&half rise=1 td=31n
+    meas tran tout when v(comp)=$&half rise=1 td=34n
   else
-    meas tran tout when v(comp)=$&half fall=1 td=31n
+    meas tran tout when v(comp)=$&half fall=1 td=34n
   end
-  meas tran last find v(comp) at=56.5n
+  meas tran last find v(comp) at=59.5n
   if ($way > 0 & first < half & last > half) | ($way < 0 & first > half & last < half)
     let moved = 1
   end
@@ -129,14 +137,17 @@ foreach way 1 -1
   destroy all
 end
 
-* held voltages of the shortest and longest period, bit 9's plate left at VSSA
-* the codes follow from the decision point and the LSB of INN's level over 512.
-alterparam delta = $&trip
-alterparam top_step = 100n
-alterparam inn_step = 4n
-alterparam carrier = 1
+* held voltages of the shortest and longest period, the clock low, knobc taken out
+* the codes follow from the decision point and the LSB of INN's level over 512, INN read in the
+* 4 ns run, the decision point as INN plus the offset of the trip search.
+alterparam knob = 0
+alterparam kick = 0
+alterparam knobc = 1e-21
+alterparam clk = 0
+alterparam np = 1000
 let held_short = 0
 let held_long = 0
+let inn_long = 0
 foreach p 0.5e-9 4e-9
   alterparam per = $p
   reset
@@ -146,13 +157,18 @@ foreach p 0.5e-9 4e-9
   meas tran t_edge2 when v(xcore.g2)=$&half rise=1
   let t_held = t_edge2 + 0.5e-9
   meas tran held find v(top) at=$&t_held
+  meas tran inn_held find v(inn) at=$&t_held
   if $p < 1e-9
     let held_short = held
   else
     let held_long = held
+    let inn_long = inn_held
   end
   destroy all
 end
+* INN and the decision point without knobc, whose 20 fF lowered INN by 3.4 %
+let inn_mv = 1000 * inn_long
+let decision_point_mv = inn_mv + offset_mv
 let code_short = 512 * (1 + (held_short - decision_point_mv / 1000) / (inn_mv / 1000))
 let code_long = 512 * (1 + (held_long - decision_point_mv / 1000) / (inn_mv / 1000))
 
@@ -161,7 +177,7 @@ echo "code_short = $&code_short"
 echo "code_long = $&code_long"
 echo "decision_point_mv = $&decision_point_mv"
 echo "inn_mv = $&inn_mv"
-echo "plate_gain = $&slope"
+echo "knob_gain = $&gain"
 if found = 2
   let decision_ns = max(up_ns, down_ns)
   echo "decision_ns = $&decision_ns"

@@ -41,7 +41,7 @@ Cinn inn 0 8f
 
 .control
 set num_threads=1
-save v(top) v(inn) v(vdda)
+save v(top) v(vdda)
 let top_dip = 0
 let top_late = 0
 let top_later = 0

@@ -295,9 +295,13 @@ are kept here with their fixes.
        plates step and then tests one direction with TOP stepping 27 ns later, so any drift of TOP in
        an empty hold (M2 on, mid and its reset NMOS on TOP) moves the trip between the two runs.
      - serious
-     - Not mended. The rows stand in signoff/pending. The next step is a bench whose trip search and
-       tests share one timing, with M2 off as after a second edge.
-     - comparator_decision_corners and comparator_decision_hot; the crossings in doc/review_runs.md.
+     - Mended in the bench. Scratch runs found two errors larger than the test: a lone plate step on one
+       input moved the other by about 65 uV through the comparator, and with M2 on TOP leaked by more
+       than 3.6 mV in 27 ns at ff_hot. decision now holds a 2.4 ns period with M2 off, sets TOP through
+       an ideal 20 fF coupling after the hold, and makes the trip search's one decision at the time of
+       the tests' second decision (comparator notes).
+     - comparator_decision, comparator_decision_corners and comparator_decision_hot in CI; decision at
+       the five crossings (doc/review_runs.md).
    * - 27
      - With the edge core from its layout, TOP steps by about 0.9 mV at ff_hot when ARM falls during a
        hold, because M1 turning off lifts mid and TOP couples to mid through 1.55 fF of wire in XM2.

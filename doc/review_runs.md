@@ -121,3 +121,28 @@ frame at ss_hot_low came out with VALID and code 199 from 103.1 mV (2.4 CPU minu
 72.27 mV before. The offset of the held voltage has grown by about 30 to 50 mV, which the 4 ns code at
 this crossing cannot absorb.
 
+
+### Crossings with the narrower of 3511500 and the mended decision bench
+
+The crossing runs of 727397c had the 6.4 um rppd of the narrower's first attempt, which 3511500 took
+back. core_timing, dac_settle and decision (as mended for design review case 26) were rerun at the five
+crossings, one `signoff sim review/weatherband_review.toml BENCH` per bench, on the working tree of main
+after fc8a2a5 with the edge core and ramp mirror from their layouts, and the two whole-circuit frames
+with `--corner ss_cold_bcs` and `--corner ss_hot_low`. stability, startup, mirror_output, arm_sweep and
+the comparator bench have the same circuits as before and were not rerun.
+
+| bench | figure | limit | ss_hot_low | ff_hot_low | ff_cold | ss_cold_bcs | ff_hot_wcs |
+|---|---|---|---|---|---|---|---|
+| decision | decision_ns | 12.5 ns | 7.07 | 3.58 | 2.28 | 6.63 | 2.74 |
+| decision | code_short | at least 1 | 120.8 | 122.6 | 91.7 | 155.2 | 83.3 |
+| decision | code_long | at most 1022 | 776.9 | 925.3 | 905.1 | 947.9 | 750.6 |
+| decision | offset_mv | | 0.238 | 0.150 | 0.535 | 0.570 | 0.273 |
+| core_timing | pulse_ps | 60 to 150 ps | 151.3 | 106.3 | 97.2 | 142.4 | 113.5 |
+| dac_settle | settle_error_mv | 0.06 mV | see below | | | 0 | 0.0024 |
+
+pulse_width misses at ss_hot_low by 1.3 ps, as its CI row pulse_width_corners does at ss_cold after three
+recorded attempts. dac_settling is met at all five crossings (0 to 0.0024 mV). The whole circuit converts
+one 250 MHz frame at ss_cold_bcs to code 942 with VALID from a held voltage of 488.1 mV, and one 2.0 GHz
+frame at ss_hot_low to code 136 with VALID from 68.5 mV. So the full-scale code of the 727397c run came
+with the 6.4 um rppd, and the two pending review items (decision at ss_hot_low and ss_cold_bcs, the
+250 MHz code) are closed.

@@ -74,3 +74,4 @@ Both inputs at 0.6 V at ss_cold leave the pair with at most 0.48 V of source-gat
 - The done latch added gates that toggled with CLKC, so a running clock drew 0.24 uA in power-down at ff_hot. PD now freezes the inverted clock as well.
 - A first power-down reading of 0.1 uA came from averaging right after the PD edge, which includes switching charge. The testbench now averages over one whole clock period 55 ns after PD rises.
 - In the decision bench the comparator clock first rose at 17 ns, which lies inside the 4 ns ramp at the ss corners and before the hold is read at every corner. At ss, 1.08 V, -40 C with passives bcs the clocked input pair added 33 mV to the 4 ns hold (0.530 instead of 0.497 V), so code_long read 1032 against 1022, while the whole circuit converted the same period to 962. The clock now stays low in the ramps, as the controller keeps it, and code_long reads 968.6 there.
+- With the edge core from its layout the decision bench gave no decision for 0.06 mV at ss_cold, at ss, 1.08 V, 85 C and at two crossings (design review, case 26). The bench had two causes of error larger than its test. Its trip search stepped both plates at 4 ns, while its tests stepped one plate 27 ns later, after a first decision: a lone step of 272 mV on one input moved the other input through the comparator by about 65 uV at ss_cold (scratch runs of the deck with the three step orders). And with no carrier edges M2 stayed on in an empty hold, so TOP leaked through M1's channel, by more than 3.6 mV in 27 ns at ff_hot. The bench now holds a 2.4 ns period of a five-period burst, so the core is in its search state with M2 off, keeps both arrays' plates where they sit while bit 9 is decided, and sets TOP against INN through an ideal 20 fF coupling after the hold. The trip search makes its one decision at 47 ns, the time of the tests' second decision, and each test's first decision is made the other way by a 3.4 mV kick through the same capacitor, taken back before the second. The codes use INN read in the 4 ns run without that capacitor, whose 20 fF lowered INN by 3.4 %. Met at tt, ss_cold and ff_hot, at 85 C as well (3.8, 7.7 and 2.4 ns, `signoff sim` of the deck before its commit).
