@@ -138,10 +138,11 @@ the comparator bench have the same circuits as before and were not rerun.
 | decision | code_long | at most 1022 | 776.9 | 925.3 | 905.1 | 947.9 | 750.6 |
 | decision | offset_mv | | 0.238 | 0.150 | 0.535 | 0.570 | 0.273 |
 | core_timing | pulse_ps | 60 to 150 ps | 151.3 | 106.3 | 97.2 | 142.4 | 113.5 |
-| dac_settle | settle_error_mv | 0.06 mV | see below | | | 0 | 0.0024 |
+| dac_settle | settle_error_mv | 0.06 mV | 0.0001 | 0.0024 | 0 | 0 | 0.0024 |
+| dac_settle | settle_ns | | 2.52 | 0.75 | 1.08 | 4.07 | 0.61 |
 
 pulse_width misses at ss_hot_low by 1.3 ps, as its CI row pulse_width_corners does at ss_cold after three
-recorded attempts. dac_settling is met at all five crossings (0 to 0.0024 mV). The whole circuit converts
+recorded attempts. dac_settling is met at all five crossings. The whole circuit converts
 one 250 MHz frame at ss_cold_bcs to code 942 with VALID from a held voltage of 488.1 mV, and one 2.0 GHz
 frame at ss_hot_low to code 136 with VALID from 68.5 mV. So the full-scale code of the 727397c run came
 with the 6.4 um rppd, and the two pending review items (decision at ss_hot_low and ss_cold_bcs, the
