@@ -64,8 +64,8 @@ temperatures of the row.
 | pulse_width | pulse_ps | 60 to 150 ps, -40 and 85 C | 115 to 130 | 151 to 168, pending | 95 to 97.2 |
 | no_carrier_edges | sq_edges | 0 | 0 | 0 | 0 |
 | dac_settling | settle_error_mv | 0.06 mV | 0.0001 | 0 | 0.0024 |
-| comparator_decision | decision_ns | 12.5 ns | 3.81 to 3.85 | no decision, pending | 2.36 |
-| comparator_decision_hot | decision_ns | 12.5 ns, ss_cold at 85 C |  | no decision, pending |  |
+| comparator_decision | decision_ns | 12.5 ns | 3.85 to 3.91 (signoff sim) | 7.69 (signoff sim) | 2.42 (signoff sim) |
+| comparator_decision_hot | decision_ns | 12.5 ns, ss_cold at 85 C |  | 7.07 (signoff sim) |  |
 | code_short_inside | code_short | at least 1 | 93.6 to 109 | 112 | 101 |
 | code_long_inside | code_long | at most 1022 | 830 to 843 | 770 | 913 |
 | noise | code_noise_lsb | 0.5 LSB, stretch | no value, pending | no value, pending | no value, pending |
@@ -76,13 +76,14 @@ ss_cold, and 114, 227, 453 and 902 at ff_hot, with a code offset (the fitted lin
 and 1.9 LSB. INN's step came 278, 297 and 326 ps after the reset switches opened (step_after_reset_ps).
 The extracted TOP carries 2.90 fF of wire in the core and INN 2.82 fF. Rows that stand in `signoff/pending` are listed there with their best figures: power (it needs the
 controller's flow), the model and controller rows, pulse_width_corners (158 to 172 ps at ss_cold on the
-extracted core after three recorded attempts), comparator_decision_corners and comparator_decision_hot (no
-decision at ss on the extracted core, design review case 26), two crossings of the review and the noise
-stretch row.
+extracted core after three recorded attempts) and the noise stretch row. The decision bench was mended for
+design review case 26 and meets its rows at every corner (comparator notes, doc/review_runs.md).
 
 ### CPU
 
-`.ci/run` in a fresh clone of commit b1ae32b, with an empty HOME, took 1629 s of wall time on 8 cores and
+`.ci/run` in a fresh clone of commit fb25c1f, with an empty HOME, took 1857 s of wall time on 8 cores, over the
+30 minutes of the issue, with the spec check at 1760 s and the faults at 78 s (SIGNOFF OPEN, exit 0). Before the mended
+decision bench, `.ci/run` in a fresh clone of commit b1ae32b took 1629 s of wall time on 8 cores and
 ended in SIGNOFF OPEN, with every failed item on the pending list. The spec check of the macro took 1552 s,
 its three planted faults 53 s, and the configurations of the two drawn blocks about 20 s each. The first
 integration run of the day (commit 60ca0f9, before the slow and fast twins of the sampled rows and with the
