@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUT_SCRIPTS := $(wildcard layout/*.py)
 
-.PHONY: all rtl layout plots test convert signoff ci review clean
+.PHONY: all rtl layout plots test convert signoff ci review clean $(addprefix review-,$(REVIEW_RUNS))
 
 all: rtl
 
@@ -34,7 +34,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # one 1.0 GHz conversion on transistors at tt
-convert: rtl
+convert: rtl layout
 	signoff sim signoff/weatherband.toml wakeup --corner tt
 
 signoff: rtl layout
@@ -44,22 +44,34 @@ signoff: rtl layout
 	done; exit $$status
 
 # long block benches, the crossings of the corners and whole-circuit frames at two of them,
-# results recorded in doc/review_runs.md
+# results recorded in doc/review_runs.md. Four runs of two cores each at a time, and -k so that
+# one failing run does not stop the others.
 CROSSINGS := ss_hot_low,ff_hot_low,ff_cold,ss_cold_bcs,ff_hot_wcs
 REVIEW_SIM := signoff sim review/weatherband_review.toml
+CROSSING_BENCHES := stability startup dac_settle decision core_timing core_linearity droop
+REVIEW_RUNS := arm_sweep comparator $(CROSSING_BENCHES) mirror_output convert_2ghz convert_250mhz
 
 review: rtl layout
-	@status=0; \
-	$(REVIEW_SIM) arm_sweep --corner tt,ss_cold -j 2 --out build/review/arm_sweep || status=1; \
-	$(REVIEW_SIM) comparator --corner tt,ss_cold,ff_hot -j 2 --out build/review/comparator || status=1; \
-	for bench in stability startup dac_settle decision core_timing; do \
-	  $(REVIEW_SIM) $$bench --corner $(CROSSINGS) -j 2 --out build/review/$$bench || status=1; \
-	done; \
+	$(MAKE) --no-print-directory -k -j 4 $(addprefix review-,$(REVIEW_RUNS))
+
+review-arm_sweep:
+	$(REVIEW_SIM) arm_sweep --corner tt,ss_cold -j 2 --out build/review/arm_sweep
+
+review-comparator:
+	$(REVIEW_SIM) comparator --corner tt,ss_cold,ff_hot -j 2 --out build/review/comparator
+
+$(addprefix review-,$(CROSSING_BENCHES)): review-%:
+	$(REVIEW_SIM) $* --corner $(CROSSINGS) -j 2 --out build/review/$*
+
+review-mirror_output:
 	signoff sim review/ramp_mirror_review.toml mirror_output --corner $(CROSSINGS) -j 2 \
-	  --out build/review/mirror_output || status=1; \
-	$(REVIEW_SIM) convert_2ghz --corner ss_hot_low --out build/review/convert_2ghz || status=1; \
-	$(REVIEW_SIM) convert_250mhz --corner ss_cold_bcs --out build/review/convert_250mhz || status=1; \
-	exit $$status
+	  --out build/review/mirror_output
+
+review-convert_2ghz:
+	$(REVIEW_SIM) convert_2ghz --corner ss_hot_low -j 1 --out build/review/convert_2ghz
+
+review-convert_250mhz:
+	$(REVIEW_SIM) convert_250mhz --corner ss_cold_bcs -j 1 --out build/review/convert_250mhz
 
 ci: test signoff
 	@echo "== signoff/pending"

@@ -12,6 +12,7 @@ import sys
 
 LOGIC_BAND = (0.3, 0.7)
 WAKE_TOLERANCE_LSB = 2
+FULL_SCALE = 1023
 
 
 class MeasureError(Exception):
@@ -86,6 +87,14 @@ def transfer(points):
     if slope <= 0:
         raise MeasureError(f"codes fall with the period (slope {slope:.4g} per ns)")
     return 1000.0 / slope, line_error(points), intercept
+
+
+def unclipped(points):
+    """Refuse a code at either end of the range, which hides how far past it the held voltage lay."""
+    for period, code in points:
+        if code <= 0 or code >= FULL_SCALE:
+            raise MeasureError(f"code {code} at {period:g} ns is clipped to the end of the range")
+    return points
 
 
 def decode_code(volts, supply):
@@ -168,7 +177,7 @@ def command_transfer(arguments):
     frames = read_frames(arguments.waves, arguments.at, arguments.supply)
     if not all(valid for _, valid, _ in frames):
         raise MeasureError("a frame with a carrier came out without VALID")
-    points = [(period, code) for period, (_, _, code) in zip(arguments.periods, frames)]
+    points = unclipped([(period, code) for period, (_, _, code) in zip(arguments.periods, frames)])
     lsb_ps, error, offset = transfer(points)
     for period, code in points:
         print(f"# period {period:g} ns code {code}")

@@ -191,6 +191,20 @@ def test_command_transfer_fails_on_invalid_frame(tmp_path):
     assert measure.main(arguments) == 1
 
 
+def test_command_transfer_fails_on_clipped_code(tmp_path):
+    # the 4 ns frame at full scale, then the 0.5 ns frame at zero
+    for codes in ((110, 212, 417, 1023), (0, 212, 417, 827)):
+        path = waves(tmp_path, [(500 * k + 300, 1, code) for k, code in enumerate(codes)])
+        arguments = ["transfer", path, "--at", "350,850,1350,1850", "--periods", "0.5,1,2,4",
+                     "--supply", str(SUPPLY)]
+        assert measure.main(arguments) == 1
+
+
+def test_unclipped_keeps_the_inner_codes():
+    points = [(0.5, 1), (4.0, 1022)]
+    assert measure.unclipped(points) == points
+
+
 def test_command_wake(tmp_path, capsys):
     path = waves(tmp_path, [(0, 0, 0), (700, 1, 180), (1200, 1, 204), (1700, 1, 205)])
     arguments = ["wake", path, "--at", "750,1250,1750", "--release-ns", "50", "--supply", str(SUPPLY)]
