@@ -26,16 +26,16 @@ XLIM rfin sq iblim pd vdda 0 limiter
 
 * ramp path, array and comparator
 XMIRROR ibias iramp iblim pd vdda 0 ramp_mirror
-XCORE sq arm rst iramp top_core inn_core edge1 edge2 pd vdda 0 edge_core
+XCORE sq arm rst iramp top_core inn edge1 edge2 pd vdda 0 edge_core
 XBE1 edge1_out edge1 vdda 0 sg13g2_buf_2
 XBE2 edge2_out edge2 vdda 0 sg13g2_buf_2
 XDAC top 0 0 0 0 0 0 0 0 0 0 vref vdda 0 cap_dac
 XCOMP top inn clkc comp pd vdda 0 comparator
 XBCOMP comp_out comp vdda 0 sg13g2_buf_2
 
-* comparator reference input, as in weatherband_analog, bit 9's plate of the copy at VREF
+* comparator reference input on the core's copy of TOP's load, as in weatherband_analog, bit 9's
+* plate of the copy at VREF
 XINNDAC inn 0 0 0 0 0 0 0 0 0 0 vref vdda 0 cap_dac
-XMINNRST inn rst 0 0 sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * wire estimates as in weatherband_analog
 Ctop top 0 8f
@@ -188,7 +188,10 @@ if abs(iramp_ua) > 1
   quit 1
 end
 
-* capacitance of TOP and of INN, and the charge per volt of VREF that all bits low send to TOP
+* capacitance of TOP and of INN, and the charge per volt of VREF that all bits low send to TOP.
+* The bench current's AC drive is taken off first, because with the drawn core it reaches TOP
+* through the wire of IRAMP and read as a negative capacitance.
+alter i1 acmag = 0
 set c_top = 0
 set c_inn = 0
 set c_dac = 0
@@ -239,7 +242,22 @@ if $c_dac < 0.3e-12
   quit 1
 end
 
-* integration time of the comparator with both inputs at VSSA, from the tail
+* INN's level in the search, bit 9's weight of 512 LSB on the capacitance of INN. Both
+* comparators decide there, with TOP on INN.
+let inn_level = $vref_v * $c_dac * 512 / 1023 / $c_inn
+set inn_level = "$&inn_level"
+let inn_mv = 1000 * inn_level
+set inn_mv = "$&inn_mv"
+if inn_level < 0.1 | inn_level > 0.45
+  echo "INN's level lies outside the search's range"
+  quit 1
+end
+alter vtop dc = $inn_level
+alter vinn dc = $inn_level
+alter vinpn dc = $inn_level
+alter vinnn dc = $inn_level
+
+* integration time of the comparator with both inputs at INN's level, from the tail
 * node passing 0.3 V to p1 passing 0.45 V, where the latch takes over
 destroy all
 tran 10p 8n
@@ -291,7 +309,8 @@ let c_top_pf = 1e12 * $c_top
 let c_inn_pf = 1e12 * $c_inn
 let c_dac_pf = 1e12 * $c_dac
 let comparator_time_ns = 1e9 * $t_comp
-echo "estimate from .noise at frozen operating points, schematic, not a periodic noise analysis"
+echo "estimate from .noise at frozen operating points, not a periodic noise analysis"
+echo "inn_mv = $inn_mv"
 echo "c_top_pf = $&c_top_pf"
 echo "c_inn_pf = $&c_inn_pf"
 echo "c_dac_pf = $&c_dac_pf"

@@ -1,13 +1,13 @@
 # comparator
 
-The comparator is a PMOS-input StrongARM latch followed by an SR latch. It compares TOP (INP) against VSSA seen through a dummy load (INN), decides on the rising edge of CLKC, and holds OUT until the next decision. PMOS inputs are used because the SAR search is subtractive and TOP ends near VSSA, going down to about -0.3 V during the bit 9 trial.
+The comparator is a PMOS-input StrongARM latch followed by an SR latch. It compares TOP (INP) against the reference input INN, which carries a copy of TOP's load and sits at about VREF/2 through the search, decides on the rising edge of CLKC, and holds OUT until the next decision. PMOS inputs are used because both inputs sit low in the supply, between about 0.15 and 0.6 V, and end within one LSB of INN.
 
 ## Ports
 
 | port | direction | function |
 |---|---|---|
 | INP | input | TOP of the capacitor DAC |
-| INN | input | reference input, VSSA through the dummy load below |
+| INN | input | reference input on its own copy of TOP's load, described below |
 | CLKC | input | decision clock from a sg13g2_buf_2, decides on the rising edge |
 | OUT | output | high when INP was above INN at the last decision, drives a sg13g2_buf_2 |
 | PD | input | power-down, high clears the latch and stops the clock gate |
@@ -23,14 +23,15 @@ outa and outb each drive two inverters of equal size, and only the second invert
 
 As soon as either side has decided, a done latch forces idle high for the rest of the clock-high phase and resets the StrongARM, and the SR latch holds the result. The done latch is cleared when CLKC falls. This limits the time in which the input gates see the full supply to their channel, which matters because thin-oxide gate tunnelling from TOP was 2 to 4 nA at ff_hot while the tail sat at VDDA.
 
-## Dummy load on INN
+## Reference input INN
 
-INN must see the same capacitance as TOP, and must be reset with TOP, so that the kickback of a decision moves both inputs alike:
+INN must see the same capacitance as TOP, and must be reset with TOP, so that the kickback of a decision moves both inputs alike and the threshold follows the array. weatherband_analog gives it:
 
-- 32 cap_cmim units of 3.17 um square (0.50 pF) from INN (plus, top plate) to VSSA, drawn like the DAC units;
-- one reset switch from INN to VSSA, a copy of the TOP reset switch in the edge core (sg13_hv_nmos, w=4u l=0.45u), gated by the same buffered RST.
+- a second cap_dac with its own drivers, bits 8 to 0 held low so their plates stay at VREF;
+- in the edge core, XMRN, a copy of TOP's reset switch on the same gate (rsw), and XM2N, an off copy of M2's TOP terminal;
+- the same wire estimate as TOP (8 fF), and in the drawn core a route that mirrors TOP's.
 
-INN then sits at VSSA after reset and floats through the conversion exactly as TOP does. A hard connection of INN to VSSA leaves the transient kick on TOP alone and turns it into a differential error at the decision instant. In the offset testbench at tt, replacing the 0.5 pF on INN by a direct source moved the trip point by 9.4 mV.
+Both inputs are reset to VSSA. Once the reset switches are open, bit 9's plate of the copy steps from VSSA to VREF through two delay cells, so INN floats at VREF times bit 9's share of its capacitance, about 0.27 V (inn_mv of the noise and decision benches). Bit 9 of the array is decided on the held voltage against that level, and every later bit ends with TOP near it. A hard connection of INN to a source leaves the transient kick on TOP alone and turns it into a differential error at the decision instant. In the offset testbench at tt, replacing the 0.5 pF on INN by a direct source moved the trip point by 9.4 mV.
 
 ## Results
 
@@ -63,7 +64,7 @@ Gate leakage from TOP is 0.05 nA at ff_hot while idle. During the evaluation it 
 
 ## Limits
 
-Both inputs at 0.6 V at ss_cold leave the pair with at most 0.48 V of source-gate voltage at 1.08 V, below its threshold there, so no decision is made within the 12.5 ns clock-high phase (the bench reads 11.9 ns and an offset at the end of its search range). This case does not occur in the converter, because INN is at VSSA and TOP is within 0.3 V of VSSA at every decision.
+Both inputs at 0.6 V at ss_cold leave the pair with at most 0.48 V of source-gate voltage at 1.08 V, below its threshold there, so no decision is made within the 12.5 ns clock-high phase (the bench reads 11.9 ns and an offset at the end of its search range). This case does not occur in the converter, because every decision is made with both inputs near INN's level of about 0.27 V. The decision bench judges exactly that case, with INP on the array and INN on its copy, at every corner (comparator_decision) and at ss, 1.08 V, 85 C (comparator_decision_hot).
 
 ## Design notes
 

@@ -1,6 +1,6 @@
 # noise
 
-The code noise of one conversion is estimated in benches/noise.sp and judged by the stretch row noise (code_noise_lsb below 0.5 LSB rms). ngspice has no periodic noise analysis and its devices are silent in transient, so every part is a .noise run at a frozen operating point, weighted by the time over which the circuit integrates. The deck instantiates ramp_mirror, edge_core, cap_dac, comparator and limiter from circuits/, with INN on its own array and reset switch as in weatherband_analog, and the wire estimates of weatherband_analog.
+The code noise of one conversion is estimated in benches/noise.sp and judged by the stretch row noise (code_noise_lsb below 0.5 LSB rms). ngspice has no periodic noise analysis and its devices are silent in transient, so every part is a .noise run at a frozen operating point, weighted by the time over which the circuit integrates. The deck instantiates ramp_mirror, edge_core, cap_dac, comparator and limiter as signoff supplies them (the edge core and the mirror from their layouts), with INN on the core's copy of TOP's load and its own array as in weatherband_analog, and the wire estimates of weatherband_analog.
 
 ## Parts
 
@@ -30,6 +30,7 @@ Flicker noise enters through the same weights and is counted from 1 kHz, the inv
 | a new plot after every noise, ac and tran run | a failed analysis, which leaves the previous plot current |
 | both transient measures overwrite a sentinel of -1 s | a failed .meas, which keeps its old value |
 | capacitances and DAC charge above 0.3 pF | an AC run that gave nothing |
+| INN's level between 0.1 and 0.45 V | a capacitance or DAC charge taken wrongly, which would move the frozen common mode |
 
 Each check ends the run with quit 1. Faults were tried once each on scratch copies of the tt deck, and every run exited with code 1 and the message of the check concerned.
 
@@ -52,25 +53,28 @@ The rppd makes noise in .noise. In a scratch deck a 40 um by 0.5 um rppd at 10 u
 
 ## Results
 
-Schematic, from `signoff sim signoff/weatherband.toml noise` at commit 9abc280, in /tmp/h_noise/final_tt, final_ss_cold and final_ff_hot. Each corner takes 11 to 12 CPU seconds.
+From `signoff sim signoff/weatherband.toml noise --corner CORNER` on the working tree after commit a0ad1fc, with the edge core and the ramp mirror from their extracted layouts and the other blocks from their schematics. Each corner takes about 40 CPU seconds.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ramp_noise_lsb | 0.886 | 0.794 | 0.975 |
-| comparator_noise_lsb | 0.231 | 0.174 | 0.293 |
-| comparator_noise_uv | 121 | 92 | 152 |
-| comparator_time_ns | 1.21 | 1.80 | 0.84 |
-| ktc_top_lsb | 0.164 | 0.138 | 0.190 |
-| ktc_inn_lsb | 0.168 | 0.140 | 0.195 |
-| code_noise_lsb (row: at most 0.5) | 0.945 | 0.836 | 1.054 |
-| c_top_pf | 0.557 | 0.604 | 0.510 |
-| c_inn_pf | 0.533 | 0.581 | 0.486 |
+| ramp_noise_lsb | 0.896 | 0.803 | 0.986 |
+| comparator_noise_lsb | 0.216 | 0.158 | 0.271 |
+| comparator_noise_uv | 113 | 84 | 140 |
+| comparator_time_ns | 1.43 | 2.51 | 0.94 |
+| ktc_top_lsb | 0.165 | 0.138 | 0.191 |
+| ktc_inn_lsb | 0.165 | 0.138 | 0.191 |
+| code_noise_lsb (row: at most 0.5) | 0.951 | 0.841 | 1.057 |
+| inn_mv | 268.1 | 270.9 | 264.7 |
+| c_top_pf | 0.559 | 0.606 | 0.511 |
+| c_inn_pf | 0.558 | 0.605 | 0.510 |
 | c_dac_pf | 0.498 | 0.546 | 0.450 |
-| lsb_top_mv | 0.524 | 0.530 | 0.518 |
+| lsb_top_mv | 0.523 | 0.529 | 0.516 |
 
-The row is missed at every corner, by about a factor of 2, and the ramp current is the cause. At tt the mirror's input device XMI gives 53 % of the ramp variance, because its noise reaches IRAMP with the mirror gain of 6, the rppd XRB in the input branch 9 %, and the six output units 33 % together. Flicker noise gives less than a tenth of the ramp variance. The comparator (0.09 to 0.15 mV) stays inside its 0.18 mV budget, and the two kT/C parts agree with the 0.16 LSB of the plan.
+The row is missed at every corner, by about a factor of 2, and the ramp current is the cause. At tt on the schematic (commit 9abc280) the mirror's input device XMI gave 53 % of the ramp variance, because its noise reaches IRAMP with the mirror gain of 6, the rppd XRB in the input branch 9 %, and the six output units 33 % together. Flicker noise gives less than a tenth of the ramp variance. The comparator (0.08 to 0.14 mV) stays inside its 0.18 mV budget, and the two kT/C parts agree with the 0.16 LSB of the plan.
 
-The estimate hardly depends on the frozen points. TOP held at 0.06 V or 0.45 V instead of 0.24 V gave 0.886 LSB of ramp noise, and p1 and p2 held at 0.1 V or 0.3 V gave 119 and 125 uV (scratch copies of the tt deck).
+Both comparators are frozen, and the free one is timed, with both inputs at INN's level in the search, which the deck derives as VREF times bit 9's 512 LSB of charge over the capacitance of INN. At that common mode the integration time is longer than with both inputs at VSSA (1.43 against 1.21 ns at tt), and the comparator's part is a little smaller. The schematic figures of commit 9abc280, with both inputs at VSSA, were 0.945, 0.836 and 1.054 LSB.
+
+The estimate hardly depends on the frozen points. On the schematic at tt, TOP held at 0.06 V or 0.45 V instead of 0.24 V gave 0.886 LSB of ramp noise, and p1 and p2 held at 0.1 V or 0.3 V gave 119 and 125 uV (scratch copies of the deck of commit 9abc280).
 
 ## Left out
 
@@ -88,4 +92,6 @@ Two faults of the bench itself were found and fixed before the figures above.
 - A .nodeset on the detector nodes did not hold when the operating point fell back to gmin stepping, which ended with both detectors fired, so M2 was off and no ramp current reached TOP. The detector nodes and the comparator's ready node are now held by sources at the levels that they latch to, and their currents are checked.
 - With the current read at the held TOP, the noise that the DAC drivers send through the array into the held node was counted as ramp noise (9 % of the variance at tt). The ramp current is now read in a 0 V source between the core's TOP pin and TOP.
 
-The inner nets that the deck holds (xcore.xdt1.x, xcore.xdt2.x and p1, p2, outa, outb and ready of the frozen comparator) are schematic names. A drawn edge core must keep the two detector nets labelled, or the ramp-state check stops the run.
+The inner nets that the deck holds (xcore.xdt1.x, xcore.xdt2.x and p1, p2, outa, outb and ready of the frozen comparator) are schematic names, which signoff maps onto the extracted edge core.
+
+With the edge core from its layout the deck first stopped on a negative capacitance of TOP (-0.90 pF at tt, CI run of commit 60ca0f9 and `signoff sim` of 81d0c15). The AC runs that take the capacitances left the bench current's AC drive of 1 A on, which the ramp-state noise run needs, and in the drawn core IRAMP couples to TOP through 0.05 fF of wire, enough to swamp the current through VTOP. The deck now removes that drive before the AC runs. It also held INN at VSSA, while INN sits near 0.27 V in the search, and gave INN a reset switch of its own instead of the core's copy of TOP's load. INN is now the core's INN pin on its own array, and both comparators work at INN's level.
