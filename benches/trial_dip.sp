@@ -2,46 +2,34 @@ trial_dip: charge that TOP loses while a rejected bit 9 returns and bit 8 is tri
 
 .option method=gear reltol=1e-6 chgtol=1e-18 abstol=1e-15 vntol=1e-8
 .param bit8_delay=0
+.include $ROOT/circuits/weatherband_analog.sp
 
+* supplies, reference and bench current
 VDDA vdda 0 {vdd}
+VDDD vddd 0 {vdd}
 Vref vref_source 0 {vref}
 Rref vref_source vref 10
 I1 ibias 0 {ibias}
-VPD pdsrc 0 0
-XBPD pd pdsrc vdda 0 sg13g2_buf_2
 
 * no carrier, so the hold stays empty at VSSA
-VSQ sqsrc 0 {vdd}
-XSQ sq sqsrc vdda 0 sg13g2_inv_1
-VARM armsrc 0 0
-XBARM arm armsrc vdda 0 sg13g2_buf_2
+Rsource rfin 0 50
 
-* frame reset, then bit 9 returns at 40 ns while bit 8 is set through its delay cells as in
-* weatherband_analog, or bit8_delay later
-VRST rstsrc 0 pwl(0 {vdd} 10n {vdd} 10.05n 0)
-XBRST rst rstsrc vdda 0 sg13g2_buf_2
-VB9 b9src 0 pwl(0 {vdd} 40n {vdd} 40.05n 0)
-VB8 b8src 0 pwl(0 0 {40n+bit8_delay} 0 {40.05n+bit8_delay} {vdd})
-XBB9 b9 b9src vdda 0 sg13g2_buf_2
-XBB8 b8d b8src vdda 0 sg13g2_dlygate4sd3_1
-XDB8 b8 b8d vdda 0 sg13g2_dlygate4sd3_1
+* controller outputs with the 60 ps edges of the macro's bridges, into the product's own buffers,
+* delay cells and INN step. The frame resets until 10 ns, then bit 9 returns at 40 ns on the edge
+* that sets bit 8, or bit 8 comes bit8_delay later.
+Vpd pda 0 0
+Varm arm 0 0
+Vclkc clkc 0 0
+Vrst rst 0 pwl(0 {vdd} 10n {vdd} 10.06n 0)
+Vb9 b9 0 pwl(0 {vdd} 40n {vdd} 40.06n 0)
+Vb8 b8 0 pwl(0 0 {40n+bit8_delay} 0 {40.06n+bit8_delay} {vdd})
 
-* the array, its copy on INN and the comparator as in weatherband_analog
-XMIRROR ibias iramp iblim pd vdda 0 ramp_mirror
-XCORE sq arm rst iramp top inn edge1 edge2 pd vdda 0 edge_core
-XMLIM iblim iblim 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XDAC top b9 b8 0 0 0 0 0 0 0 0 vref vdda 0 cap_dac
-XINNDAC inn step 0 0 0 0 0 0 0 0 0 vref vdda 0 cap_dac
-XSTEP stepd rst vdda 0 sg13g2_dlygate4sd3_1
-XSTEPB step stepd vdda 0 sg13g2_dlygate4sd3_1
-XCOMP top inn 0 comp pd vdda 0 comparator
-* wire estimates as in weatherband_analog
-Ctop top 0 8f
-Cinn inn 0 8f
+Xanalog rfin ibias vref pda rst arm clkc b9 b8 0 0 0 0 0 0 0 0
++ comp edge1 edge2 vdda 0 vddd 0 weatherband_analog
 
 .control
 set num_threads=1
-save v(top) v(vdda)
+save v(xanalog.top) v(vdda)
 let top_dip = 0
 let top_late = 0
 let top_later = 0
@@ -54,8 +42,8 @@ foreach delay 0 0.5e-9 1e-9
   alterparam bit8_delay = $delay
   reset
   tran 20p 60n
-  meas tran top_low min v(top) from=39n to=60n
-  meas tran top_end find v(top) at=59n
+  meas tran top_low min v(xanalog.top) from=39n to=60n
+  meas tran top_end find v(xanalog.top) at=59n
   if $delay = 0
     let top_dip = top_end
     let dip_low = top_low
