@@ -1,6 +1,7 @@
 dac_settle: a rejected bit 9 back at VREF while bit 8 is tried, and a rejected bit 8 through its delay cells
 
 .option method=gear reltol=1e-4
+.include $ROOT/circuits/weatherband_analog.sp
 
 * supplies and reference
 Vdda vdda 0 {vdd}
@@ -12,20 +13,17 @@ Vrst rst 0 pwl(0 {vdd} 20n {vdd} 20.1n -0.6)
 XMreset top rst top_return 0 sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
 Vreturn top_return 0 0
 
-* bit 9 idles set and is rejected at 55 ns on the edge that sets bit 8, bit 8 is rejected at 80 ns
+* bit 9 idles set and is rejected at 55 ns on the edge that sets bit 8, bit 8 is rejected at 80 ns,
+* both through the product's boundary buffers and bit 8's delay cells
 Vb9 b9_in 0 pwl(0 {vdd} 55n {vdd} 55.05n 0)
 Vb8 b8_in 0 pwl(0 0 55n 0 55.05n {vdd} 80n {vdd} 80.05n 0)
-Xbuf9 b9 b9_in vdda 0 sg13g2_buf_2
-* bit 8 through the two delay cells of weatherband_analog
-Xdly8 b8_delayed b8_in vdda 0 sg13g2_dlygate4sd3_1
-Xbuf8 b8 b8_delayed vdda 0 sg13g2_dlygate4sd3_1
+Xboundary 0 0 0 0 b9_in b8_in 0 0 0 0 0 0 0 0 comp_out edge1_out edge2_out
++ pd rst_a arm_a clkc step_a b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 comp 0 0 vdda 0 weatherband_boundary
 
-Xdac top b9 b8 0 0 0 0 0 0 0 0 vref vdda 0 cap_dac
+Xdac top b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 vref vdda 0 cap_dac
 
 * comparator on TOP, idle between decisions
-Vclkc clkc 0 0
-Vpd pd 0 0
-Xcomp top inn clkc comp_out pd vdda 0 comparator
+Xcomp top inn clkc comp pd vdda 0 comparator
 Cinn inn 0 0.5p
 
 .control

@@ -13,6 +13,31 @@ Xcomparator TOP INN CLKC_A COMP_A PD_A VDDA VSSA comparator
 * the copy steps from VSSA to VREF once TOP's reset switch is open, which sets INN to VREF/2 by
 * the same capacitor ratio as bit 9 of the array.
 Xinn_array INN STEP_A VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VREF VDDA VSSA cap_dac
+
+* controller boundary
+Xboundary PDA RST ARM CLKC B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 COMP EDGE1 EDGE2
++ PD_A RST_A ARM_A CLKC_A STEP_A B9_A B8_A B7_A B6_A B5_A B4_A B3_A B2_A B1_A B0_A
++ COMP_A EDGE1_A EDGE2_A VDDD VSSD weatherband_boundary
+
+* wire estimate
+Csq SQ VSSA 5f
+* wire estimate
+Ctop TOP VSSA 8f
+* wire estimate, copy of TOP's
+Cinn INN VSSA 8f
+* wire estimate
+Ciramp IRAMP VSSA 5f
+* wire estimate
+Ciblim IBLIM VSSA 5f
+
+.ends weatherband_analog
+
+* buffers and delay cells between the controller and the analog blocks, which benches of the
+* search instantiate as well
+.subckt weatherband_boundary PDA RST ARM CLKC B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 COMP EDGE1 EDGE2
++ PD_A RST_A ARM_A CLKC_A STEP_A B9_A B8_A B7_A B6_A B5_A B4_A B3_A B2_A B1_A B0_A
++ COMP_A EDGE1_A EDGE2_A VDDD VSSD
+
 * two delay cells, so INN steps well after rsw has opened XMRN, whose gate path from RST_A is
 * a NOR and an inverter with about 30 um of gate on rn
 Xdly_step STEP_D RST_A VDDD VSSD sg13g2_dlygate4sd3_1
@@ -42,15 +67,4 @@ Xbuf_comp COMP COMP_A VDDD VSSD sg13g2_buf_2
 Xbuf_edge1 EDGE1 EDGE1_A VDDD VSSD sg13g2_buf_2
 Xbuf_edge2 EDGE2 EDGE2_A VDDD VSSD sg13g2_buf_2
 
-* wire estimate
-Csq SQ VSSA 5f
-* wire estimate
-Ctop TOP VSSA 8f
-* wire estimate, copy of TOP's
-Cinn INN VSSA 8f
-* wire estimate
-Ciramp IRAMP VSSA 5f
-* wire estimate
-Ciblim IBLIM VSSA 5f
-
-.ends weatherband_analog
+.ends weatherband_boundary
