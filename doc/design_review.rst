@@ -66,7 +66,10 @@ First review
      - serious
      - wake_ns is taken to the first VALID code within 2 LSB of the settled code, and the bench fails if
        none arrives.
-     - wakeup at every corner, with a planted fault that slows the mirror's start
+     - wakeup at every corner. The settled code is the run's last valid code, and the bench fails
+       when no valid code comes within 2 LSB of it (scripts/measure.py wake and its tests). No
+       planted fault slows the mirror's start, so no run shows that wakeup would catch a slow
+       start. Both planted circuit faults fail powerdown.
    * - 8
      - A unit of 10.4 um2 leaves out the edge term of cap_cmim and makes the LSB 3 % long.
      - minor
