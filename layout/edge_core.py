@@ -425,9 +425,11 @@ def det():
     blocks = [nstack(1.0), nstack(0.5), pdev(0.5, 0.13), pdev(0.3, 0.5), inv(1.0, 2.0)]
     (fire, hold, pre, keep, out), end = row(block, blocks)
     cell = block.cell
+    # out runs below the pins, away from x. On neighbouring tracks the two coupled 2.4 fF
+    # across the output inverter, and out then settled slowly after a short pulse.
     wire(cell, [fire["x"], hold["x"], pre["x"], keep["x"], out["a"]], 6.9, M2)
-    wire(cell, [hold["g0"], keep["g"], out["y"]], 7.35, M2)
-    wire(cell, [hold["g1"], pre["g"]], 7.8, M2)
+    wire(cell, [hold["g1"], pre["g"]], 7.35, M2)
+    wire(cell, [hold["g0"], keep["g"], out["y"]], 3.5, M2)
     block.pins = {"in": fire["g0"], "en": fire["g1"], "rn": hold["g1"], "out": out["y"]}
     block.extent(0.0, end - SPACE)
     return block
