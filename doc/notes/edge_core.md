@@ -44,7 +44,7 @@ The layout is drawn by layout/edge_core.py with the kit's PCells and written to 
 
 ![edge_core layout](edge_core.png)
 
-The core is one row of cells, 177 um by 12.1 um, with an LVS area of 2145 um2. VSSA runs on a Metal1 rail along the bottom and VDDA along the top, 10.9 um apart. Every NMOS hangs from a common line 4.8 um above VSSA and every PMOS stands 0.7 um above that line, in one NWell band for the whole row, so gate contacts and cell pins all sit in the gap between them. An inverter whose finger would exceed 4 um (NMOS) or 5 um (PMOS) is drawn with more fingers at the same total width, for example XDG2 with four. The latch, the flop and the detector are each one KLayout cell that is placed as often as the schematic uses it. Inside them the nets run on Metal2 tracks that Metal3 columns reach from the pins, with the clock pair below the pins where its columns are shortest. At the top level each net runs on a Metal4 track given in the table NETS of the script, with a Metal3 column at each pin. Nets share a track only where they do not overlap, and every net that switches with the carrier has free tracks on both sides. The inverter chains are joined by short Metal1 links (the table JUMPERS).
+The core is one row of cells, 177 um by 12.1 um, with an LVS area of 2145 um2. VSSA runs on a Metal1 rail along the bottom and VDDA along the top, 10.9 um apart. Every NMOS hangs from a common line 4.8 um above VSSA and every PMOS stands 0.7 um above that line, in one NWell band for the whole row, so gate contacts and cell pins all sit in the gap between them. An inverter whose finger would exceed 4 um (NMOS) or 5 um (PMOS) is drawn with more fingers at the same total width, for example XDG2 with four. The latch, the flop and the detector are each one KLayout cell that is placed as often as the schematic uses it. Inside them the nets run on Metal2 tracks that Metal3 columns reach from the pins, with the clock pair below the pins where its columns are shortest. In the detector the output net also runs below the pins, on a Metal2 track over the NMOS row, so that its track and columns stay clear of x. At the top level each net runs on a Metal4 track given in the table NETS of the script, with a Metal3 column at each pin. Nets share a track only where they do not overlap, and every net that switches with the carrier has free tracks on both sides. The inverter chains are joined by short Metal1 links (the table JUMPERS).
 
 | part | placement, left to right |
 |---|---|
@@ -138,6 +138,65 @@ CPU is user plus system time from /usr/bin/time for the whole `signoff sim` comm
 
 With the clock pair and latches of 8d4c65b the extracted core meets core_linearity at every corner, and its 0.5 ns holds at ss_cold lie on the line of the longer periods. The enable margins of core_timing hold at every corner and sample, the tightest being 73 ps (late, ss_cold, 85 C) and 75 ps (early, ff_hot, -40 C). The ss_cold droop run now holds after a 0.5 ns period at 85 C as well. core_timing misses only its pulse_width row, at ss_cold, and droop meets its row at every corner but is eight times the schematic's (both under Still open).
 
+### Short periods at the slow crossing
+
+At ss, 1.08 V, -40 C with passives bcs, core_linearity on the extracted core of 9bfbf7a read 2.53 mV. The 0.5 ns holds lay 4.11 mV above the line through the 1 to 4 ns holds, whose residuals stayed within 0.35 mV, so the gate closed about 35 ps late at 2.0 GHz (`signoff sim review/weatherband_review.toml core_linearity --corner ss_cold_bcs -j 1`, 978 s of CPU).
+
+The cause was found in a scratch copy of the bench's own run deck, with the extracted netlist of that run, one ARM phase, and probes on the narrower, the second detector and the M2 gate driver. The times below are measured from the start of the pulse that fires the second detector (50 % of VDDA).
+
+| at ss_cold_bcs, 9bfbf7a | 1.0 GHz | 2.0 GHz |
+|---|---|---|
+| gate open (g1 falling to g2 rising) less the period, ps | 486.5 | 519.1 |
+| narrowed pulse width, ps | 143.7 | 137.1 |
+| rc before the pulse, V | -0.11 | -0.05 |
+| en2 high before the pulse, ps | 637 | 130 |
+| x at 50 %, ps | 70.3 | 70.5 |
+| lowest x within the pulse, V | 0.138 | 0.158 |
+| out2 at 50 % and 90 %, ps | 178, 334 | 190, 387 |
+| g2a at 50 %, ps | 305 | 346 |
+| g2 at 50 %, ps | 463 | 508 |
+
+The narrower itself was sound at 2.0 GHz. rc was cleared below VSSA before every pulse, both pulses reached full swing, and en2 was fully high well before the second pulse. What changed was the second detector. x fell in the same 70 ps, but the pulse ended before out2 was high enough to turn on the 0.5 um feedback device, and x then rose back to 0.31 V (1.0 GHz) or 0.35 V (2.0 GHz), so out2 took 160 to 200 ps from 50 % to 90 %. The extraction showed 2.36 fF of wire between x and out2 in the detector cell, whose Metal2 tracks ran side by side, and this coupling across the output inverter pushed x up while out2 rose. The 2.0 GHz pulse is 6 ps shorter because rc starts from a higher level after the shorter low time of SQ, which left x 20 mV higher at the end of the pulse and made the slow settling of out2 about 40 ps longer. The same cell is used for the first detector, where x and out1 coupled 2.37 fF, but its input stays high for half a period, so x is held low until out1 has settled.
+
+Four changes were tried on the extracted netlist in the same scratch deck, as the 2.0 GHz excess of gate time over the 1.0 GHz case. The x to out coupling moved to rn in both detectors gave -8.1 ps, and halved gave +0.7 ps. The feedback pair of the second detector at 1 um gave +34.9 ps, because its gate load slowed out2 further, and a keeper of 1 um length gave +28.1 ps.
+
+The fix is in the detector cell of layout/edge_core.py. Its output net now runs on a Metal2 track below the pins, over the NMOS row, while x stays on the track above them, so only the pads of the output inverter and of the hold and keeper devices remain close. Magic now extracts 0.74 fF between x and out in each detector. A first attempt put the static rn track between x and out above the pins, which left 1.61 fF, because the out columns still ran beside those of x and crossed the x track. No device changed, so the schematic is unchanged. The first detector shares the cell, so its output now settles faster too, and the first edge reaches g1 about 35 ps earlier. In the scratch deck the new extraction gives -2.7 ps of excess, with out2 at 90 % 201 and 213 ps after the pulse starts.
+
+With the new layout (commit 3c25747, `signoff sim` one corner each, `-j 1`), core_linearity gives these figures. The offset of the 0.5 ns holds is their mean against the line fitted through the 1 to 4 ns holds.
+
+| corner | configuration | error_mv before | error_mv after | 0.5 ns offset before, mV | 0.5 ns offset after, mV | CPU after, s |
+|---|---|---|---|---|---|---|
+| ss_cold_bcs | review | 2.53 | 0.53 | +4.11 | -0.60 | 895 |
+| ss_hot_low | review | 0.72 | 0.67 | not run | -1.02 | 847 |
+| ss_cold | review | 0.36 | 0.72 | not run | -1.01 | 957 |
+| tt | weatherband | 0.19 | 0.21 | not run | -0.27 | 839 |
+| ff_hot | weatherband | 0.79 | 0.77 | not run | -0.54 | 880 |
+
+The earlier figures are from the run of 9bfbf7a above (ss_cold_bcs), the design review (ss_hot_low) and the table of the extracted core at 8d4c65b (the rest), and only the first was rerun here.
+
+core_timing on 3c25747 (`signoff sim signoff/weatherband.toml core_timing`, tt with `--samples 5 --at temp=-40,85`, ss_cold and ff_hot with `--samples 0 --at temp=-40,85`) gives these figures. The tt column covers ten mismatch runs and the nominal pair.
+
+| figure | tt | ss_cold, -40 and 85 C | ff_hot, -40 and 85 C |
+|---|---|---|---|
+| pulse_ps | 114.6 to 129.8 | 167.6, 151.3 | 97.1, 95.0 |
+| enable_early_margin_ps | 95.3 to 150.6 | 168.4, 224.5 | 64.9, 97.6 |
+| enable_late_margin_ps | 230.9 to 282.2 | 162.7, 123.4 | 338.4, 307.8 |
+| g2_edge_ps | 23.0 to 27.3 | 34.1, 36.6 | 17.4, 20.3 |
+| CPU, s | 1206 | 136 | 189 |
+
+The early margin at ff_hot and -40 C fell from 76.2 to 64.9 ps, because the first detector is faster and en2 now rises earlier. The late margin at ss_cold and 85 C rose from 92.9 to 123.4 ps for the same reason. The pulse itself did not change, so pulse_width_corners still misses at ss_cold (see Still open).
+
+At the five crossings (`signoff sim review/weatherband_review.toml core_timing --corner ss_hot_low,ff_hot_low,ff_cold,ss_cold_bcs,ff_hot_wcs -j 2` on 3c25747, nominal, 440 s of CPU) both enable margins hold, and the pulse misses only at ss_hot_low, which is the ss_cold corner at 85 C and gives the same 151.3 ps.
+
+| figure | ss_hot_low | ff_hot_low | ff_cold | ss_cold_bcs | ff_hot_wcs |
+|---|---|---|---|---|---|
+| pulse_ps | 151.3 | 106.4 | 97.1 | 142.2 | 113.6 |
+| enable_early_margin_ps | 224.5 | 150.6 | 64.9 | 194.2 | 79.1 |
+| enable_late_margin_ps | 123.4 | 243.5 | 338.4 | 162.5 | 307.8 |
+| g2_edge_ps | 36.6 | 27.2 | 17.4 | 33.8 | 19.9 |
+
+`signoff run signoff/edge_core.toml` on the working tree of 3c25747 passed DRC, LVS, extraction, held_mv and layout_rules in 57 s of wall time and 99 s of CPU (two cores).
+
 Design failures met on the way:
 
 The first transmission-gate latches of the ARM path lost data at ss_cold and 2.0 GHz. The slave latch was opened for only about 200 ps and its minimum-size gates could not flip the output in that time, so the feedback restored the old value and the first edge arrived cycles late. The latches were widened and given their own clock buffers, and the retimer now runs on the undelayed clock pair.
@@ -158,11 +217,15 @@ Still open:
 
 The M2 gate edge is 21 to 46 ps against 20 ps. A larger final driver made it slower because the taper before it could not keep up.
 
-With the extracted core the narrowed pulse was 158 to 171 ps at ss_cold and -40 C and up to 156 ps at 85 C (five samples each), above the 150 ps row, against 125 ps in the schematic at -40 C. The RC node of the narrower carries 5.1 fF of wire (2.2 fF to VSSA, 1.3 fF to ps1 and 0.8 fF to pw1, both of which swing against it), which adds to the 1.5 um by 1.5 um XCW. Three attempts to bring it inside 150 ps were made and are not kept, so the row stays pending with its figure. First, XRW was shortened from 8 um to 6.4 um for that wire: the pulse fell to 133 to 144 ps at ss_cold and -40 C, but at ss, 1.08 V, 85 C it was 100 to 112 ps, and in one of five samples the second detector missed a 104 ps pulse, because its 1 um input and enable devices could not pull x through the inverter threshold within it. Second, with both devices of the detector cell at 2 um, the extra gate load on the pulse node left the second pulse at 0.86 V, a runt, in that sample. Third, with XIP at 2 um and 4 um to drive that load, the larger input of XIP slowed the NAND output instead, and three of the five samples at 85 C gave runts (0.77 to 1.0 V peak). The rppd sets a shorter pulse when hot while the gates around it get slower, so the one-shot has too little margin at ss and 85 C for a shorter RC. The design keeps XRW at 8 um, 1 um detector devices and XIP at 1 um, where every sample gives both pulses and both margins.
+With the extracted core the narrowed pulse was 158 to 171 ps at ss_cold and -40 C and up to 156 ps at 85 C (five samples each), above the 150 ps row, against 125 ps in the schematic at -40 C. The RC node of the narrower carries 5.1 fF of wire (2.2 fF to VSSA, 1.3 fF to ps1 and 0.8 fF to pw1, both of which swing against it), which adds to the 1.5 um by 1.5 um XCW. Three attempts to bring it inside 150 ps were made and are not kept, so the row stays pending with its figure. First, XRW was shortened from 8 um to 6.4 um for that wire: the pulse fell to 133 to 144 ps at ss_cold and -40 C, but at ss, 1.08 V, 85 C it was 100 to 112 ps, and in one of five samples the second detector missed a 104 ps pulse, because its 1 um input and enable devices could not pull x through the inverter threshold within it. Second, with both devices of the detector cell at 2 um, the extra gate load on the pulse node left the second pulse at 0.86 V, a runt, in that sample. Third, with XIP at 2 um and 4 um to drive that load, the larger input of XIP slowed the NAND output instead, and three of the five samples at 85 C gave runts (0.77 to 1.0 V peak). The rppd sets a shorter pulse when hot while the gates around it get slower, so the one-shot has too little margin at ss and 85 C for a shorter RC. The design keeps XRW at 8 um, 1 um detector devices and XIP at 1 um, where every sample gives both pulses and both margins. The detector routing of 3c25747 left the pulse as it was (167.6 and 151.3 ps at ss_cold, nominal). A shorter RC was not tried again with that detector, because the 0.5 ns hold at ss_cold_bcs depends on the detector settling within the pulse.
+
+At 1.08 V the 0.5 ns holds now lie 0.6 to 1.0 mV below the line (ss_cold, ss_hot_low, ss_cold_bcs), which is within the row but is the largest part of its figure there. In the scratch deck at ss_cold_bcs, two paths are period-dependent by about 5 ps each. ps1 falls 5 ps earlier after the 250 ps low time of SQ at 2.0 GHz, because the delay line of 0.2 um long inverters has not settled, and g1 falls 5 ps later behind the first detector. These were not mended.
 
 The extracted droop is 0.58 to 0.94 mV against 0.07 to 0.11 mV in the schematic. It is no leak but one step on TOP when ARM falls, 30 ns after it rose. At ff_hot and 85 C TOP rises by 0.87 mV between 30.5 and 32 ns while mid rises from 0.62 V to 0.90 V, and TOP then stays at its new level to the end of the run (scratch copy of droop with the 0.5 ns period alone and probes on TOP and mid). TOP couples to mid through 1.55 fF of wire, mostly the middle strip of XM2 between its outer strips, and no neighbour of INN moves, so the step appears between TOP and INN wherever ARM falls during a hold.
 
 Failures met on the layout:
+
+The detector cell first ran x and out on neighbouring Metal2 tracks above the pins, which coupled them by 2.36 fF. At ss_cold_bcs the second detector then settled slowly after the short narrowed pulse, and its timing depended on the carrier period, so core_linearity read 2.53 mV. The output now runs below the pins (see Short periods at the slow crossing).
 
 The first DRC found Metal1 notches of 0.025 um in every NAND and NOR gate, because the output pad sat between the two strips of the output jog. The pad now sits on the PMOS output strip.
 
