@@ -9,10 +9,11 @@ weatherband amplitude, whole circuit on transistors at 2.0 GHz from 100 to 600 m
 Vrst_n rst_n 0 pwl(0 0 20n 0 20.1n {vdd})
 Vpd pd 0 0
 
-* the carrier stays on through the hold and the search
+* the bursts end as ARM falls. A carrier running through the hold and the search is judged in
+* transfer's 4 ns frame, and the limiter swings rail to rail at every amplitude of the row.
 * the source sees the 50 ohm termination of the limiter, so it is twice the peak at RFIN
-Bcarrier carrier 0 V = 0.2 * search_burst(time, 350n, 0.5n, 0) + 0.6 * search_burst(time, 850n, 0.5n, 0)
-+ + 1.2 * search_burst(time, 1350n, 0.5n, 0)
+Bcarrier carrier 0 V = 0.2 * burst(time, 350n, 0.5n, 0) + 0.6 * burst(time, 850n, 0.5n, 0)
++ + 1.2 * burst(time, 1350n, 0.5n, 0)
 
 .control
 set num_threads=1
