@@ -14,8 +14,9 @@ Bcarrier carrier 0 V = 0.2 * sin(2 * pi * time / 0.5n) * gate(time, 287.5n, 900n
 set num_threads=1
 save i(vdda) i(vddd) v(vdda) i(vref) i(ibias)
 
-* the run keeps the XSPICE trtol of 1 throughout, because 7 outside the capture raised analog_mw
-* by 0.4 %
+* trtol 7 in place of the XSPICE default of 1 takes 2.7 times fewer steps on the running carrier.
+* It raised analog_mw by 0.4 %, far inside the row, and no held voltage is read here.
+set xtrtol=7
 tran 1n 850n 0 50p
 
 meas tran idda avg i(vdda) from=350n to=850n
