@@ -91,3 +91,44 @@ and factoring and solving about 6 %. Its one run without the step limit stopped 
 the Sparse runs. The benches keep the default solver, since the saving is small.
 
 The amplitude benches first set the carrier source to the peak values of the rows (0.1, 0.3 and 0.6 V, and 0.05 V for the stretch row). The source drives RFIN through 50 ohm into the limiter's 50 ohm termination, so RFIN saw half of that, and the row from 100 to 600 mV peak was judged from 50 to 300 mV. The sources are now twice the peak at RFIN (0.2, 0.6 and 1.2 V, and 0.1 V for 50 mV). core_timing, whose carrier was 0.1 V at the source, now takes 0.2 V, the low end of the row at RFIN. transfer, wakeup and power already used 0.2 V, 100 mV at RFIN.
+
+## Bench CPU
+
+The clean-clone CI run of 81d0c15 spent about 181 CPU minutes in the seven benches below, against a share
+of about 100. The cuts keep every row, corner and sample. The table compares each bench before and
+after its cut on the same circuits. Before is `signoff sim` on an export of commit 9bfbf7a
+(`git archive`, with the GDS and the controller's vvp of the working tree), after is `signoff sim` on
+the commit named. CPU is user plus system time of the whole `signoff sim -j 1` from /usr/bin/time.
+The machine was shared with three other workers, and the same runs took two to three times the CPU of
+the CI run, so the ratios are the useful figures.
+
+| bench | corner | figure | before | after | CPU before, s | CPU after, s | after on |
+|---|---|---|---|---|---|---|---|
+| amplitude | tt | codes at 100, 300, 600 mV peak | 109, 109, 109 | 109, 109, 109 | 2435 | 1410 | 21513cd |
+| power | tt | analog_mw | 2.3372 | 2.3441 | 2221 | 902 | 51a3424 |
+| core_linearity | tt | error_mv | 0.1922 | 0.1883 | 947 | 189 | 1c81e91 |
+| decision | tt, 27 and 85 C | offset_mv | 0.3694, 0.2830 | 0.3713, 0.2906 | 1541 | 653 | dd479c6 |
+| decision | tt, 27 and 85 C | decision_ns | 3.8830, 3.8321 | 3.8804, 3.8361 | | | dd479c6 |
+| decision | tt, 27 and 85 C | code_short, code_long | 100.185, 829.525; 104.670, 833.757 | 100.181, 829.521; 104.655, 833.742 | | | dd479c6 |
+
+The commands were `signoff sim signoff/weatherband.toml BENCH --corner tt --out build/sim/NAME -j 1`,
+with `--samples 0` for decision, which then runs at 27 and 85 C.
+
+amplitude now ends each burst as ARM falls, as amplitude_low does. The second review of the plan
+(case 6) had asked for the carrier to run through the hold here. That check is now carried by the
+4 ns frame of transfer, which keeps its carrier through the hold and the search, and the limiter
+swings rail to rail at every amplitude of the row. The run took 52196 time points against 66462,
+because the quiet search keeps its 50 ps steps.
+
+power runs at trtol 7 in place of the XSPICE default of 1 (26473 time points against 61180). The
+0.3 % that analog_mw moved is far inside the 3.0 mW row, and the bench reads no held voltage.
+
+core_linearity runs one ARM phase at each of the eight periods, the four phases in turn, so each phase
+is still run at two periods. The eight held voltages at tt are exactly those of the same phases in the
+four-phase run. Over the four phases the held voltage at one period spread by at most 0.054 mV at tt
+(at 0.5 ns), and arm_sweep steps the phase over a 2.0 GHz period in 5 ps steps outside CI.
+
+decision finds its trip point in four runs after the first in place of twelve, and its tests and code
+runs are unchanged (comparator notes).
+
+transfer, wakeup and amplitude_low were not changed. No trim of them was shown to keep their codes.
