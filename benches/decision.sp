@@ -101,7 +101,8 @@ destroy all
 * the decisions (about 3 uV at tt and 85 C), so once it lies at an end of the bracket, the next run
 * is placed 0.9 of the final width inside that end, which closes the bracket or moves the end.
 * Without two readings, or with a step outside the bracket, the search halves, and after ten runs
-* it only halves.
+* it only halves. In one mismatch sample at tt the latch read 4.3 mV at the trip, so a reading far
+* from balance against its own decision also leaves the search to halving.
 let mid = centre
 let runs = 0
 let x_prev = 0
@@ -111,6 +112,7 @@ let lean_last = 0
 let lean = 0
 let guess = 0
 let top_minus_inn = 0
+let halving = 0
 while hi - lo > width
   alterparam knob = $&mid
   reset
@@ -128,6 +130,9 @@ while hi - lo > width
   else
     let lo = mid
   end
+  if (abs(reading) > 1e-4) & (((out > half) & (reading < 0)) | ((out < half) & (reading > 0)))
+    let halving = 1
+  end
   destroy all
   let runs = runs + 1
   let x_prev = x_last
@@ -137,10 +142,10 @@ while hi - lo > width
 
   * after one reading, a step of 0.5 mV at TOP toward the trip if the latch was near balance
   let mid = (lo + hi) / 2
-  if (runs = 1) & (abs(lean_last) > 0) & (abs(lean_last) < 0.02)
+  if (runs = 1) & (halving = 0) & (abs(lean_last) > 0) & (abs(lean_last) < 0.02)
     let mid = x_last - lean_last / abs(lean_last) * 0.5e-3 / gain
   end
-  if (runs > 1) & (runs < 10) & (abs(lean_last - lean_prev) > 0)
+  if (runs > 1) & (runs < 10) & (halving = 0) & (abs(lean_last - lean_prev) > 0)
     let guess = x_last - lean_last * (x_last - x_prev) / (lean_last - lean_prev)
     if (guess > hi - 0.5 * width) & (guess < hi + 2 * width)
       let guess = hi - 0.9 * width
