@@ -101,8 +101,8 @@ destroy all
 * the decisions (about 3 uV at tt and 85 C), so once it lies at an end of the bracket, the next run
 * is placed 0.9 of the final width inside that end, which closes the bracket or moves the end.
 * Without two readings, or with a step outside the bracket, the search halves, and after ten runs
-* it only halves. In one mismatch sample at tt the latch read 4.3 mV at the trip, so a reading far
-* from balance against its own decision also leaves the search to halving.
+* it only halves. In mismatch samples at tt the latch read up to 4.3 mV at the trip, so a reading
+* against its own decision leaves the rest of the search to halving.
 let mid = centre
 let runs = 0
 let x_prev = 0
@@ -130,7 +130,7 @@ while hi - lo > width
   else
     let lo = mid
   end
-  if (abs(reading) > 1e-4) & (((out > half) & (reading < 0)) | ((out < half) & (reading > 0)))
+  if ((out > half) & (reading < 0)) | ((out < half) & (reading > 0))
     let halving = 1
   end
   destroy all
