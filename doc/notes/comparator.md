@@ -75,4 +75,4 @@ Both inputs at 0.6 V at ss_cold leave the pair with at most 0.48 V of source-gat
 - A first power-down reading of 0.1 uA came from averaging right after the PD edge, which includes switching charge. The testbench now averages over one whole clock period 55 ns after PD rises.
 - In the decision bench the comparator clock first rose at 17 ns, which lies inside the 4 ns ramp at the ss corners and before the hold is read at every corner. At ss, 1.08 V, -40 C with passives bcs the clocked input pair added 33 mV to the 4 ns hold (0.530 instead of 0.497 V), so code_long read 1032 against 1022, while the whole circuit converted the same period to 962. The clock now stays low in the ramps, as the controller keeps it, and code_long reads 968.6 there.
 - With the edge core from its layout the decision bench gave no decision for 0.06 mV at ss_cold, at ss, 1.08 V, 85 C and at two crossings (design review, case 26). The bench had two causes of error larger than its test. Its trip search stepped both plates at 4 ns, while its tests stepped one plate 27 ns later, after a first decision: a lone step of 272 mV on one input moved the other input through the comparator by about 65 uV at ss_cold (scratch runs of the deck with the three step orders). And with no carrier edges M2 stayed on in an empty hold, so TOP leaked through M1's channel, by more than 3.6 mV in 27 ns at ff_hot. The bench now holds a 2.4 ns period of a five-period burst, so the core is in its search state with M2 off, keeps both arrays' plates where they sit while bit 9 is decided, and sets TOP against INN through an ideal 20 fF coupling after the hold. The trip search makes its one decision at 47 ns, the time of the tests' second decision, and each test's first decision is made the other way by a 3.4 mV kick through the same capacitor, taken back before the second. The codes use INN read in the 4 ns run without that capacitor, whose 20 fF lowered INN by 3.4 %. Met at tt, ss_cold and ff_hot, at 85 C as well (3.8, 7.7 and 2.4 ns, `signoff sim` of the deck before its commit).
-- The decision bench's trip search made twelve halvings, one run each, and took about three quarters of the bench's CPU. Each run now also reads the latch's output difference (outb less outa) at a fixed time after the clock, t_read, at which the first run, about 30 mV past the trip, has just split its outputs by 0.1 V. Near the trip that reading is linear in the input (-2.1 mV at 0.37 mV below the trip at tt), and secant steps on it find the trip in four runs after the first at tt, at 27 and 85 C. The search still ends only when two decisions at 47 ns bracket the trip within 7.8 uV at TOP, and it halves whenever a step leaves the bracket. Two earlier forms failed in scratch runs and `signoff sim` of the working tree. Extrapolating each run's latch difference back to the clock at the rate of regeneration measured in that run gave readings that moved 12 % with a 0.8 % change of that rate, so the first secant step at tt moved by 13 uV instead of 0.37 mV. Discarding a reading whose sign disagreed with its own decision took ten runs at tt and 85 C, because there the reading crosses zero about 3 uV at TOP above the trip of the decisions. The next run is now placed 0.9 of the final width inside the end of the bracket that the secant step reaches, which closes the bracket or moves that end.
+- The decision bench's trip search made twelve halvings, one run each, and took about three quarters of the bench's CPU. Each run now also reads the latch's output difference (outb less outa) at a fixed time after the clock, t_read, at which the first run, about 30 mV past the trip, has just split its outputs by 0.1 V. Near the trip that reading is linear in the input (-2.1 mV at 0.37 mV below the trip at tt), and secant steps on it find the trip in four runs after the first at tt, at 27 and 85 C. The search still ends only when two decisions at 47 ns bracket the trip within 7.8 uV at TOP, and it halves whenever a step leaves the bracket. Two earlier forms failed in scratch runs and `signoff sim` of the working tree. Extrapolating each run's latch difference back to the clock at the rate of regeneration measured in that run gave readings that moved 12 % with a 0.8 % change of that rate, so the first secant step at tt moved by 13 uV instead of 0.37 mV. Discarding a reading whose sign disagreed with its own decision took ten runs at tt and 85 C, because there the reading crosses zero about 3 uV at TOP above the trip of the decisions. The next run is now placed 0.9 of the final width inside the end of the bracket that the secant step reaches, which closes the bracket or moves that end. In mismatch samples 1 and 2 at tt the latch read -0.67 and 4.3 mV at the trip, so the secant steps aimed beside it and the search took seventeen and fourteen runs, and the search now halves after any reading against its own decision (macro notes).

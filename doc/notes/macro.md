@@ -106,13 +106,19 @@ the CI run, so the ratios are the useful figures.
 |---|---|---|---|---|---|---|---|
 | amplitude | tt | codes at 100, 300, 600 mV peak | 109, 109, 109 | 109, 109, 109 | 2435 | 1410 | 21513cd |
 | power | tt | analog_mw | 2.3372 | 2.3441 | 2221 | 902 | 51a3424 |
-| core_linearity | tt | error_mv | 0.1922 | 0.1883 | 947 | 189 | 1c81e91 |
+| core_linearity | tt | error_mv | 0.1922 | 0.1914 | 947 | 338 | 37b7a9b |
+| core_linearity | ss_cold | error_mv | 0.3595 | 0.3130 | 786 | 348 | 37b7a9b |
 | decision | tt, 27 and 85 C | offset_mv | 0.3694, 0.2830 | 0.3713, 0.2906 | 1541 | 653 | dd479c6 |
 | decision | tt, 27 and 85 C | decision_ns | 3.8830, 3.8321 | 3.8804, 3.8361 | | | dd479c6 |
 | decision | tt, 27 and 85 C | code_short, code_long | 100.185, 829.525; 104.670, 833.757 | 100.181, 829.521; 104.655, 833.742 | | | dd479c6 |
+| decision | ss_cold | offset_mv, decision_ns | 0.4907, 7.6899 | 0.4880, 7.6951 | 659 | 359 | dd479c6 |
+| decision | ss_cold | code_short, code_long | 110.553, 768.648 | 110.558, 768.653 | | | dd479c6 |
+| decision | tt sample 1 | offset_mv, decision_ns | 4.4758, 3.9114 | 4.4740, 3.9154, 17 runs | about 635 | about 690 | dd479c6 |
+| decision | tt sample 2 | offset_mv, decision_ns | 0.1021, 3.9137 | 0.0972, 3.9125, 14 runs | about 641 | about 654 | dd479c6 |
 
 The commands were `signoff sim signoff/weatherband.toml BENCH --corner tt --out build/sim/NAME -j 1`,
-with `--samples 0` for decision, which then runs at 27 and 85 C.
+with `--samples 0` for decision, which then runs at 27 and 85 C, `--samples 0 --at temp=-40` at ss_cold,
+and `--samples 2 --at temp=27` for the two samples, whose CPU is read from the times of their run folders.
 
 amplitude now ends each burst as ARM falls, as amplitude_low does. The second review of the plan
 (case 6) had asked for the carrier to run through the hold here. That check is now carried by the
@@ -123,12 +129,23 @@ because the quiet search keeps its 50 ps steps.
 power runs at trtol 7 in place of the XSPICE default of 1 (26473 time points against 61180). The
 0.3 % that analog_mw moved is far inside the 3.0 mW row, and the bench reads no held voltage.
 
-core_linearity runs one ARM phase at each of the eight periods, the four phases in turn, so each phase
-is still run at two periods. The eight held voltages at tt are exactly those of the same phases in the
-four-phase run. Over the four phases the held voltage at one period spread by at most 0.054 mV at tt
-(at 0.5 ns), and arm_sweep steps the phase over a 2.0 GHz period in 5 ps steps outside CI.
+core_linearity runs two ARM phases, 0 and 0.25 of the period, at each of the eight periods. The held
+voltages are exactly those of the same phases in the four-phase run. One phase a period, the four
+phases in turn, was committed first (1c81e91) and read 0.1883 mV at tt, but at ss_cold phase 0 held
+0.1 to 0.24 mV below the other three phases at every period, and that subset of the four-phase run
+reads 0.229 mV against 0.359 mV. Phases 0 and 0.25 read 0.313 mV there, 0.046 mV below the four
+phases, and 0.1914 against 0.1922 mV at tt. At tt the four phases spread by at most 0.054 mV at one
+period. arm_sweep steps the phase over a 2.0 GHz period in 5 ps steps outside CI. ff_hot was not run.
 
-decision finds its trip point in four runs after the first in place of twelve, and its tests and code
-runs are unchanged (comparator notes).
+decision finds its trip point in four runs after the first at tt (27 and 85 C) and at ss_cold, in place
+of twelve, and its tests and code runs are unchanged (comparator notes). The mismatch samples did not
+gain. In sample 1 the latch read -0.67 mV at the trip and in sample 2 4.3 mV, so the secant steps aimed
+beside the trip, and the search took seventeen and fourteen runs (dd479c6). The deck now halves for the
+rest of the search after any reading against its own decision (e92af36), which by the recorded traces
+would take about fifteen and thirteen runs. That deck was run on no sample, and its nominal runs are
+those above, because no nominal reading disagreed with its decision. CI runs five samples at tt, so the
+bench saves only in its three nominal runs, about a quarter of its CPU, and not the half aimed at. A
+reading taken later, nearer the decision, or a search on the reading at the trip, is open.
 
-transfer, wakeup and amplitude_low were not changed. No trim of them was shown to keep their codes.
+transfer, wakeup and amplitude_low were not changed and not run. Their share (the 50 ps step limit
+over the 330 ns before the first frame, and the trtol windows of benches/frames.inc) is still open.
