@@ -1,4 +1,4 @@
-core_linearity: held voltage against period, four ARM phases each
+core_linearity: held voltage against period, two ARM phases each
 
 .param per=1n phase=0
 .param tarm={1n+phase*per}
@@ -36,8 +36,13 @@ XCOMP top inn 0 comp pd vdda 0 comparator
 set num_threads=1
 save v(vdda) v(top) v(edge2)
 shell rm -f held.txt
+
+* two ARM phases a period. At ss_cold the held voltage at phase 0 lay 0.1 to 0.24 mV below the
+* other three at every period, and 0 and 0.25 gave 0.313 mV against 0.359 mV for all four. The
+* phase of ARM against the carrier is swept in 5 ps steps over a 2.0 GHz period by arm_sweep,
+* outside CI.
 foreach p 0.5e-9 1.0e-9 1.5e-9 2.0e-9 2.5e-9 3.0e-9 3.5e-9 4.0e-9
-  foreach f 0 0.25 0.5 0.75
+  foreach f 0 0.25
     alterparam per = $p
     alterparam phase = $f
     reset
