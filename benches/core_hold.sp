@@ -26,6 +26,9 @@ XCT top 0 cap_cmim w=20u l=20u
 XBE1 edge1_out edge1 vdda 0 sg13g2_buf_2
 XBE2 edge2_out edge2 vdda 0 sg13g2_buf_2
 
+* klu, because the default solver returned nan in the operating point at ss_cold after armeff was added
+.option klu
+
 .tran 5p 8n
 
 .control

@@ -24,7 +24,11 @@ XRTS retm ckb ck rn en1 VDDA VSSA edge_core_latch
 
 * first detector
 XDT1 sqi en1 rn out1 VDDA VSSA edge_core_det
-XNG1 out1 armi g1 VDDA VSSA edge_core_nand2 wn=2u wp=2u
+* m1 stays on from the second edge until reset, so mid stays tied to iramp and cannot
+* kick TOP through the wire between them when ARM falls during the hold
+XIA3 armi armc VDDA VSSA edge_core_inv wn=0.5u wp=1u
+XNA armc e2b armeff VDDA VSSA edge_core_nand2 wn=1u wp=1u
+XNG1 out1 armeff g1 VDDA VSSA edge_core_nand2 wn=2u wp=2u
 XIG1 g1 g1b VDDA VSSA edge_core_inv wn=1u wp=2u
 XIE1 out1 e1b VDDA VSSA edge_core_inv wn=0.5u wp=1u
 XOE1 e1b EDGE1 VDDA VSSA edge_core_inv wn=1u wp=2u
@@ -66,9 +70,9 @@ XOE2 e2b EDGE2 VDDA VSSA edge_core_inv wn=1u wp=2u
 
 * switch pair and dump
 XM1 IRAMP g1 mid VDDA sg13_lv_pmos w=10u l=0.13u ng=2 as=1.7p ad=3.4p ps=0.68u pd=21.36u $ low drop at 60 ua, ss_cold
-XM2 mid g2 TOP VDDA sg13_lv_pmos w=10u l=0.13u ng=2 as=1.7p ad=3.4p ps=0.68u pd=21.36u $ low drop at 60 ua, ss_cold
-XMD1 IRAMP g1b dump VDDA sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ low drop at 60 ua
-XMD2 IRAMP g2b dump VDDA sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ low drop at 60 ua
+XM2 mid g2 TOP VDDA sg13_lv_pmos w=4u l=0.13u ng=2 as=0.68p ad=1.36p ps=0.68u pd=9.36u $ narrow, softens the bend where m2 leaves saturation near the top of the ramp
+XMD1 IRAMP g1b dump VDDA sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ dump level matches the ramp level with the narrow m2
+XMD2 IRAMP g2b dump VDDA sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ dump level matches the ramp level with the narrow m2
 XRD dump VSSA VSSA rppd w=1u l=6u b=0 $ keeps iramp near its ramp level
 
 * reset switches
@@ -79,7 +83,7 @@ XMRS TOP rsw VSSA VSSA sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u
 * copy of the load on TOP for the comparator's reference input
 * INN must see the same junctions and the same reset edge as TOP, or every code shifts.
 XMRN INN rsw VSSA VSSA sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ copy of XMRS
-XM2N VSSA VDDA INN VDDA sg13_lv_pmos w=10u l=0.13u ng=2 as=1.7p ad=3.4p ps=0.68u pd=21.36u $ off copy of M2's TOP terminal
+XM2N VSSA VDDA INN VDDA sg13_lv_pmos w=4u l=0.13u ng=2 as=0.68p ad=1.36p ps=0.68u pd=9.36u $ off copy of M2's TOP terminal
 
 .ends edge_core
 

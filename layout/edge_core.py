@@ -437,10 +437,10 @@ def switches():
     """XMD1 XM1 XM2 XMD2 mirrored about the centre, the reset switches, the INN copy and the dump resistor."""
     block = Block("edge_core_switches")
     cell = block.cell
-    dump1 = Device(cell, "p", 0.0, 4.0, 0.13)
+    dump1 = Device(cell, "p", 0.0, 3.0, 0.13)
     pass1 = Device(cell, "p", 1.41, 10.0, 0.13, 2)
-    pass2 = Device(cell, "p", 3.33, 10.0, 0.13, 2)
-    dump2 = Device(cell, "p", 5.25, 4.0, 0.13)
+    pass2 = Device(cell, "p", 3.33, 4.0, 0.13, 2)
+    dump2 = Device(cell, "p", 5.25, 3.0, 0.13)
     box(cell, PSD, -0.18, PBOT - 0.3, dump2.x1 + 0.18, pass1.y1 + 0.3)
 
     # mid reset, a thin NMOS like an inverter half
@@ -474,7 +474,7 @@ def switches():
         return 2 * axis - x
 
     # off copy of XM2, its middle strip on INN where XM2 has TOP, the outer strips on VSSA
-    pass_inn = Device(cell, "p", mirror(pass2.x1), 10.0, 0.13, 2)
+    pass_inn = Device(cell, "p", mirror(pass2.x1), 4.0, 0.13, 2)
 
     # strip buses over the PMOS, one height per net. INN and its VSSA neighbour are the
     # mirror images of TOP and mid.
@@ -566,7 +566,8 @@ def edge_core(out):
         ("TAP3", one_tap), ("XRTM", one_latch), ("XRTS", one_latch), ("TAP4", one_tap),
         ("XICK2", inv(3, 6)), ("XICK1", inv(2, 4)), ("XICK3", inv(2, 4)),
         ("XICK4", inv(3, 6)),
-        ("XISQ1", small), ("XISQ2", inv(1.0, 2.0)), ("XDT1", one_det), ("XNG1", gate2("nand2", 2.0, 2.0)), ("XIG1", inv(1.0, 2.0)),
+        ("XISQ1", small), ("XISQ2", inv(1.0, 2.0)), ("XDT1", one_det), ("XIA3", small), ("XNA", gate2("nand2", 1.0, 1.0)),
+        ("XNG1", gate2("nand2", 2.0, 2.0)), ("XIG1", inv(1.0, 2.0)),
         ("XIE1", small), ("XOE1", inv(1.0, 2.0)), ("TAP5", one_tap),
     ] + [(f"XEN{k}", chain) for k in range(1, 9)] + [
         ("TAP6", one_tap),
@@ -624,6 +625,7 @@ JUMPERS = [
     (("XICK3", "y"), ("XICK4", "a")),
     (("XIAR1", "y"), ("XIAR2", "a")),
     (("XIE1", "y"), ("XOE1", "a")),
+    (("XIA3", "y"), ("XNA", "a")),
     (("XIE2", "y"), ("XOE2", "a")),
     (("XIG2", "y"), ("XJG2", "a")),
     (("XJG2", "y"), ("XKG2", "a")),
@@ -656,7 +658,9 @@ NETS = [
     ("rn", 6, [("XNRS", "y"), ("XIRS", "a"), ("XSYA", "rn"), ("XSYB", "rn"), ("XRTM", "rn"),
                ("XRTS", "rn"), ("XDT1", "rn"), ("XDT2", "rn")]),
     ("rsw", 7, [("XIRS", "y"), ("SW", "rsw"), ("SW", "rsw_top"), ("SW", "rsw_inn")]),
-    ("armi", 8, [("XIAR2", "y"), ("XSYA", "d"), ("XNG1", "b")]),
+    ("armi", 8, [("XIAR2", "y"), ("XSYA", "d"), ("XIA3", "a")]),
+    ("e2b", 13, [("XIE2", "y"), ("XNA", "b")]),
+    ("armeff", 14, [("XNA", "y"), ("XNG1", "b")]),
     ("ARM", 9, [("XIAR1", "a")]),
     ("PD", 9, [("XNRS", "b")]),
     ("RST", 9, [("XNRS", "a")]),
