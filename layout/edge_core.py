@@ -566,7 +566,7 @@ def edge_core(out):
         ("TAP3", one_tap), ("XRTM", one_latch), ("XRTS", one_latch), ("TAP4", one_tap),
         ("XICK2", inv(3, 6)), ("XICK1", inv(2, 4)), ("XICK3", inv(2, 4)),
         ("XICK4", inv(3, 6)),
-        ("XISQ1", small), ("XISQ2", inv(1.0, 2.0)), ("XDT1", one_det), ("XIA3", small), ("XNA", gate2("nand2", 1.0, 1.0)),
+        ("XISQ1", small), ("XISQ2", inv(1.0, 2.0)), ("XDT1", one_det),
         ("XNG1", gate2("nand2", 2.0, 2.0)), ("XIG1", inv(1.0, 2.0)),
         ("XIE1", small), ("XOE1", inv(1.0, 2.0)), ("TAP5", one_tap),
     ] + [(f"XEN{k}", chain) for k in range(1, 9)] + [
@@ -575,7 +575,8 @@ def edge_core(out):
         ("XDT2", one_det), ("TAP7", one_tap),
         ("XIE2", small), ("XOE2", inv(1.0, 2.0)),
         ("XIG2", inv(0.75, 1.5)), ("XJG2", inv(1.5, 3.5)), ("XKG2", inv(3.5, 8.0)),
-        ("XDG2", inv(8.0, 18.0)), ("XIH2", inv(1.0, 2.0)), ("TAP8", one_tap),
+        ("XDG2", inv(8.0, 18.0)), ("XIH2", inv(1.0, 2.0)),
+        ("XIA3", small), ("XNA", gate2("nand2", 1.0, 1.0)), ("TAP8", one_tap),
         ("SW", switches()), ("TAP9", one_tap),
     ]
     placed, _ = row(top, [block for _, block in order])
@@ -659,8 +660,8 @@ NETS = [
                ("XRTS", "rn"), ("XDT1", "rn"), ("XDT2", "rn")]),
     ("rsw", 7, [("XIRS", "y"), ("SW", "rsw"), ("SW", "rsw_top"), ("SW", "rsw_inn")]),
     ("armi", 8, [("XIAR2", "y"), ("XSYA", "d"), ("XIA3", "a")]),
-    ("e2b", 13, [("XIE2", "y"), ("XNA", "b")]),
-    ("armeff", 14, [("XNA", "y"), ("XNG1", "b")]),
+    ("e2b", 11, [("XIE2", "y"), ("XNA", "b")]),
+    ("armeff", 13, [("XNA", "y"), ("XNG1", "b")]),
     ("ARM", 9, [("XIAR1", "a")]),
     ("PD", 9, [("XNRS", "b")]),
     ("RST", 9, [("XNRS", "a")]),
