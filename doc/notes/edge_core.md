@@ -1,8 +1,8 @@
 # edge_core
 
-The edge core gates the 60 uA ramp current onto TOP for exactly one carrier period. SQ is buffered twice for the detectors. A separate first stage feeds one strong driver for each clock phase of the ARM path, so ck follows SQ after two inverters and ckb after three. ARM passes two rising-edge flops clocked by SQ and then a retimer of two latches, so the enable of the first detector can only rise while SQ is low. The first detector (input device on SQ, enable device, feedback device that holds the fired state) then fires on the next rising edge and pulls the gate of M1 low through a NAND with ARM, so ARM low always opens M1. The second detector sees SQ through two inverters, a delay line of two inverters and a self-timed NAND pulse narrower. Two sharpening inverters follow the delay line. When SQ rises, a 4 um PMOS charges a 1.5 um by 1.5 um cap_cmim through an 8 um rppd (about 4 kohm), and an inverter on that node drives the second NAND input, so the pulse ends a fixed RC delay after it begins, whatever the slope of SQ. A 1 um NMOS clears the node while SQ is low. The enable of the second detector is EDGE1 delayed by eight inverters of the same cell as the delay line, and the detector raises the gate of M2 through a four-stage taper at the next rising edge.
+The edge core gates the 60 uA ramp current onto TOP for exactly one carrier period. SQ is buffered twice for the detectors. A separate first stage feeds one strong driver for each clock phase of the ARM path, so ck follows SQ after two inverters and ckb after three. ARM passes two rising-edge flops clocked by SQ and then a retimer of two latches, so the enable of the first detector can only rise while SQ is low. The first detector (input device on SQ, enable device, feedback device that holds the fired state) then fires on the next rising edge and pulls the gate of M1 low through a NAND with armeff, which is high while ARM is high or once the second detector has fired. ARM low therefore opens M1 in a frame without a second edge, and after a second edge M1 stays on until RST or PD clears the detectors. The second detector sees SQ through two inverters, a delay line of two inverters and a self-timed NAND pulse narrower. Two sharpening inverters follow the delay line. When SQ rises, a 4 um PMOS charges a 1.5 um by 1.5 um cap_cmim through an 8 um rppd (about 4 kohm), and an inverter on that node drives the second NAND input, so the pulse ends a fixed RC delay after it begins, whatever the slope of SQ. A 1 um NMOS clears the node while SQ is low. The enable of the second detector is EDGE1 delayed by eight inverters of the same cell as the delay line, and the detector raises the gate of M2 through a four-stage taper at the next rising edge.
 
-M1 and M2 are 10 um PMOS switches in series from IRAMP to TOP, with their wells at VDDA. While they are not both on, IRAMP flows through one of two 4 um PMOS dump switches into a 1.5 kohm rppd to VSSA (about 0.1 V). The dump level keeps IRAMP within about 0.05 V of its value during the ramp, so the mirror stays saturated. The node between M1 and M2 is pulled to VSSA during reset, so every ramp starts from the same state. RST or PD clears the flops, the retimer and both detectors and closes the reset switch, a 4 um by 0.45 um sg13_hv_nmos from TOP to VSSA.
+M1 (10 um) and M2 (4 um) are PMOS switches in series from IRAMP to TOP, with their wells at VDDA. While they are not both on, IRAMP flows through one of two 3 um PMOS dump switches into a 1.5 kohm rppd to VSSA (about 0.1 V). The dump level keeps IRAMP within about 0.02 V of its value at the start of the ramp, so the mirror stays saturated. After the second edge M1 stays on, so the node between the switches (mid) is held at the dump level of IRAMP through the hold and does not move when ARM falls. The node between M1 and M2 is pulled to VSSA during reset, so every ramp starts from the same state. RST or PD clears the flops, the retimer and both detectors and closes the reset switch, a 4 um by 0.45 um sg13_hv_nmos from TOP to VSSA.
 
 INN is the comparator's reference input, and the core gives it a copy of TOP's load. XMRN is a copy of XMRS on the same gate (rsw), and XM2N is an off PMOS of M2's size with its gate at VDDA, its outer diffusions at VSSA and INN on its middle diffusion, as TOP is on M2's. Every code moves by 512 (C_TOP - C_INN) / C_INN, about 1 LSB per fF, so INN must see the same junctions, the same wire and the same reset edge as TOP.
 
@@ -54,23 +54,23 @@ The core is one row of cells, 177 um by 12.1 um, with an LVS area of 2145 um2. V
 | first edge | XDT1, XNG1, XIG1, XIE1, XOE1 |
 | second enable | XEN1 to XEN8 |
 | narrower | XDL1, XDL2, XPS1, XMWP, XCW, XRW, XMWN, XPW1, XPS2, XNP, XIP |
-| second edge | XDT2, XIE2, XOE2, XIG2, XJG2, XKG2, XDG2, XIH2 |
+| second edge | XDT2, XIE2, XOE2, XIG2, XJG2, XKG2, XDG2, XIH2, XIA3, XNA |
 | switches | XMD1, XM1, XM2, XMD2, then XMRM, XMRS, XMRN, XM2N and XRD |
 
-The two detectors, the delay line and the enable chain are the same cells in the same orientation, so their delays track. XMD1, XM1, XM2 and XMD2 are mirrored about one centre line. Their strips are joined by Metal2 buses over the devices, one height per net (IRAMP, dump, mid, TOP), and their gates are contacted below each device. TOP is the middle strip of XM2 and one Metal2 bus of 4.6 um to the drain of XMRS. XMRS is the thick-oxide device, and its gate contact is placed above its channel inside the PCell's oxide marker. The INN copy is the mirror image of TOP's part about the gap between XMRS and XMRN. XM2N stands where the mirror of XM2 falls, and INN runs on a Metal2 bus of the same 4.6 um from its middle strip to the drain of XMRN, at the height of TOP's bus. Above it a VSSA bus ties the outer strips of XM2N and drops to the rail where the mirror of XMRM's drain would be, in place of the mid bus above TOP, and the dump bus continues over both because XRD now lies beyond XM2N with its dump head at the far end. The gate of XM2N rises to the VDDA rail on Metal1 beside its last strip. XRD and the narrower's XRW lie along the row in the empty NMOS half. The top plate of XCW is strapped on TopMetal1 to a Metal5 island beside its plate and comes down to a Metal4 stub at the height of the VSSA rail, where the RC node of the narrower runs. Ten tap cells (a ptap1 on VSSA and a 1 um ntap1 on VDDA) are spread along the row, and layout_rules reports lu_b = 0.
+The two detectors, the delay line and the enable chain are the same cells in the same orientation, so their delays track. XMD1, XM1, XM2 and XMD2 are placed symmetrically about one centre line. Their strips are joined by Metal2 buses over the devices, one height per net (IRAMP, dump, mid, TOP), and their gates are contacted below each device. TOP is the middle strip of XM2 and one Metal2 bus of 4.6 um to the drain of XMRS. XMRS is the thick-oxide device, and its gate contact is placed above its channel inside the PCell's oxide marker. The INN copy is the mirror image of TOP's part about the gap between XMRS and XMRN. XM2N stands where the mirror of XM2 falls, and INN runs on a Metal2 bus of the same 4.6 um from its middle strip to the drain of XMRN, at the height of TOP's bus. Above it a VSSA bus ties the outer strips of XM2N and drops to the rail where the mirror of XMRM's drain would be, in place of the mid bus above TOP, and the dump bus continues over both because XRD now lies beyond XM2N with its dump head at the far end. The gate of XM2N rises to the VDDA rail on Metal1 beside its last strip. XRD and the narrower's XRW lie along the row in the empty NMOS half. The top plate of XCW is strapped on TopMetal1 to a Metal5 island beside its plate and comes down to a Metal4 stub at the height of the VSSA rail, where the RC node of the narrower runs. Ten tap cells (a ptap1 on VSSA and a 1 um ntap1 on VDDA) are spread along the row, and layout_rules reports lu_b = 0.
 
-Magic extracts 261 fF of wiring capacitance in all (edge_core.wiring_fF). TOP carries 2.90 fF of it and INN 2.82 fF, so INN is 0.08 fF (about 0.08 LSB) lighter. The device junctions of the two nodes are drawn alike and extract with the same areas and perimeters.
+TOP carries 2.27 fF of extracted wire and INN 2.20 fF, so INN is 0.07 fF (about 0.07 LSB) lighter (9277fa5, from the extracted netlist of the droop run below). Before M2 was narrowed (8d4c65b) the figures were 2.90 and 2.82 fF. The device junctions of the two nodes are drawn alike and extract with the same areas and perimeters.
 
 | to | TOP, fF | INN, fF |
 |---|---|---|
-| mid and VSSA | 2.07 | 2.08 |
-| VDDA and g2 | 0.40 | 0.42 |
+| mid and VSSA | 1.52 | 1.54 |
+| VDDA and g2 | 0.34 | 0.36 |
 | rsw | 0.19 | 0.15 |
-| dump | 0.10 | 0.09 |
+| dump | 0.09 | 0.07 |
 | each other | 0.08 | 0.08 |
-| IRAMP | 0.05 | |
+| IRAMP | 0.03 | |
 | g2b and others | 0.01 | 0.01 |
-| total | 2.90 | 2.82 |
+| total | 2.27 | 2.20 |
 
 Where TOP couples to mid and g2, INN couples to VSSA and to the gate of XM2N at VDDA. Every net in the table is static when the comparator decides, so only the totals matter.
 
@@ -154,13 +154,50 @@ Held values were first sampled a fixed time after ARM. At ss_cold some ARM phase
 
 The reset switch leaked far more than its 0.1 nA budget while the first search took TOP to about -0.3 V in every bit 9 trial. At ff_hot and 85 C one trial added 2620 aC to TOP (5 mV, about 9 LSB), and 578 aC at tt. A 1 um by 0.45 um sg13_hv_nmos with its gate at VSSA and its source at -0.3 V conducts 68 nA (15 nA at 3 um length), so a thick-oxide device alone cannot meet the budget in this kit. A reset path with a gate that followed TOP (a thick-oxide switch in series with a thin one, the thick gate tied to TOP after reset) still moved 17.5 aC at ff_hot through the forward-biased source junction, which any switch on TOP carries, and the timing bench then stopped with a time step too small near the end of every run. The fix is in the search instead. Bit 9 idles set and is decided against INN at VREF/2, so TOP stays at or above VSSA (cap_dac notes), and droop_negative_trial now reads -0.52 to 0.26 aC at 85 C.
 
+The switch pair bent the top of the ramp at ff, 1.08 V, 85 C with bcs passives (ff_hot_low, a crossing of the review configuration). core_linearity read 1.30 mV there against the 1.2 mV row at 9bfbf7a, with the 4 ns hold 1.3 mV below the line and the 2.5 and 3 ns holds 0.7 mV above it. A scratch copy of the bench at 4 ns, with a probe source between the mirror and the core, showed that the mirror stays saturated (its xramp node moved by 1 mV over the ramp and its gate by 0.5 mV) and that M2 does not. With its gate at VSSA, M2 is saturated only while TOP is below its threshold, about 0.4 V at ff and 85 C, where the low supply also gives the least body effect. Above that, mid and IRAMP must rise with TOP to keep 60 uA flowing, and the current that charges them is lost from TOP. Between TOP of 0.1 V and 0.5 V the slope of TOP fell from 119.6 to 114.6 mV/ns, while mid rose at 8 and then 41 mV/ns and IRAMP at 5 and then 29 mV/ns. IRAMP carries about 75 fF (51 fF of it at the output of the extracted mirror, mostly the overlap of the 48 um of cascodes, from an AC run) and mid about 15 fF, so about 2.3 uA missed TOP at the top of the ramp. At ss, 1.08 V, -40 C with bcs passives the threshold is about 0.15 V higher, the slope stayed at 119.4 mV/ns up to TOP of 0.45 V, and mid and IRAMP sat at 0.70 and 0.76 V.
+
+No size moves that knee above the highest hold, because it is set by the threshold of M2 and its gate cannot go below VSSA. A narrower M2 runs at a larger overdrive, so mid leaves its saturated level more gradually and the line absorbs more of the loss. The candidates were compared on the extracted netlist with edited widths, one ARM phase per period (scratch runs, 4 CPU minutes each):
+
+| M1, M2 | error_mv, ff_hot_low | error_mv, ff_hot | IRAMP at ss_cold_bcs, TOP 0.5 V (DC) |
+|---|---|---|---|
+| 10 um, 10 um (9bfbf7a) | 1.29 | not run | 0.77 V |
+| 10 um, 4 um | 0.83 | 0.51 | 0.82 V |
+| 20 um, 4 um | 0.64 | 1.04 | 0.80 V |
+
+M1 stays at 10 um. At 20 um its gate edge kicked mid to -0.42 V at turn-on (-0.25 V at 10 um), the charge needed to lift mid again left the 0.5 ns hold at ff_hot 1.0 mV above the line, and the held voltage at 0.5 ns there fell by 27 mV. M2 is now 4 um and its INN copy XM2N with it. The narrower M2 raises IRAMP by about 0.05 V at every corner, so the dump switches went from 4 um to 3 um, which puts the dump level of IRAMP again within 0.02 V of its level at the start of the ramp (0.72, 0.78, 0.62 and 0.65 V at tt, ss_cold_bcs, ff_hot_low and ff_hot in DC runs of the dump path) and takes some junction off IRAMP.
+
+The price is headroom at ss_cold_bcs, where the mirror output now sits at its knee. In a scratch run of the extracted core and mirror at 4 ns (9277fa5) IRAMP rose from 0.79 V to 0.81 V over the ramp and the cascodes kept only 0.09 V between xramp (0.90 V) and IRAMP. The current at the probe fell from 58.8 uA to 58.3 uA between TOP of 0.2 V and 0.5 V, and the slope of TOP from 118.9 to 116.8 mV/ns, where it stayed within 1 % before the change. The headroom budget of the plan (switch pair 0.15 V, mirror output 0.33 V) is therefore not met at ss_cold_bcs, because the pair alone takes about 0.8 V there. The mirror was left as it was, because the DC sweeps below (ramp_mirror notes) found no cascode bias or unit size that gains headroom without losing the mirror_output row or adding output capacitance to IRAMP.
+
+The extracted droop was 0.58 to 0.94 mV against 0.07 to 0.11 mV in the schematic (8d4c65b). It was no leak but one step on TOP when ARM fell, 30 ns after it rose. At ff_hot and 85 C TOP rose by 0.87 mV between 30.5 and 32 ns while mid rose from 0.62 V to 0.90 V, and TOP then stayed at its new level to the end of the run (scratch copy of droop with the 0.5 ns period alone and probes on TOP and mid). M1 was opened by ARM low after the second edge had already opened M2, so mid floated and the gate edge of M1 lifted it. TOP couples to mid through wire, mostly the middle strip of XM2 between its outer strips, and no neighbour of INN moves, so the step appeared between TOP and INN. Since 9277fa5 the gate of M1 is NAND(out1, armeff) with armeff = NAND(armc, e2b), where armc is armi inverted once more (XIA3). M1 now stays on from the second edge until RST or PD clears out1, and mid stays tied to the dump level of IRAMP. ARM low still opens M1 in a frame without a second edge, and the first edge still reaches g1 through the same XNG1 with armeff high before it: in the 4 ns scratch runs at ss_cold_bcs M1 turned on at 12.786 ns before and after the change. RST and PD still open M1, because they clear out1 through rn, which was checked in the netlist and not in a run that resets after a hold. The narrower M2 also brought the wire from TOP to mid from 1.55 fF to 1.00 fF.
+
+XIA3 and XNA were first placed between XDT1 and XNG1, with e2b brought from XIE2 over 60 um of Metal4. XIE2 is a minimum inverter, so EDGE2 rose 0.2 to 0.3 ns later than before at ss_cold_bcs (4.99 ns against 4.72 ns at 0.5 ns and the first ARM phase). core_linearity samples TOP 0.5 ns after EDGE2 and ends its run 1.5 ns after six periods, so at 0.5 ns and the ARM phases 0.5 and 0.75 the sample fell after the end of the run and the bench gave no value (review run of 9277fa5). The held voltages were unchanged, because the gate of M2 is driven from out2 and not from e2b. Since cdb7ffc XIA3 and XNA sit beside XIH2, e2b runs 12 um on track 11, and armi and armeff carry the long wires, which are static during the ramp.
+
+That did not end the trouble at ss_cold_bcs. With armi now running to XIA3 at the far end of the row, the ARM path of cdb7ffc took its first edge one SQ cycle later at 0.5 ns for three of the four ARM phases (EDGE2 at 5.37 ns), and the bench again gave no value. The 0.5 ns hold of the one phase that was sampled was 0.0871 V, about 13 mV above the line through 1 to 4 ns, against about 2.5 mV before these changes (scratch runs at one phase), so the second edge also ends the ramp about 0.1 ns late there. Both are open. The held voltages from 1 to 4 ns lie within 0.71 mV of their own line (0.57 mV at 9277fa5), with a slope of 118.1 mV/ns.
+
+The first edge core with armeff stopped core_hold at ss_cold with nan in the operating point, in the schematic as well as extracted, while the circuit with only the narrower M2 or only armeff converged. The bench now uses the KLU solver, with which it converges and gives the same held voltage (62.49 mV) as with a tiny shunt conductance on every node.
+
+Figures after the changes, each from one `signoff sim` run of the named commit (all four ARM phases, 85 C for droop):
+
+| figure | corner | before | after | command, commit |
+|---|---|---|---|---|
+| error_mv | ff_hot_low | 1.30 | 0.90 | `signoff sim review/weatherband_review.toml core_linearity --corner ff_hot_low`, 9bfbf7a and 9277fa5 |
+| error_mv | ff_hot | 0.79 (README, b1ae32b) | 0.58 | `signoff sim signoff/weatherband.toml core_linearity --corner ff_hot`, 9277fa5 |
+| error_mv | tt | 0.19 (README, b1ae32b) | 0.19 | the same at tt, cdb7ffc |
+| error_mv | ss_cold_bcs | 2.53 (review case 28) | no value, see above | review configuration, 9277fa5 and cdb7ffc |
+| droop_mv, extracted | ff_hot | 0.946 (README) | 0.228, and 0.294 at cdb7ffc | `signoff sim signoff/weatherband.toml droop --corner ff_hot`, 9277fa5 |
+| droop_mv, schematic | ff_hot | 0.11 (8d4c65b) | 0.046 | the same with `--schematic`, 9277fa5 |
+| droop_mv, extracted | tt | 0.76 (README) | 0.226 | 9277fa5 |
+| droop_mv, schematic | tt | 0.08 (8d4c65b) | 0.017 | 9277fa5 |
+| droop_mv, extracted | ss_cold | 0.611 (README) | 0.106 | 9277fa5 |
+| droop_mv, schematic | ss_cold | 0.07 (8d4c65b) | 0.024 | 9277fa5 |
+
+The extracted droop lies within 0.21 mV of the schematic figure at every corner at 9277fa5, and within 0.25 mV at ff_hot at cdb7ffc, where the long armi and armeff wires were added. What remains of it (about 0.2 mV at tt and ff_hot, at both periods) was not traced. signoff refuses the schematic droop at tt as a figure that seems to lack its unit's prefix (0.017 mV against 1.2 mV), although it is printed in mV. `signoff run signoff/edge_core.toml -j 1` passes at cdb7ffc (DRC, LVS, extraction, held_mv 148.5, 58.0 and 95.0 mV at ff_hot, ss_cold and tt, layout_rules), with an area of 2185 um2.
+
 Still open:
 
 The M2 gate edge is 21 to 46 ps against 20 ps. A larger final driver made it slower because the taper before it could not keep up.
 
 With the extracted core the narrowed pulse was 158 to 171 ps at ss_cold and -40 C and up to 156 ps at 85 C (five samples each), above the 150 ps row, against 125 ps in the schematic at -40 C. The RC node of the narrower carries 5.1 fF of wire (2.2 fF to VSSA, 1.3 fF to ps1 and 0.8 fF to pw1, both of which swing against it), which adds to the 1.5 um by 1.5 um XCW. Three attempts to bring it inside 150 ps were made and are not kept, so the row stays pending with its figure. First, XRW was shortened from 8 um to 6.4 um for that wire: the pulse fell to 133 to 144 ps at ss_cold and -40 C, but at ss, 1.08 V, 85 C it was 100 to 112 ps, and in one of five samples the second detector missed a 104 ps pulse, because its 1 um input and enable devices could not pull x through the inverter threshold within it. Second, with both devices of the detector cell at 2 um, the extra gate load on the pulse node left the second pulse at 0.86 V, a runt, in that sample. Third, with XIP at 2 um and 4 um to drive that load, the larger input of XIP slowed the NAND output instead, and three of the five samples at 85 C gave runts (0.77 to 1.0 V peak). The rppd sets a shorter pulse when hot while the gates around it get slower, so the one-shot has too little margin at ss and 85 C for a shorter RC. The design keeps XRW at 8 um, 1 um detector devices and XIP at 1 um, where every sample gives both pulses and both margins.
-
-The extracted droop is 0.58 to 0.94 mV against 0.07 to 0.11 mV in the schematic. It is no leak but one step on TOP when ARM falls, 30 ns after it rose. At ff_hot and 85 C TOP rises by 0.87 mV between 30.5 and 32 ns while mid rises from 0.62 V to 0.90 V, and TOP then stays at its new level to the end of the run (scratch copy of droop with the 0.5 ns period alone and probes on TOP and mid). TOP couples to mid through 1.55 fF of wire, mostly the middle strip of XM2 between its outer strips, and no neighbour of INN moves, so the step appears between TOP and INN wherever ARM falls during a hold.
 
 Failures met on the layout:
 

@@ -30,6 +30,20 @@ The first run of the whole ramp at ff_hot bent the held voltage by 2.5 mV at 4 n
 
 Shorter cascodes (4 um wide) lowered the IRAMP capacitance but cost output resistance (0.37 % over 0.3 to 0.6 V) and helped the bend by only 0.1 mV, so they were not kept.
 
+At ff, 1.08 V, 85 C with bcs passives the held voltage bent by 1.3 mV at 4 ns, and the mirror was first suspected of leaving saturation. It did not: in a scratch copy of core_linearity at 4 ns its xramp node moved by 1 mV and its gate by 0.5 mV over the ramp, and the current lost from TOP went into the rising IRAMP and mid nodes once M2 of the edge core left saturation (edge_core notes). The mirror output adds 51 fF to IRAMP (41 fF of it the devices, from an AC run of the extracted and the schematic mirror at 0.6 V), and 28 fF of that is the overlap of the cascodes, so it cannot be cut much by sharing drains.
+
+After M2 was narrowed, IRAMP sits at about 0.81 V at the top of a 4 ns ramp at ss, 1.08 V, -40 C with bcs passives, which is on the knee of the mirror. DC sweeps of the schematic mirror at that crossing (IRAMP from 0 to 1 V, IBLIM into an NMOS diode) looked for more headroom, with these changes of the current from its value at 0 V:
+
+| unit, cascode, rppd | at 0.6 V | at 0.80 V | at 0.85 V |
+|---|---|---|---|
+| 8u/1u, 8u/0.5u, 40 um (as drawn) | -0.29 % | -0.82 % | -1.83 % |
+| 8u/1u, 4u/0.5u, 40 um | -0.67 % | -1.81 % | -3.50 % |
+| 8u/1u, 8u/0.5u, 30 um | -0.52 % | -1.16 % | -2.03 % |
+| 8u/0.7u, 8u/0.5u, 34 um | -0.47 % | -1.04 % | -1.73 % |
+| 8u/0.5u, 8u/0.5u, 28 um | -0.82 % | -1.63 % | -2.23 % |
+
+A smaller rppd drop leaves the mirror devices with too little drain voltage, shorter units lose output resistance, and narrower cascodes need more drain voltage, so none of them gains headroom without breaking the 0.5 % of mirror_output or adding capacitance to IRAMP, and the mirror is unchanged. Its headroom at ss_cold_bcs stays open (edge_core notes).
+
 ## Layout
 
 The layout is drawn by layout/ramp_mirror.py with the kit's PCells and is written to build/layout/ramp_mirror.gds by `make layout`. `make plots` renders it to doc/ramp_mirror.png.
@@ -64,6 +78,16 @@ The block configuration signoff/ramp_mirror.toml judges the extracted netlist wi
 | change from 0 to 0.6 V, schematic | -0.187 % | -0.217 % | -0.207 % |
 
 The extracted figures come from `signoff run signoff/ramp_mirror.toml` in a fresh clone of commit 150146b after `make layout`, and the schematic figures from `signoff sim signoff/ramp_mirror.toml mirror_output --schematic` at bde92bb, whose circuit and bench are the same. That run took 9.3 s of wall time and 21.7 s of CPU (19.7 s user, 2.1 s system) on 8 cores.
+
+The mirror itself was not changed for the narrower M2 of the edge core. `signoff run signoff/ramp_mirror.toml -j 1` at cdb7ffc passes with the same figures as above (38 s of wall time, 35.8 s user and 2.4 s system), and mirror_output at the crossings of review/ramp_mirror_review.toml (`signoff sim review/ramp_mirror_review.toml mirror_output --corner CORNER`, extracted, cdb7ffc) gives:
+
+| corner | IRAMP at 0 V | change from 0 to 0.6 V |
+|---|---|---|
+| ss_hot_low | 60.10 uA | -0.222 % |
+| ff_hot_low | 60.16 uA | -0.322 % |
+| ff_cold | 60.19 uA | -0.180 % |
+| ss_cold_bcs | 60.12 uA | -0.276 % |
+| ff_hot_wcs | 60.11 uA | -0.125 % |
 
 The configuration also runs scripts/layout_rules.py on the GDS (LU.b, the wide-metal spacing rules and the port labels against the extracted netlist), which finds no violation. The planted fault tests/faults/ramp_mirror_no_substrate_tie.patch leaves out the substrate tie of the power-down NMOS, and layout_rules catches it (lu_b = 1).
 
