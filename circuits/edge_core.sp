@@ -27,7 +27,8 @@ XDT1 sqi en1 rn out1 VDDA VSSA edge_core_det
 * m1 stays on from the second edge until reset, so mid stays tied to iramp and cannot
 * kick TOP through the wire between them when ARM falls during the hold
 XIA3 armi armc VDDA VSSA edge_core_inv wn=0.5u wp=1u
-XNA armc e2b armeff VDDA VSSA edge_core_nand2 wn=1u wp=1u
+XIE3 g2 g2n VDDA VSSA edge_core_inv wn=0.5u wp=1u $ placed by m2's driver, keeps the long wire off e2b and armi
+XNA armc g2n armeff VDDA VSSA edge_core_nand2 wn=1u wp=1u
 XNG1 out1 armeff g1 VDDA VSSA edge_core_nand2 wn=2u wp=2u
 XIG1 g1 g1b VDDA VSSA edge_core_inv wn=1u wp=2u
 XIE1 out1 e1b VDDA VSSA edge_core_inv wn=0.5u wp=1u
