@@ -24,7 +24,7 @@ First review
        half of all frames are hit.
      - serious
      - ARM is retimed to SQ inside edge_core, so the first detector's enable rises only while SQ is low.
-     - core_linearity (4 ARM phases at each of 8 periods), arm_sweep (5 ps steps over one 2 GHz period at
+     - core_linearity (2 ARM phases at each of 8 periods, 4 before the CPU cut of case 14), arm_sweep (5 ps steps over one 2 GHz period at
        tt and ss_cold), transfer (carrier phase stepped against the frame)
    * - 2
      - The first narrowed pulse ends after EDGE1 rises, so at ss_cold with a 150 ps pulse the second
@@ -311,6 +311,116 @@ are kept here with their fixes.
        INN's copy of M2 has VSSA in that place, so the step is an offset between TOP and INN. The
        extracted droop reads 0.61 to 0.95 mV against 0.08 to 0.12 mV on the schematic.
      - minor
-     - Not mended. It stays inside the 1.2 mV of droop. Shielding TOP from mid in the layout would
-       remove it.
+     - Mended under case 29 below, where M1 now stays on through the hold.
      - droop at 85 C on every corner.
+
+Review of the drawn core
+------------------------
+
+The landing with the edge core and the ramp mirror drawn (commit 81d0c15) was run on a fresh clone, and
+its netlists and benches were read again. The edge core's linearity and droop benches were run at two
+crossings that CI leaves out. Case 28 was measured there, and its two parts are kept as 28a and 28b.
+Cases 29 to 32 were found by reading. The causes and the runs of each fix are in the edge core, ramp
+mirror, noise and macro notes, and the crossing runs in ``doc/review_runs.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28a
+     - core_linearity on the extracted core at ss, 1.08 V, -40 C with passives bcs read 2.53 mV against
+       1.2 mV. The 0.5 ns hold lay 4.1 mV above the line through the 1 to 4 ns holds, so at 2.0 GHz the
+       gate stayed open about 35 ps longer than at the other periods.
+     - serious
+     - The narrower was sound at 2.0 GHz. The second detector's output ran beside its internal node x
+       with 2.36 fF between them, a Miller capacitor across the output inverter, so out2 crept up after
+       the pulse and M2's gate rose 40 ps later at 2.0 GHz than at 1.0 GHz. The detector cell's output
+       now runs below the pins (0.74 fF).
+     - core_linearity at the corners of CI and at the five crossings (review configuration).
+   * - 28b
+     - core_linearity at ff, 1.08 V, 85 C with passives bcs read 1.30 mV. The 4 ns hold lay 1.3 mV below
+       the line and the 2.5 and 3 ns holds 0.7 mV above it.
+     - serious
+     - The mirror stayed saturated. M2, with its gate at VSSA, leaves saturation once TOP passes its
+       threshold (about 0.4 V there), so mid and IRAMP then rise with TOP, and the current that charges
+       their 90 fF never reaches TOP. No size moves that knee above the highest hold. M2 and its INN copy
+       are 4 um instead of 10 um, which softens the knee so the fit absorbs it, and the dump switches
+       3 um instead of 4 um, so the dump level still matches IRAMP at the start of a ramp. The mirror's
+       output keeps less headroom at ss, 1.08 V, -40 C as a result (about 0.09 V across the cascodes,
+       the ramp slope 1.8 % lower at the top of the 4 ns ramp), which that crossing's linearity run
+       includes.
+     - core_linearity at the corners of CI and at the five crossings; mirror_output at its corners and
+       crossings.
+   * - 29
+     - The step of about 0.9 mV on TOP when ARM falls during a hold (case 27) follows the held voltage
+       only through the whole circuit, and takes most of droop's margin at ff_hot.
+     - minor
+     - mid is kept still. M1 now stays on from the second edge until reset (its gate is
+       NAND(out1, ARM or g2)), so mid stays tied to IRAMP at the dump level when ARM falls. ARM low
+       still turns M1 off in a frame with no second edge. The narrower M2 also cut TOP's coupling to mid
+       from 1.55 to 1.00 fF.
+     - droop at 85 C on every corner, the extracted core within 0.3 mV of the schematic.
+   * - 30
+     - trial_dip built its own copies of bit 8's delay cells, INN's step cells and the array drivers, so
+       droop_negative_trial would pass with bit 8's delay cells gone from the top level.
+     - minor
+     - trial_dip drives the controller-side ports of weatherband_analog itself. The kit buffers and
+       delay cells of the top level are one subcircuit, weatherband_boundary, which dac_settle
+       instantiates instead of its own copy of bit 8's delay cells.
+     - droop_negative_trial. A scratch run of trial_dip at ff_hot with bit 8's two delay cells replaced
+       by one buffer in weatherband_analog took TOP to -229 mV and read 21.6 aC, a miss.
+   * - 31
+     - The transfer read-back accepted codes 0 and 1023, so a clipped 4 ns code at a corner where only
+       lsb_ps is judged would pass.
+     - minor
+     - A code at either end of the range fails the bench.
+     - tests of scripts/measure.py on a clipped 4 ns code and a clipped 0.5 ns code.
+   * - 32
+     - Case 7 cited a planted fault that slows the mirror's start, which does not exist. The noise bench
+       held INN at 0 V, where INN sits near 0.27 V, and stopped on a negative capacitance of TOP with
+       the edge core from its layout.
+     - minor
+     - Case 7 now says what covers it and what does not. The noise bench takes the bench current's AC
+       drive off before its AC runs, uses the core's own copy of TOP's load on INN, and freezes and times
+       both comparators at INN's level, which it derives from the array's charge and INN's capacitance.
+     - noise at every corner on the extracted core (a stretch row, still unmet).
+
+Review of the repairs
+---------------------
+
+The repairs of cases 28a to 32 change the plan in one place: ARM low forces M1 off only in a frame
+without a second edge, and M1 otherwise stays on until RST or PD. That change, the narrower M2, the
+detector routing and the boundary subcircuit were reviewed by reading the specification, the plan, the
+circuits, the controller and the change, without simulation. The review worked a frame without a
+second edge, a carrier whose second edge comes after ARM falls, reset and power-down in mid-hold, the
+search with M1 on, the charge at M2's turn-off and INN's copy, and found them sound. Its two findings
+were in the documents.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 33
+     - The placement table of the edge core notes put XIA3 and XNA in the second-edge group and left out
+       XIE3, and called the switch pair symmetric although M1 and M2 now differ in width.
+     - minor
+     - The table and the text follow layout/edge_core.py.
+     - none needed.
+   * - 34
+     - The port table of the edge core and the plan still say that ARM low opens M1.
+     - minor
+     - The port table says that ARM low opens M1 unless the second edge has come. The plan is a shared
+       document outside the project and keeps the old sentence, with core_linearity's four ARM phases,
+       until it is brought in line.
+     - none needed.
+

@@ -9,7 +9,7 @@ INN is the comparator's reference input, and the core gives it a copy of TOP's l
 | port | direction | function |
 |---|---|---|
 | SQ | input | limiter output, 0.25 to 2.0 GHz |
-| ARM | input | high arms the first detector, low opens M1 |
+| ARM | input | high arms the first detector, low opens M1 unless the second edge has come |
 | RST | input | high resets TOP, detectors and ARM path |
 | IRAMP | input | 60 uA from ramp_mirror |
 | TOP | inout | top plate of cap_dac |
@@ -51,13 +51,13 @@ The core is one row of cells, 177 um by 12.1 um, with an LVS area of 2145 um2. V
 | ARM and reset inputs | XIAR1, XIAR2, XNRS, XIRS |
 | ARM path | XSYA, XSYB, XRTM, XRTS |
 | SQ buffers | XICK2, XICK1, XICK3, XICK4, XISQ1, XISQ2 |
-| first edge | XDT1, XNG1, XIG1, XIE1, XOE1 |
+| first edge | XDT1, XNG1, XIA3, XNA, XIG1, XIE1, XOE1 |
 | second enable | XEN1 to XEN8 |
 | narrower | XDL1, XDL2, XPS1, XMWP, XCW, XRW, XMWN, XPW1, XPS2, XNP, XIP |
-| second edge | XDT2, XIE2, XOE2, XIG2, XJG2, XKG2, XDG2, XIH2, XIA3, XNA |
+| second edge | XDT2, XIE2, XOE2, XIG2, XJG2, XKG2, XDG2, XIH2, XIE3 |
 | switches | XMD1, XM1, XM2, XMD2, then XMRM, XMRS, XMRN, XM2N and XRD |
 
-The two detectors, the delay line and the enable chain are the same cells in the same orientation, so their delays track. XMD1, XM1, XM2 and XMD2 are placed symmetrically about one centre line. Their strips are joined by Metal2 buses over the devices, one height per net (IRAMP, dump, mid, TOP), and their gates are contacted below each device. TOP is the middle strip of XM2 and one Metal2 bus of 4.6 um to the drain of XMRS. XMRS is the thick-oxide device, and its gate contact is placed above its channel inside the PCell's oxide marker. The INN copy is the mirror image of TOP's part about the gap between XMRS and XMRN. XM2N stands where the mirror of XM2 falls, and INN runs on a Metal2 bus of the same 4.6 um from its middle strip to the drain of XMRN, at the height of TOP's bus. Above it a VSSA bus ties the outer strips of XM2N and drops to the rail where the mirror of XMRM's drain would be, in place of the mid bus above TOP, and the dump bus continues over both because XRD now lies beyond XM2N with its dump head at the far end. The gate of XM2N rises to the VDDA rail on Metal1 beside its last strip. XRD and the narrower's XRW lie along the row in the empty NMOS half. The top plate of XCW is strapped on TopMetal1 to a Metal5 island beside its plate and comes down to a Metal4 stub at the height of the VSSA rail, where the RC node of the narrower runs. Ten tap cells (a ptap1 on VSSA and a 1 um ntap1 on VDDA) are spread along the row, and layout_rules reports lu_b = 0.
+The two detectors, the delay line and the enable chain are the same cells in the same orientation, so their delays track. XMD1, XM1, XM2 and XMD2 are placed symmetrically about one centre line, although M1 (10 um) and M2 (4 um) now differ in width. Their strips are joined by Metal2 buses over the devices, one height per net (IRAMP, dump, mid, TOP), and their gates are contacted below each device. TOP is the middle strip of XM2 and one Metal2 bus of 4.6 um to the drain of XMRS. XMRS is the thick-oxide device, and its gate contact is placed above its channel inside the PCell's oxide marker. The INN copy is the mirror image of TOP's part about the gap between XMRS and XMRN. XM2N stands where the mirror of XM2 falls, and INN runs on a Metal2 bus of the same 4.6 um from its middle strip to the drain of XMRN, at the height of TOP's bus. Above it a VSSA bus ties the outer strips of XM2N and drops to the rail where the mirror of XMRM's drain would be, in place of the mid bus above TOP, and the dump bus continues over both because XRD now lies beyond XM2N with its dump head at the far end. The gate of XM2N rises to the VDDA rail on Metal1 beside its last strip. XRD and the narrower's XRW lie along the row in the empty NMOS half. The top plate of XCW is strapped on TopMetal1 to a Metal5 island beside its plate and comes down to a Metal4 stub at the height of the VSSA rail, where the RC node of the narrower runs. Ten tap cells (a ptap1 on VSSA and a 1 um ntap1 on VDDA) are spread along the row, and layout_rules reports lu_b = 0.
 
 TOP carries 2.27 fF of extracted wire and INN 2.20 fF, so INN is 0.07 fF (about 0.07 LSB) lighter (9277fa5, from the extracted netlist of the droop run below). Before M2 was narrowed (8d4c65b) the figures were 2.90 and 2.82 fF. The device junctions of the two nodes are drawn alike and extract with the same areas and perimeters.
 
@@ -231,7 +231,7 @@ The extracted droop was 0.58 to 0.94 mV against 0.07 to 0.11 mV in the schematic
 
 XIA3 and XNA were first placed between XDT1 and XNG1, with e2b brought from XIE2 over 60 um of Metal4. XIE2 is a minimum inverter, so EDGE2 rose 0.2 to 0.3 ns later than before at ss_cold_bcs (4.99 ns against 4.72 ns at 0.5 ns and the first ARM phase). core_linearity samples TOP 0.5 ns after EDGE2 and ends its run 1.5 ns after six periods, so at 0.5 ns and the ARM phases 0.5 and 0.75 the sample fell after the end of the run and the bench gave no value (review run of 9277fa5). The held voltages were unchanged, because the gate of M2 is driven from out2 and not from e2b. Since cdb7ffc XIA3 and XNA sit beside XIH2, e2b runs 12 um on track 11, and armi and armeff carry the long wires, which are static during the ramp.
 
-That did not end the trouble at ss_cold_bcs. With armi now running to XIA3 at the far end of the row, the ARM path of cdb7ffc took its first edge one SQ cycle later at 0.5 ns for three of the four ARM phases (EDGE2 at 5.37 ns), and the bench again gave no value. The 0.5 ns hold of the one phase that was sampled was 0.0871 V, about 13 mV above the line through 1 to 4 ns, against about 2.5 mV before these changes (scratch runs at one phase), so the second edge also ends the ramp about 0.1 ns late there. Both are open. The held voltages from 1 to 4 ns lie within 0.71 mV of their own line (0.57 mV at 9277fa5), with a slope of 118.1 mV/ns.
+That did not end the trouble at ss_cold_bcs. With armi now running to XIA3 at the far end of the row, the ARM path of cdb7ffc took its first edge one SQ cycle later at 0.5 ns for three of the four ARM phases (EDGE2 at 5.37 ns), and the bench again gave no value. The 0.5 ns hold of the one phase that was sampled was 0.0871 V, about 13 mV above the line through 1 to 4 ns, against about 2.5 mV before these changes (scratch runs at one phase). Since the merge with the detector routing of 3c25747, XIA3 and XNA sit beside XNG1, so armi runs no further than it did to XNG1 before, and armeff links two neighbours. The second-edge term comes from its own minimum inverter XIE3 on g2, placed beside M2's driver, whose output g2n runs the long way on track 13, between the static g1b and en2. Neither e2b nor armi carries more wire than before, and armeff = NAND(armc, g2n) is ARM or g2. The long wire is static during the ramp, because g2n only has to settle before ARM falls.
 
 The first edge core with armeff stopped core_hold at ss_cold with nan in the operating point, in the schematic as well as extracted, while the circuit with only the narrower M2 or only armeff converged. The bench now uses the KLU solver, with which it converges and gives the same held voltage (62.49 mV) as with a tiny shunt conductance on every node.
 
@@ -251,6 +251,13 @@ Figures after the changes, each from one `signoff sim` run of the named commit (
 | droop_mv, schematic | ss_cold | 0.07 (8d4c65b) | 0.024 | 9277fa5 |
 
 The extracted droop lies within 0.21 mV of the schematic figure at every corner at 9277fa5, and within 0.25 mV at ff_hot at cdb7ffc, where the long armi and armeff wires were added. What remains of it (about 0.2 mV at tt and ff_hot, at both periods) was not traced. signoff refuses the schematic droop at tt as a figure that seems to lack its unit's prefix (0.017 mV against 1.2 mV), although it is printed in mV. `signoff run signoff/edge_core.toml -j 1` passes at cdb7ffc (DRC, LVS, extraction, held_mv 148.5, 58.0 and 95.0 mV at ff_hot, ss_cold and tt, layout_rules), with an area of 2185 um2.
+
+With the detector routing and the switch pair merged and XIE3 in place (commit 9abc7bb, figures from the working tree just before it), core_linearity is met at the three corners of CI and the five crossings, and droop at every corner (`signoff sim review/weatherband_review.toml core_linearity --corner tt,ss_cold,ff_hot,ss_hot_low,ff_hot_low,ff_cold,ss_cold_bcs,ff_hot_wcs -j 6`, two ARM phases a period since the CPU cut of the macro notes, and `signoff sim signoff/weatherband.toml droop --corner tt,ss_cold,ff_hot -j 2`). `signoff run signoff/edge_core.toml` passes on the same tree (2199 um2).
+
+| figure | tt | ss_cold | ff_hot | ss_hot_low | ff_hot_low | ff_cold | ss_cold_bcs | ff_hot_wcs |
+|---|---|---|---|---|---|---|---|---|
+| error_mv | 0.194 | 0.306 | 0.604 | 0.646 | 0.932 | 0.307 | 0.756 | 0.212 |
+| droop_mv at 85 C, extracted | 0.156 | 0.109 | 0.232 | | | | | |
 
 Still open:
 
