@@ -1,6 +1,8 @@
 trial_dip: charge that TOP loses while a rejected bit 9 returns and bit 8 is tried on one edge
 
-.option method=gear reltol=1e-6 chgtol=1e-18 abstol=1e-15 vntol=1e-8
+* abstol of 1e-12 A, because 1e-15 stopped the tt run with a time step too small on VDDD's current
+* at the bit 8 edge
+.option method=gear reltol=1e-6 chgtol=1e-18 abstol=1e-12 vntol=1e-8
 .param bit8_delay=0
 .include $ROOT/circuits/weatherband_analog.sp
 
@@ -41,7 +43,9 @@ let dip_low = 0
 foreach delay 0 0.5e-9 1e-9
   alterparam bit8_delay = $delay
   reset
-  tran 20p 60n
+  * the top level has no operating point at these tolerances at tt and ss_cold (gmin and source
+  * stepping fail), so the run starts from zero with RST high, which defines every latch
+  tran 20p 60n uic
   meas tran top_low min v(xanalog.top) from=39n to=60n
   meas tran top_end find v(xanalog.top) at=59n
   if $delay = 0

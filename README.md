@@ -37,86 +37,94 @@ IBIAS ------------------------------[ramp_mirror]--IBLIM--> limiter        CLK, 
 
 ## Results
 
-The figures below are from the `signoff run` inside `.ci/run` of commit b1ae32b in a fresh clone with an
-empty HOME on 8 cores. The edge core and the ramp mirror are simulated from their extracted layouts in every
-bench of the macro configuration, and the limiter, the DAC, the comparator and the controller's boundary
-buffers from their schematics, so every figure below comes from the extracted core and mirror with the other
-blocks schematic (signoff labels such mixed runs "schematic"). reset runs the RTL alone. Rows with mismatch samples run five fixed seeds at tt,
-and their `_corners` twins run ss_cold and ff_hot once without mismatch. A range covers the samples and the
-temperatures of the row.
+The figures below are from the `signoff run` inside `.ci/run` of commit 9abc7bb in a fresh clone with an
+empty HOME on 8 cores, except droop_negative_trial (see below). The edge core and the ramp mirror are
+simulated from their extracted layouts in every bench of the macro configuration, and the limiter, the DAC,
+the comparator and the controller's boundary buffers from their schematics, so every figure below comes from
+the extracted core and mirror with the other blocks schematic (signoff labels such mixed runs "schematic").
+reset runs the RTL alone. Rows with mismatch samples run five fixed seeds at tt, and their `_corners` twins
+run ss_cold and ff_hot once without mismatch. A range covers the samples and the temperatures of the row.
 
 | row | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| transfer_typical | fit_error_lsb | 3 LSB, tt | 0.748 | (tt only) | (tt only) |
-| transfer_corners | lsb_ps | 3.9 to 5.86 ps | 4.9 | 5.42 | 4.44 |
-| core_linearity | error_mv | 1.2 mV | 0.192 | 0.359 | 0.786 |
-| amplitude | code_shift_lsb | 2 LSB | 0 | 1 | 0 |
-| amplitude_low | code_shift_lsb | 2 LSB, stretch | 0 | 1 | 0 |
-| droop | droop_mv | 1.2 mV, 85 C | 0.76 | 0.611 | 0.946 |
+| transfer_typical | fit_error_lsb | 3 LSB, tt | 0.861 | (tt only) | (tt only) |
+| transfer_corners | lsb_ps | 3.9 to 5.86 ps | 4.92 | 5.52 | 4.46 |
+| core_linearity | error_mv | 1.2 mV | 0.194 | 0.306 | 0.604 |
+| amplitude | code_shift_lsb | 2 LSB | 1 | 0 | 0 |
+| amplitude_low | code_shift_lsb | 2 LSB, stretch | 1 | 0 | 0 |
+| droop | droop_mv | 1.2 mV, 85 C | 0.156 | 0.109 | 0.232 |
 | wakeup | wake_ns | 1000 ns | 680 | 680 | 680 |
-| powerdown | idd_ua | 2 uA | 0.0204 | 0.00149 | 0.985 |
+| powerdown | idd_ua | 2 uA | 0.0206 | 0.00147 | 0.996 |
 | stability | phase_margin_deg | 60 deg | 75.7 | 76.8 | 76.2 |
 | startup | settle_ns | 300 ns | 121 | 148 | 98 |
 | reset | unknown_outputs | 0 | 0 |  |  |
-| droop_negative_trial | neg_trial_charge_ac | 2.5 aC, 85 C | 0.104 | 0.156 | -0.312 |
-| second_enable_early | enable_early_margin_ps | 30 ps, -40 and 85 C | 113 to 169 | 210 to 255 | 76 to 110 |
-| second_enable_late | enable_late_margin_ps | 30 ps, -40 and 85 C | 212 to 265 | 92.4 to 121 | 295 to 327 |
-| pulse_width | pulse_ps | 60 to 150 ps, -40 and 85 C | 115 to 130 | 151 to 168, pending | 95 to 97.2 |
+| droop_negative_trial | neg_trial_charge_ac | 2.5 aC, 85 C | 0.052 | 0.104 | -0.104 |
+| second_enable_early | enable_early_margin_ps | 30 ps, -40 and 85 C | 110 to 159 | 198 to 256 | 78 to 114 |
+| second_enable_late | enable_late_margin_ps | 30 ps, -40 and 85 C | 221 to 263 | 91.6 to 133 | 292 to 325 |
+| pulse_width | pulse_ps | 60 to 150 ps, -40 and 85 C | 120 to 128 | 152 to 168, pending | 95.2 to 97.3 |
 | no_carrier_edges | sq_edges | 0 | 0 | 0 | 0 |
 | dac_settling | settle_error_mv | 0.06 mV | 0.0001 | 0 | 0.0024 |
-| comparator_decision | decision_ns | 12.5 ns | 3.85 to 3.91 (signoff sim) | 7.69 (signoff sim) | 2.42 (signoff sim) |
-| comparator_decision_hot | decision_ns | 12.5 ns, ss_cold at 85 C |  | 7.07 (signoff sim) |  |
-| code_short_inside | code_short | at least 1 | 93.6 to 109 | 112 | 101 |
-| code_long_inside | code_long | at most 1022 | 830 to 843 | 770 | 913 |
-| noise | code_noise_lsb | 0.5 LSB, stretch | no value, pending | no value, pending | no value, pending |
-| power | active_mw | 3.0 mW, tt | pending: analog 2.34 mW, controller not added |  |  |
+| comparator_decision | decision_ns | 12.5 ns | 3.84 to 3.89 | 7.63 | 2.41 |
+| comparator_decision_hot | decision_ns | 12.5 ns, ss_cold at 85 C |  | 7.09 |  |
+| code_short_inside | code_short | at least 1 | 92.6 to 95.5 | 102 | 89.6 |
+| code_long_inside | code_long | at most 1022 | 819 to 826 | 747 | 898 |
+| noise | code_noise_lsb | 0.5 LSB, stretch, estimate | 0.945 | 0.813 | 1.05 |
+| power | active_mw | 3.0 mW, tt | pending: analog 2.35 mW, controller not added |  |  |
 
-The codes of transfer at 0.5, 1, 2 and 4 ns were 109, 211, 416 and 823 at tt, 116, 207, 392 and 761 at
-ss_cold, and 114, 227, 453 and 902 at ff_hot, with a code offset (the fitted line at zero period) of 7.2, 23.2
-and 1.9 LSB. INN's step came 278, 297 and 326 ps after the reset switches opened (step_after_reset_ps).
-The extracted TOP carries 2.90 fF of wire in the core and INN 2.82 fF. Rows that stand in `signoff/pending` are listed there with their best figures: power (it needs the
-controller's flow), the model and controller rows, pulse_width_corners (158 to 172 ps at ss_cold on the
-extracted core after three recorded attempts) and the noise stretch row. The decision bench was mended for
-design review case 26 and meets its rows at every corner (comparator notes, doc/review_runs.md).
+The codes of transfer at 0.5, 1, 2 and 4 ns were 99, 201, 405 and 810 at tt, 106, 196, 379 and 740 at
+ss_cold, and 101, 213, 438 and 886 at ff_hot, with a code offset (the fitted line at zero period) of -2.1,
+15.4 and -11.1 LSB. INN's step came 318, 286 and 269 ps after the reset switches opened
+(step_after_reset_ps). The extracted TOP carries 2.27 fF of wire in the core and INN 2.20 fF.
+
+That run ended in SIGNOFF FAIL on one row. trial_dip, which now drives the product's own top level, found
+no operating point at tt and ss_cold (gmin and source stepping failed), and read 0 aC at ff_hot. The bench
+now starts from zero with RST high and a looser abstol, and its figures in the table are from
+`signoff sim signoff/weatherband.toml trial_dip --corner tt,ss_cold,ff_hot` on a scratch copy of commit
+72e923a with the committed deck (macro notes). The whole `.ci/run` was not repeated after that change.
+
+Rows that stand in `signoff/pending` are listed there with their best figures: power (it needs the
+controller's flow), the model and controller rows, pulse_width_corners (152 to 168 ps at ss_cold on the
+extracted core after three recorded attempts) and the noise stretch row.
 
 ### CPU
 
-`.ci/run` in a fresh clone of commit fb25c1f, with an empty HOME, took 1857 s of wall time on 8 cores, over the
-30 minutes of the issue, with the spec check at 1760 s and the faults at 78 s (SIGNOFF OPEN, exit 0). Before the mended
-decision bench, `.ci/run` in a fresh clone of commit b1ae32b took 1629 s of wall time on 8 cores and
-ended in SIGNOFF OPEN, with every failed item on the pending list. The spec check of the macro took 1552 s,
-its three planted faults 53 s, and the configurations of the two drawn blocks about 20 s each. The first
-integration run of the day (commit 60ca0f9, before the slow and fast twins of the sampled rows and with the
-powerdown bench failing at ss_cold) took 1808 s for the same spec check.
+`.ci/run` in a fresh clone of commit 9abc7bb, with an empty HOME, took 3701 s of wall time on 8 cores. The
+spec check of the macro took 3559 s and its three planted faults 106 s, and the runs of the macro's benches
+add up to about 470 minutes of one core each. That is far over the budget of 1500 s and 150 CPU minutes.
+The script stopped at the failed spec check, before it printed its CPU line, so the figures below are read
+from the run folders (the time from each deck's start to the last line of its log, with one core for each
+run). They are two to three times the figures of the same benches in the clean-clone run of 81d0c15 (for
+example wakeup 17.2 against about 6.3 minutes at tt), although the benches' own cost fell. A scratch run of
+amplitude before and after its cut on the same machine gave 40 and 23 minutes at tt (doc/notes/macro.md), so
+the machine of this session runs these decks about 2.5 times slower than the one of the earlier runs.
 
-CPU minutes (user time of `signoff sim`, one bench at one corner) of the whole-circuit benches, measured on
-the working tree of 24 December before the integration run, while other runs shared the machine, so they read high by up to about a third:
-
-| bench | frames | tt | ss_cold | ff_hot |
+| bench | tt | ss_cold | ff_hot | runs in all |
 |---|---|---|---|---|
-| transfer, schematic edge core | 4 | 8.4 | 9.6 | 10.4 |
-| amplitude | 3 | 15.1 | 12.3 | 16.4 |
-| wakeup | 2 | 6.4 | not run | not run |
+| decision | 64.8 | 21.8 | 7.1 | 8 |
+| amplitude | 25.1 | 20.7 | 26.9 | 3 |
+| transfer | 23.1 | 20.9 | 22.6 | 3 |
+| wakeup | 17.2 | 14.9 | 18.7 | 3 |
+| amplitude_low | 16.9 | 14.3 | 16.8 | 3 |
+| power | 18.2 | | | 1 |
+| core_timing | 16.2 | 2.3 | 3.8 | 14 |
+| core_linearity | 8.1 | 7.2 | 8.2 | 3 |
+| droop | 7.2 | 6.4 | 7.8 | 3 |
+| no_carrier | 8.7 | 1.7 | 1.4 | 7 |
+| trial_dip | 1.2 | 1.3 | 6.0 | 3 |
+| startup | 2.1 | 2.2 | 2.3 | 3 |
+| powerdown | 1.2 | 1.3 | 1.2 | 3 |
+| dac_settle | 1.7 | 0.3 | 0.4 | 7 |
+| noise | 0.6 | 0.7 | 0.6 | 3 |
+| stability | 0.3 | 0.3 | 0.3 | 3 |
 
-Block benches, same kind of runs (samples and temperatures of the rows included):
-
-| bench | runs a corner | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| core_linearity, extracted | 1 | 7.5 | 7.7 | 8.9 |
-| droop, at 85 C, 20 ps steps | 1 | 5.9 | 6.4 | 6.1 |
-| droop, at 85 C, 200 ps steps in the hold | 1 | not run | not run | 2.9 |
-| core_timing, extracted | 10 | 6.1 | 4.5 | 7.6 |
-| no_carrier, 25 ps steps | 5 | 3.1 | not run | not run |
-| decision, with the hot row at ff_hot | 10 | not run | not run | 31.8 |
-| trial_dip, at 85 C | 1 | 2.0 | 2.2 | 2.0 |
-| dac_settle | 5 | not run | 0.4 | not run |
-
-The whole-circuit benches cost more than before, because INN now has its own copy of the array and its
-drivers, and because the carrier of the amplitude bench runs through the search. The decision bench bisects
-the comparator's trip point in 12 runs for every sample. droop and no_carrier were cut to half by longer
-steps in their quiet stretches (benches/droop.sp, benches/no_carrier.sp). A breakpoint train that kept 50 ps
-steps only in the searches and let the rest of a frame take 1 ns steps saved 21 % of transfer at tt, but
-moved the 2 and 4 ns codes by 3 and 4 LSB and is not used.
+The cuts of this landing, each measured before and after on the same machine (doc/notes/macro.md): every
+amplitude burst ends when ARM falls, since transfer's 4 ns frame judges a carrier running through a search;
+core_linearity runs two ARM phases a period instead of four, while arm_sweep covers the phase in the review;
+power runs at the XSPICE trtol of 7; decision finds its trip point by secant steps on the latch's output
+difference where that reading agrees with its decision, which saves in the nominal runs and not in the
+mismatch samples. The 50 ps step limit of the whole-circuit benches over their 330 ns before the first frame
+and through every search is untouched and is the largest lever left, with the decision bench's samples.
+.ci/run now prints the CPU minutes of the whole run (from bash's `times`) beside its wall time.
 
 ## Layout
 
@@ -131,7 +139,7 @@ the own rule check catches it.
 
 | block | area (signoff) | LVS | extracted wire |
 |---|---|---|---|
-| edge_core | 2125 um2 | 178 devices, 84 nets | TOP 2.90 fF, INN 2.82 fF |
+| edge_core | 2199 um2 | 175 devices and 11 ports match | TOP 2.27 fF, INN 2.20 fF |
 | ramp_mirror | 1042 um2 | match | 99.4 fF in all |
 
 ![edge core](doc/edge_core.png)

@@ -147,3 +147,31 @@ one 250 MHz frame at ss_cold_bcs to code 942 with VALID from a held voltage of 4
 frame at ss_hot_low to code 136 with VALID from 68.5 mV. So the full-scale code of the 727397c run came
 with the 6.4 um rppd, and the two pending review items (decision at ss_hot_low and ss_cold_bcs, the
 250 MHz code) are closed.
+
+### Crossings after the repairs of the drawn core
+
+The repairs of design review cases 28a to 29 (the detector routing, the narrower M2 and dump switches, and
+M1 held on through the hold) change the edge core. core_linearity, now in the review configuration, was run
+at the three corners of CI and the five crossings on the working tree of commit 9abc7bb
+(`signoff sim review/weatherband_review.toml core_linearity --corner tt,ss_cold,ff_hot,ss_hot_low,ff_hot_low,ff_cold,ss_cold_bcs,ff_hot_wcs -j 6`),
+and droop at the corners of CI in the clean-clone CI run of the same commit. The row is met everywhere.
+
+| bench | figure | limit | tt | ss_cold | ff_hot | ss_hot_low | ff_hot_low | ff_cold | ss_cold_bcs | ff_hot_wcs |
+|---|---|---|---|---|---|---|---|---|---|---|
+| core_linearity | error_mv | 1.2 mV | 0.194 | 0.306 | 0.604 | 0.646 | 0.932 | 0.307 | 0.756 | 0.212 |
+| droop at 85 C | droop_mv | 1.2 mV | 0.156 | 0.109 | 0.232 | not run | not run | not run | not run | not run |
+
+Before the repairs core_linearity read 2.53 mV at ss_cold_bcs and 1.30 mV at ff_hot_low (design review
+case 28). Its runs now take two ARM phases a period, against four in the runs of the review. core_timing at
+the five crossings was run on commit 3c25747, with the detector routing but before the switch pair and M1
+changes, and met both enable margins everywhere, with pulse_width missing at ss_hot_low (151.3 ps) as at
+ss_cold (edge core notes). mirror_output met at the five crossings on cdb7ffc (-0.125 to -0.322 %, ramp
+mirror notes).
+
+`make review` was not run whole on the final circuits. It was started once after the CI run of 9abc7bb and
+stopped after stability and startup to free the machine for the trial_dip repair below. stability and
+startup, whose limiter is unchanged, met at the crossings in that partial run (phase margin 73.9 to 78.9 deg, startup 97.4 to 148.6 ns). A
+droop run at the five crossings was started and stopped for the same reason. decision, dac_settle,
+core_timing, droop, arm_sweep, the comparator bench and both whole-circuit frames at the crossings are
+therefore not rerun on the final circuits, and `make review` now runs four benches at a time with
+core_linearity and droop at the crossings included.

@@ -149,3 +149,23 @@ reading taken later, nearer the decision, or a search on the reading at the trip
 
 transfer, wakeup and amplitude_low were not changed and not run. Their share (the 50 ps step limit
 over the 330 ns before the first frame, and the trtol windows of benches/frames.inc) is still open.
+
+## trial_dip on the top level
+
+trial_dip (row droop_negative_trial) now drives the controller-side ports of weatherband_analog, so the
+charge of the edge where a rejected bit 9 returns and bit 8 is tried comes through the product's own
+boundary buffers, bit 8's two delay cells and INN's step. With bit 8's delay cells replaced by one buffer in
+a scratch copy of weatherband_analog the bench read 21.6 aC at ff_hot (TOP down to -229 mV), a miss, so the
+row judges the product's drivers (`signoff sim` of the working tree after commit 0f34a9e). On that tree it
+read -0.312 aC at ff_hot and 0.104 aC at tt, as the copied bench did in the CI run of b1ae32b.
+
+With the edge core of commit 9abc7bb (M1 held on through the hold, the narrower M2) the bench found no
+operating point at tt and ss_cold in CI (gmin and source stepping failed) at its tolerances of reltol 1e-6,
+abstol 1e-15 and vntol 1e-8. KLU, or more iterations and stepping points, failed at all three corners in
+scratch runs, and a looser abstol of 1e-12 alone still failed at tt and ss_cold. A start from zero (uic)
+with RST high, which defines every latch of the core, the comparator and the controller boundary, converged,
+but at abstol 1e-15 the tt run then stopped with a time step too small on VDDD's current at the bit 8 edge.
+The bench now starts from zero with abstol 1e-12 and reads 0.052, 0.104 and -0.104 aC at tt, ss_cold and
+ff_hot (`signoff sim signoff/weatherband.toml trial_dip --corner tt,ss_cold,ff_hot` on a scratch copy of
+commit 72e923a with that change, which is the committed deck). The copied bench of 81d0c15 on the same
+circuits read 0.052 and 0.104 aC at tt and ss_cold.
