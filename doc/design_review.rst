@@ -364,7 +364,9 @@ mirror, noise and macro notes, and the crossing runs in ``doc/review_runs.md``.
        NAND(out1, ARM or g2)), so mid stays tied to IRAMP at the dump level when ARM falls. ARM low
        still turns M1 off in a frame with no second edge. The narrower M2 also cut TOP's coupling to mid
        from 1.55 to 1.00 fF.
-     - droop at 85 C on every corner, the extracted core within 0.3 mV of the schematic.
+     - droop at 85 C on every corner, the extracted core within 0.3 mV of the schematic: 0.156, 0.109
+       and 0.232 mV against 0.017, 0.019 and 0.046 mV at tt, ss_cold and ff_hot (CI run of 9abc7bb and
+       ``signoff sim --schematic`` of the same circuits).
    * - 30
      - trial_dip built its own copies of bit 8's delay cells, INN's step cells and the array drivers, so
        droop_negative_trial would pass with bit 8's delay cells gone from the top level.
@@ -373,7 +375,8 @@ mirror, noise and macro notes, and the crossing runs in ``doc/review_runs.md``.
        delay cells of the top level are one subcircuit, weatherband_boundary, which dac_settle
        instantiates instead of its own copy of bit 8's delay cells.
      - droop_negative_trial. A scratch run of trial_dip at ff_hot with bit 8's two delay cells replaced
-       by one buffer in weatherband_analog took TOP to -229 mV and read 21.6 aC, a miss.
+       by one buffer in weatherband_analog took TOP to -229 mV and read 21.6 aC, a miss (9.0 aC with
+       the final deck and edge core).
    * - 31
      - The transfer read-back accepted codes 0 and 1023, so a clipped 4 ns code at a corner where only
        lsb_ps is judged would pass.

@@ -154,12 +154,16 @@ The repairs of design review cases 28a to 29 (the detector routing, the narrower
 M1 held on through the hold) change the edge core. core_linearity, now in the review configuration, was run
 at the three corners of CI and the five crossings on the working tree of commit 9abc7bb
 (`signoff sim review/weatherband_review.toml core_linearity --corner tt,ss_cold,ff_hot,ss_hot_low,ff_hot_low,ff_cold,ss_cold_bcs,ff_hot_wcs -j 6`),
-and droop at the corners of CI in the clean-clone CI run of the same commit. The row is met everywhere.
+and droop at the corners of CI in the clean-clone CI run of the same commit and at the crossings with
+`signoff sim review/weatherband_review.toml droop --corner ss_hot_low,ff_hot_low,ff_cold,ss_cold_bcs,ff_hot_wcs -j 4`
+on commit 163961b. droop runs at 85 C at every corner, as its row sets, so ff_cold repeats ff_hot. Both rows
+are met everywhere.
 
 | bench | figure | limit | tt | ss_cold | ff_hot | ss_hot_low | ff_hot_low | ff_cold | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|---|---|---|---|---|---|
 | core_linearity | error_mv | 1.2 mV | 0.194 | 0.306 | 0.604 | 0.646 | 0.932 | 0.307 | 0.756 | 0.212 |
-| droop at 85 C | droop_mv | 1.2 mV | 0.156 | 0.109 | 0.232 | not run | not run | not run | not run | not run |
+| droop at 85 C | droop_mv | 1.2 mV | 0.156 | 0.109 | 0.232 | 0.109 | 0.148 | 0.232 | 0.115 | 0.215 |
+| droop at 85 C, schematic | droop_mv | | 0.017 | 0.019 | 0.046 | not run | not run | not run | not run | not run |
 
 Before the repairs core_linearity read 2.53 mV at ss_cold_bcs and 1.30 mV at ff_hot_low (design review
 case 28). Its runs now take two ARM phases a period, against four in the runs of the review. core_timing at
@@ -170,8 +174,7 @@ mirror notes).
 
 `make review` was not run whole on the final circuits. It was started once after the CI run of 9abc7bb and
 stopped after stability and startup to free the machine for the trial_dip repair below. stability and
-startup, whose limiter is unchanged, met at the crossings in that partial run (phase margin 73.9 to 78.9 deg, startup 97.4 to 148.6 ns). A
-droop run at the five crossings was started and stopped for the same reason. decision, dac_settle,
-core_timing, droop, arm_sweep, the comparator bench and both whole-circuit frames at the crossings are
+startup, whose limiter is unchanged, met at the crossings in that partial run (phase margin 73.9 to 78.9 deg, startup 97.4 to 148.6 ns). decision, dac_settle,
+core_timing, arm_sweep, the comparator bench and both whole-circuit frames at the crossings are
 therefore not rerun on the final circuits, and `make review` now runs four benches at a time with
 core_linearity and droop at the crossings included.

@@ -168,4 +168,5 @@ but at abstol 1e-15 the tt run then stopped with a time step too small on VDDD's
 The bench now starts from zero with abstol 1e-12 and reads 0.052, 0.104 and -0.104 aC at tt, ss_cold and
 ff_hot (`signoff sim signoff/weatherband.toml trial_dip --corner tt,ss_cold,ff_hot` on a scratch copy of
 commit 72e923a with that change, which is the committed deck). The copied bench of 81d0c15 on the same
-circuits read 0.052 and 0.104 aC at tt and ss_cold.
+circuits read 0.052 and 0.104 aC at tt and ss_cold. With this deck and bit 8's delay cells replaced by one buffer (scratch copy of commit 163961b) the bench
+read 9.0 aC at ff_hot, with TOP down to -232 mV, and missed the row.
