@@ -2,6 +2,9 @@ droop: held voltage over 400 ns after the second edge
 
 .param per=0.5n tarm=1n
 .param tstop_carrier={tarm+7*per}
+* pulses until just past the gate's fall. Every corner of a pulse source is a breakpoint, so a source
+* running on behind the closed gate held the 0.5 ns run to 15 ps steps through the whole hold.
+.param np={floor((tstop_carrier-0.2n)/per)+2}
 
 VDDA vdda 0 {vdd}
 VREF vref 0 {vref}
@@ -10,7 +13,7 @@ VPD pdsrc 0 0
 XBPD pd pdsrc vdda 0 sg13g2_buf_2
 
 * carrier burst, gated off a few periods after the second edge
-VSQ sqsrc 0 pulse(0 {vdd} 0.2n 25p 25p {per/2-25p} {per})
+VSQ sqsrc 0 pulse(0 {vdd} 0.2n 25p 25p {per/2-25p} {per} {np})
 VGATE gatesrc 0 pwl(0 {vdd} {tstop_carrier} {vdd} {tstop_carrier+40p} 0)
 XSQ1 sqb sqsrc gatesrc vdda 0 sg13g2_nand2_1
 XSQ2 sq sqb vdda 0 sg13g2_inv_1
