@@ -15,9 +15,10 @@ set num_threads=1
 save i(vdda) i(vddd) v(vdda) i(vref) i(ibias)
 
 * trtol 7 in place of the XSPICE default of 1 takes 2.7 times fewer steps on the running carrier.
-* It raised analog_mw by 0.4 %, far inside the row, and no held voltage is read here.
+* It raised analog_mw by 0.4 %, far inside the row, and no held voltage is read here. A step limit
+* of 200 ps instead of 50 ps moved analog_mw by 0.01 % in 16 % fewer steps (doc/notes/macro.md).
 set xtrtol=7
-tran 1n 850n 0 50p
+tran 1n 850n 0 200p
 
 meas tran idda avg i(vdda) from=350n to=850n
 meas tran iddd avg i(vddd) from=350n to=850n
