@@ -123,6 +123,7 @@ while hi - lo > width
   meas tran inn_at find v(inn) at=46.9n
   let latch = v(xcomp.outb) - v(xcomp.outa)
   meas tran reading find latch at=$&t_read
+  * reading belongs to this run's plot, which destroy all removes below, so it is kept in lean
   let lean = reading
   let top_minus_inn = top_at - inn_at
   if out > half

@@ -76,7 +76,7 @@ and trtol 1 through the search read 782 at 4 ns. The power bench keeps trtol 1 t
 outside the capture gave 1.8607 mW of analog power against 1.8539 mW at tt, where the carrier's earlier
 start (250 instead of 287.5 ns) changed nothing (1.8606 mW).
 
-## The search needs the 50 ps step limit
+## The search needs a step limit
 
 Without a step limit, a search with the carrier off takes steps of 150 to 350 ps. The decisions then came
 out wrong by several LSB (amplitude_low read 130 and 121 at tt, against 126 and 125 with the limit), and
@@ -149,6 +149,46 @@ reading taken later, nearer the decision, or a search on the reading at the trip
 
 transfer, wakeup and amplitude_low were not changed and not run. Their share (the 50 ps step limit
 over the 330 ns before the first frame, and the trtol windows of benches/frames.inc) is still open.
+
+## Step limit of 100 ps, and a pulse source behind a closed gate
+
+Commit 22adb83 runs the whole-circuit frames at a step limit of 100 ps in place of 50 ps, and power at
+200 ps. The table compares transfer on the same circuits: 50 ps is the CI run of 9abc7bb (eight runs at a
+time), 100 and 200 ps are `signoff sim signoff/weatherband.toml transfer --corner tt,ss_cold,ff_hot -j 3`
+in two worktrees of 2836c77 that differed only in benches/frames.inc, run side by side (six runs at a
+time). Seconds are from the run folders, so the load differs between the columns; the time points do not
+depend on it.
+
+| corner | limit | codes at 0.5, 1, 2, 4 ns | fit_error_lsb | lsb_ps | time points | seconds |
+|---|---|---|---|---|---|---|
+| tt | 50 ps | 99, 201, 405, 810 | 0.861 | 4.9234 | 55976 | 1384 |
+| tt | 100 ps | 99, 201, 405, 810 | 0.861 | 4.9234 | 38819 | 1036 |
+| tt | 200 ps | 99, 201, 405, 810 | 0.861 | 4.9234 | 30668 | 963 |
+| ss_cold | 50 ps | 106, 196, 379, 740 | 1.096 | 5.5177 | 52773 | 1254 |
+| ss_cold | 100 ps | 106, 196, 379, 740 | 1.096 | 5.5177 | 35129 | 913 |
+| ss_cold | 200 ps | 105, 196, 378, 739 | 0.861 | 5.5214 | 27220 | 843 |
+| ff_hot | 50 ps | 101, 213, 438, 886 | 0.461 | 4.4581 | 58512 | 1355 |
+| ff_hot | 100 ps | 101, 213, 439, 886 | 1.209 | 4.4577 | 40810 | 1067 |
+| ff_hot | 200 ps | 101, 211, 415, 886 | 16.27 | 4.4612 | 32354 | 1030 |
+
+At 200 ps the 2 ns code at ff_hot came out 23 LSB low, a wrong decision in the quiet search, so the
+frames keep a limit of 100 ps: the same codes at tt and ss_cold, one code 1 LSB apart at ff_hot, and
+about 30 % fewer time points. wakeup at tt read settled_code 201 and wake_ns 680 at 50, 100 and 200 ps
+(35629, 26526 and 22059 time points, scratch copies of its run folder). power at tt read 2.3448 mW of
+analog power at 200 ps against 2.3451 mW at 50 ps (22184 against 26470 time points); it reads no code,
+and a wrong decision in its one search would move the average by far less than the row's margin.
+
+A run of wakeup at tt with the 50 ps limit took 731 CPU seconds alone on the machine, against 1032 s in
+the CI run with eight runs at a time. A scratch copy of its run folder, timed with `rusage` at every stop
+beside three other runs, spent about 90 s in each 50 ns window at trtol 1, 162 s in the search and wait
+between the two frames and 54 s in the last search. Its first call printed no time, so the 580 ns before
+the first window (13383 of the 35629 time points, with the carrier on from 150 ns) were not timed apart.
+
+droop spent 26405 time points on its 0.5 ns run and 5858 on its 4 ns run. Its pulse source ran on behind
+the NAND that gates the carrier off, and every corner of a pulse is a breakpoint, after which ngspice cuts
+the step, so the quiet hold went in steps of about 15 ps. The source now stops two pulses after the gate
+falls (2836c77): 2697 and 3235 time points, and 52 s at tt against 432 s in the CI run. droop_mv at tt
+read 0.15597 against 0.15568 mV for the 0.5 ns hold and 0.1411 mV both ways for the 4 ns hold.
 
 ## trial_dip on the top level
 
