@@ -178,3 +178,50 @@ startup, whose limiter is unchanged, met at the crossings in that partial run (p
 core_timing, arm_sweep, the comparator bench and both whole-circuit frames at the crossings are
 therefore not rerun on the final circuits, and `make review` now runs four benches at a time with
 core_linearity and droop at the crossings included.
+
+### Whole review of commit 22adb83
+
+`make review` was run whole once on the final circuits, in a fresh clone of commit 22adb83 with an empty
+HOME (`time make review`). It took 33.2 minutes of wall time and 210.7 CPU minutes, with scratch runs of
+the decision bench on three more cores for about 20 of those minutes, and ended with exit status 2
+because pulse_width misses at ss_hot_low, as its CI row pulse_width_corners does at ss_cold (pending after
+three recorded attempts). Every other row of the review configuration was met. 22adb83 has the circuits of
+9abc7bb; its decks differ in the step limit of the whole-circuit frames (100 ps, doc/notes/macro.md) and
+the end of droop's pulse source.
+
+| bench | figure | limit | ss_hot_low | ff_hot_low | ff_cold | ss_cold_bcs | ff_hot_wcs |
+|---|---|---|---|---|---|---|---|
+| stability | phase_margin_deg | 60 deg | 78.9 | 78.2 | 73.9 | 76.1 | 77.1 |
+| startup | settle_ns | 300 ns | 148.6 | 98.7 | 97.4 | 106.6 | 138.0 |
+| mirror_output (extracted) | change_pct | 0.5 % | -0.222 | -0.322 | -0.180 | -0.276 | -0.125 |
+| core_timing | pulse_ps | 60 to 150 ps | 151.7, missed | 106.4 | 97.3 | 142.3 | 113.6 |
+| core_timing | enable_early_margin_ps | 30 ps | 256.1 | 171.5 | 78.0 | 223.6 | 95.1 |
+| core_timing | enable_late_margin_ps | 30 ps | 91.6 | 222.7 | 325.0 | 132.4 | 291.8 |
+| core_linearity | error_mv | 1.2 mV | 0.646 | 0.932 | 0.307 | 0.756 | 0.212 |
+| droop at 85 C | droop_mv | 1.2 mV | 0.109 | 0.149 | 0.232 | 0.115 | 0.215 |
+| dac_settle | settle_error_mv | 0.06 mV | 0.0001 | 0.0024 | 0 | 0 | 0.0024 |
+| decision | decision_ns | 12.5 ns | 7.09 | 3.58 | 2.28 | 6.68 | 2.75 |
+| decision | code_short | at least 1 | 108.4 | 110.7 | 82.3 | 127.9 | 73.4 |
+| decision | code_long | at most 1022 | 750.5 | 909.6 | 891.5 | 915.2 | 737.6 |
+| decision | offset_mv | | 0.248 | 0.152 | 0.534 | 0.571 | 0.276 |
+
+core_linearity and droop give the figures of the runs of 9abc7bb and 163961b above to the last digit shown,
+except droop at ff_hot_low (0.149 against 0.148 mV), whose pulse source now stops behind the gate. The
+whole circuit converts one 2.0 GHz frame at ss_hot_low to code 116 with VALID from a held voltage of
+58.81 mV, and one 250 MHz frame at ss_cold_bcs to code 904 with VALID from 472.03 mV, 118 LSB below full
+scale, both at the 100 ps step limit.
+
+The comparator bench at tt, ss_cold and ff_hot gives the figures of the first table of this file (decision
+times 3.93, 3.71 and 6.71 ns at tt for common modes of -0.3, 0 and 0.6 V, 7.25, 6.61 ns and no decision at
+ss_cold, 2.55, 2.42 and 3.12 ns at ff_hot; kickback 0.38, 0.12 and 1.41 uV; power-down current 2.2, 2.0
+and 43.5 nA), since its circuit is unchanged.
+
+arm_sweep, on the extracted edge core, reads 0.216 LSB at tt (holds of 49.11 to 49.29 mV over 100 ARM
+steps of 5 ps) and 0.297 LSB at ss_cold (54.30 to 54.57 mV), inside its 1 LSB but 15 to 36 times the 0.0060
+and 0.0191 LSB of the schematic core of fe4f5c9 above. So the ARM phase now moves the 0.5 ns hold by up to
+0.26 mV, about the spread that core_linearity's choice of two phases a period was based on (macro notes,
+Bench CPU). The cause was not looked for in this run, and arm_sweep was not run at the crossings.
+
+CPU of the review by bench, from its run folders: arm_sweep 56.7 minutes, decision 47.3, core_linearity
+38.6, comparator 30.5, startup 10.9, core_timing 7.7, droop 7.5, convert_2ghz 5.7, convert_250mhz 4.0,
+dac_settle 2.0, stability 1.7 and mirror_output 0.1.
