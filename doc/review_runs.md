@@ -220,7 +220,11 @@ arm_sweep, on the extracted edge core, reads 0.216 LSB at tt (holds of 49.11 to 
 steps of 5 ps) and 0.297 LSB at ss_cold (54.30 to 54.57 mV), inside its 1 LSB but 15 to 36 times the 0.0060
 and 0.0191 LSB of the schematic core of fe4f5c9 above. So the ARM phase now moves the 0.5 ns hold by up to
 0.26 mV, about the spread that core_linearity's choice of two phases a period was based on (macro notes,
-Bench CPU). The cause was not looked for in this run, and arm_sweep was not run at the crossings.
+Bench CPU). The shape differs between the two corners, as read from the run logs: at tt the hold varies
+smoothly by 0.07 mV and falls by up to 0.11 mV more at three steps (450 to 470 ps), where ARM's source
+rises with the fall of the carrier's source at 1.45 ns; at ss_cold it rises smoothly by 0.26 mV from
+0 to 390 ps and falls back by 0.03 mV. Its cause was not looked for, and arm_sweep was not run at the
+crossings.
 
 CPU of the review by bench, from its run folders: arm_sweep 56.7 minutes, decision 47.3, core_linearity
 38.6, comparator 30.5, startup 10.9, core_timing 7.7, droop 7.5, convert_2ghz 5.7, convert_250mhz 4.0,
