@@ -101,8 +101,11 @@ destroy all
 * the decisions (about 3 uV at tt and 85 C), so once it lies at an end of the bracket, the next run
 * is placed 0.9 of the final width inside that end, which closes the bracket or moves the end.
 * Without two readings, or with a step outside the bracket, the search halves, and after ten runs
-* it only halves. In mismatch samples at tt the latch read up to 4.3 mV at the trip, so a reading
-* against its own decision leaves the rest of the search to halving.
+* it only halves. In mismatch samples at tt the latch read up to 4.3 mV at the trip, so after a
+* reading against its own decision the secant steps stop. The trip then lies near that run, and the
+* search gallops from it toward the trip, 0.25 mV at TOP and doubling, until a decision flips, and
+* halves the bracket that leaves. Halving the whole window from there instead took 14 runs in two
+* samples of the CI run of cceb862.
 let mid = centre
 let runs = 0
 let x_prev = 0
@@ -113,6 +116,11 @@ let lean = 0
 let guess = 0
 let top_minus_inn = 0
 let halving = 0
+let upnow = 0
+let gallop = 0
+let gfirst = 0
+let gdir = 0
+let gstep = 0
 while hi - lo > width
   alterparam knob = $&mid
   reset
@@ -128,8 +136,10 @@ while hi - lo > width
   let top_minus_inn = top_at - inn_at
   if out > half
     let hi = mid
+    let upnow = 1
   else
     let lo = mid
+    let upnow = 0
   end
   if ((out > half) & (reading < 0)) | ((out < half) & (reading > 0))
     let halving = 1
@@ -156,6 +166,27 @@ while hi - lo > width
     end
     if (guess > lo) & (guess < hi)
       let mid = guess
+    end
+  end
+
+  * gallop from the run whose reading went against its decision, until a decision flips
+  if (halving = 1) & (gallop = 0)
+    let gallop = 1
+    let gfirst = upnow
+    let gstep = 0.25e-3 / gain
+    let gdir = 1 - 2 * upnow
+  end
+  if gallop = 1
+    if upnow = gfirst
+      let guess = x_last + gdir * gstep
+      let gstep = 2 * gstep
+      if (guess > lo) & (guess < hi)
+        let mid = guess
+      else
+        let gallop = 2
+      end
+    else
+      let gallop = 2
     end
   end
   echo "trip search run $&runs knob $&x_last reading $&lean_last bracket $&lo $&hi"

@@ -44,8 +44,10 @@ foreach delay 0 0.5e-9 1e-9
   alterparam bit8_delay = $delay
   reset
   * the top level has no operating point at these tolerances at tt and ss_cold (gmin and source
-  * stepping fail), so the run starts from zero with RST high, which defines every latch
-  tran 20p 60n uic
+  * stepping fail), so the run starts from zero with RST high, which defines every latch. Steps
+  * may grow to 100 ps between the edges: at tt that took 18 % fewer steps than the 20 ps of tstep
+  * and gave the same charge (macro notes).
+  tran 20p 60n 0 100p uic
   meas tran top_low min v(xanalog.top) from=39n to=60n
   meas tran top_end find v(xanalog.top) at=59n
   if $delay = 0
