@@ -192,8 +192,10 @@ now stands.
        forced into 50 ps steps, and no whole-circuit bench takes more than about 10 CPU minutes a corner.
        Done: every amplitude burst ends as ARM falls (transfer's 4 ns frame keeps its carrier), the
        frames run at a 100 ps step limit and power at 200 ps with their figures compared in the macro
-       notes, and droop's pulse source stops behind its gate. Not met: the whole-circuit benches still
-       take more than 10 CPU minutes a corner on this machine, and CI's CPU stays over its budget.
+       notes, droop's pulse source stops behind its gate, trial_dip steps up to 100 ps between its edges,
+       and decision gallops toward the trip instead of halving its whole window. Not met: the
+       whole-circuit benches still take more than 10 CPU minutes a corner on this machine, and CI's CPU
+       stays over its budget.
      - CI wall time and each bench's CPU at each corner in the README.
    * - 15
      - The comparator's margin at a 0.3 V common mode was measured only from 1 kohm sources, which bleed

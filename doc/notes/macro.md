@@ -190,6 +190,50 @@ the step, so the quiet hold went in steps of about 15 ps. The source now stops t
 falls (2836c77): 2697 and 3235 time points, and 52 s at tt against 432 s in the CI run. droop_mv at tt
 read 0.15597 against 0.15568 mV for the 0.5 ns hold and 0.1411 mV both ways for the 4 ns hold.
 
+## Decision search, trial_dip's steps and the order of the rows
+
+In the CI run of cceb862 the decision bench took 14, 11, 14, 8 and 10 search runs in its five samples at
+tt. In samples 1 and 3 the third run's reading went against its decision (the latch read -0.86 mV at the
+trip in sample 1), and the search then halved the whole window of 16 mV either way from the centre,
+although the trip lay within 0.13 mV of that run. The search now gallops from such a run toward the trip,
+0.25 mV at TOP and doubling, until a decision flips, and halves what is left (658de85). The bracket is
+still closed by decisions alone. `signoff sim signoff/weatherband.toml decision --corner tt --samples 5`
+and `--corner ss_cold,ff_hot --samples 0` on the working tree of 62c3be8 with that change:
+
+| run | search runs before, after | offset_mv before, after | decision_ns before, after | code_short, code_long after |
+|---|---|---|---|---|
+| tt sample 1 | 14, 9 | -1.0427, -1.0427 | 3.8550, 3.8549 | 94.26, 825.67 |
+| tt sample 2 | 11, 10 | -1.0111, -1.0086 | 3.8355, 3.8389 | 93.79, 821.38 |
+| tt sample 3 | 14, 10 | -1.4565, -1.4607 | 3.8550, 3.8494 | 95.52, 824.73 |
+| tt sample 4 | 8, 8 | 0.4882, 0.4882 | 3.8581, 3.8581 | 92.60, 823.55 |
+| tt sample 5 | 10, 11 | 0.8772, 0.8752 | 3.8863, 3.8840 | 93.13, 819.16 |
+| ss_cold | 11, 11 | 0.4901, 0.4901 | 7.6297, 7.6297 | 102.20, 747.15 |
+| ss_cold at 85 C | 9, 10 | 0.2481, 0.2477 | 7.0863, 7.0856 | 108.43, 750.54 |
+| ff_hot | 4, 4 | 0.3166, 0.3166 | 2.4123, 2.4123 | 89.58, 897.60 |
+
+Every figure stays within 5 uV of offset and 6 ps of decision time, and the codes within 0.01 LSB.
+The 57 search runs of the samples became 48.
+
+The same `signoff sim` at tt also ran the bench at tt without mismatch, which CI does not run, and that
+run found no operating point: gmin and source stepping failed, and the first transient stopped with a
+time step too small at node vref. trial_dip met the same at tt and ss_cold with this edge core (below).
+A scratch copy of that run with `.option rshunt=1e15` found its operating point, at ss_cold and ff_hot
+too, and a shunt of 1e15 ohm leaks 0.3 fA from TOP at 0.3 V, 36 pV over a run. The option was not adopted
+in this landing, because its figures were not compared against the runs above before the last CI run. CI
+runs decision at tt only with mismatch, where every sample finds its operating point.
+
+trial_dip spent 43 % of its time points in its first 5 ns, where the top level starts from zero, and 250
+points in every quiet 5 ns at its 20 ps tstep. A step limit of 100 ps took 8399, 8789 and 8874 points
+at tt against 10325, 10688 and 10758, and read the same charges, 0.052, 0.104 and -0.104 aC at tt,
+ss_cold and ff_hot, with top_low_mv within 3 uV (`signoff sim signoff/weatherband.toml trial_dip --corner
+tt,ss_cold,ff_hot` on the working tree of 62c3be8). Supplies ramped over 2 ns instead of starting at
+full took slightly more points (scratch copy at tt), and a shunt of 1e15 ohm did not give this deck an
+operating point at tt or ss_cold.
+
+signoff starts the runs in the order of the rows, and the decision rows stood last among the project's
+rows, so in the CI run of cceb862 their eight runs, the longest, began 2040 to 2300 s into the 2873 s
+of the spec check. They now come first among the project's rows.
+
 ## trial_dip on the top level
 
 trial_dip (row droop_negative_trial) now drives the controller-side ports of weatherband_analog, so the
