@@ -37,8 +37,8 @@ IBIAS ------------------------------[ramp_mirror]--IBLIM--> limiter        CLK, 
 
 ## Results
 
-The figures below are from the `signoff run` inside `.ci/run` of commit 9abc7bb in a fresh clone with an
-empty HOME on 8 cores, except droop_negative_trial (see below). The edge core and the ramp mirror are
+The figures below are from the `signoff run` inside `.ci/run` of commit 658de85 in a fresh clone with an
+empty HOME on 8 cores (the commits after it change documents only). The edge core and the ramp mirror are
 simulated from their extracted layouts in every bench of the macro configuration, and the limiter, the DAC,
 the comparator and the controller's boundary buffers from their schematics, so every figure below comes from
 the extracted core and mirror with the other blocks schematic (signoff labels such mixed runs "schematic").
@@ -64,23 +64,20 @@ run ss_cold and ff_hot once without mismatch. A range covers the samples and the
 | pulse_width | pulse_ps | 60 to 150 ps, -40 and 85 C | 120 to 128 | 152 to 168, pending | 95.2 to 97.3 |
 | no_carrier_edges | sq_edges | 0 | 0 | 0 | 0 |
 | dac_settling | settle_error_mv | 0.06 mV | 0.0001 | 0 | 0.0024 |
-| comparator_decision | decision_ns | 12.5 ns | 3.84 to 3.89 | 7.63 | 2.41 |
+| comparator_decision | decision_ns | 12.5 ns | 3.84 to 3.88 | 7.63 | 2.41 |
 | comparator_decision_hot | decision_ns | 12.5 ns, ss_cold at 85 C |  | 7.09 |  |
 | code_short_inside | code_short | at least 1 | 92.6 to 95.5 | 102 | 89.6 |
 | code_long_inside | code_long | at most 1022 | 819 to 826 | 747 | 898 |
 | noise | code_noise_lsb | 0.5 LSB, stretch, estimate | 0.945 | 0.813 | 1.05 |
-| power | active_mw | 3.0 mW, tt | pending: analog 2.35 mW, controller not added |  |  |
+| power | active_mw | 3.0 mW, tt | pending: analog 2.34 mW, controller not added |  |  |
 
 The codes of transfer at 0.5, 1, 2 and 4 ns were 99, 201, 405 and 810 at tt, 106, 196, 379 and 740 at
-ss_cold, and 101, 213, 438 and 886 at ff_hot, with a code offset (the fitted line at zero period) of -2.1,
-15.4 and -11.1 LSB. INN's step came 318, 286 and 269 ps after the reset switches opened
-(step_after_reset_ps). The extracted TOP carries 2.27 fF of wire in the core and INN 2.20 fF.
-
-That run ended in SIGNOFF FAIL on one row. trial_dip, which now drives the product's own top level, found
-no operating point at tt and ss_cold (gmin and source stepping failed), and read 0 aC at ff_hot. The bench
-now starts from zero with RST high and a looser abstol, and its figures in the table are from
-`signoff sim signoff/weatherband.toml trial_dip --corner tt,ss_cold,ff_hot` on a scratch copy of commit
-72e923a with the committed deck (macro notes). The whole `.ci/run` was not repeated after that change.
+ss_cold, and 101, 213, 439 and 886 at ff_hot, with a code offset (the fitted line at zero period) of -2.1,
+15.4 and -10.9 LSB. INN's step came 268, 295 and 318 ps after the reset switches opened at tt, ss_cold
+and ff_hot (step_after_reset_ps). The extracted TOP carries 2.27 fF of wire in the core and INN 2.20 fF.
+The run ended in SIGNOFF OPEN, with only the rows of `signoff/pending` failing. The clean-clone run of the
+commit before it, cceb862, gave the same figures except the decision bench's, which moved by at most
+6 ps and 0.01 LSB with its new trip search (doc/notes/macro.md).
 
 Rows that stand in `signoff/pending` are listed there with their best figures: power (it needs the
 controller's flow), the model and controller rows, pulse_width_corners (152 to 168 ps at ss_cold on the
@@ -88,44 +85,54 @@ extracted core after three recorded attempts) and the noise stretch row.
 
 ### CPU
 
-`.ci/run` in a fresh clone of commit 9abc7bb, with an empty HOME, took 3701 s of wall time on 8 cores. The
-spec check of the macro took 3559 s and its three planted faults 106 s, and the runs of the macro's benches
-add up to about 470 minutes of one core each. That is far over the budget of 1500 s and 150 CPU minutes.
-The script stopped at the failed spec check, before it printed its CPU line, so the figures below are read
-from the run folders (the time from each deck's start to the last line of its log, with one core for each
-run). They are two to three times the figures of the same benches in the clean-clone run of 81d0c15 (for
-example wakeup 17.2 against about 6.3 minutes at tt), although the benches' own cost fell. A scratch run of
-amplitude before and after its cut on the same machine gave 40 and 23 minutes at tt (doc/notes/macro.md), so
-the machine of this session runs these decks about 2.5 times slower than the one of the earlier runs.
+`.ci/run` in a fresh clone of commit 658de85, with an empty HOME on 8 cores, printed `CI wall time: 3222 s,
+CPU: 398.4 min`. The spec check of the macro took 3063 s and its three planted faults 101 s. That is far
+over the budget of 1500 s and 150 CPU minutes, and the budget is not met. The clean-clone run of the commit
+before it, cceb862, printed 3057 s and 376.9 min, and that of 9abc7bb about 470 minutes (read from its run
+folders). The table gives each bench's minutes in the run of 658de85, read from its run folders (the time
+from each deck's start to the last line of its log, one core for each run, eight runs at a time), with the
+run of cceb862 in the last column.
 
-| bench | tt | ss_cold | ff_hot | runs in all |
-|---|---|---|---|---|
-| decision | 64.8 | 21.8 | 7.1 | 8 |
-| amplitude | 25.1 | 20.7 | 26.9 | 3 |
-| transfer | 23.1 | 20.9 | 22.6 | 3 |
-| wakeup | 17.2 | 14.9 | 18.7 | 3 |
-| amplitude_low | 16.9 | 14.3 | 16.8 | 3 |
-| power | 18.2 | | | 1 |
-| core_timing | 16.2 | 2.3 | 3.8 | 14 |
-| core_linearity | 8.1 | 7.2 | 8.2 | 3 |
-| droop | 7.2 | 6.4 | 7.8 | 3 |
-| no_carrier | 8.7 | 1.7 | 1.4 | 7 |
-| trial_dip | 1.2 | 1.3 | 6.0 | 3 |
-| startup | 2.1 | 2.2 | 2.3 | 3 |
-| powerdown | 1.2 | 1.3 | 1.2 | 3 |
-| dac_settle | 1.7 | 0.3 | 0.4 | 7 |
-| noise | 0.6 | 0.7 | 0.6 | 3 |
-| stability | 0.3 | 0.3 | 0.3 | 3 |
+| bench | tt | ss_cold | ff_hot | runs in all | total | total, cceb862 |
+|---|---|---|---|---|---|---|
+| decision | 55.2 | 20.7 | 5.3 | 8 | 81.2 | 81.7 |
+| amplitude | 21.3 | 17.1 | 21.2 | 3 | 59.6 | 52.9 |
+| transfer | 18.6 | 16.3 | 19.5 | 3 | 54.5 | 50.2 |
+| wakeup | 14.9 | 11.6 | 15.8 | 3 | 42.3 | 37.3 |
+| amplitude_low | 13.9 | 11.2 | 14.5 | 3 | 39.6 | 34.6 |
+| core_linearity | 8.2 | 7.5 | 9.0 | 3 | 24.8 | 22.1 |
+| trial_dip | 8.0 | 7.9 | 7.6 | 3 | 23.5 | 30.0 |
+| core_timing | 16.1 | 1.9 | 3.7 | 14 | 21.7 | 18.9 |
+| power | 14.5 | | | 1 | 14.5 | 14.0 |
+| no_carrier | 7.6 | 1.3 | 1.6 | 7 | 10.4 | 10.1 |
+| startup | 2.1 | 2.4 | 2.3 | 3 | 6.8 | 5.2 |
+| droop | 1.5 | 1.7 | 1.5 | 3 | 4.7 | 4.5 |
+| powerdown | 1.2 | 1.1 | 1.0 | 3 | 3.4 | 3.2 |
+| dac_settle | 2.1 | 0.3 | 0.3 | 7 | 2.7 | 2.4 |
+| noise | 0.5 | 0.5 | 0.5 | 3 | 1.6 | 1.5 |
+| stability | 0.3 | 0.2 | 0.2 | 3 | 0.7 | 0.7 |
 
-The cuts of this landing, each measured before and after on the same machine (doc/notes/macro.md): every
-amplitude burst ends when ARM falls, since transfer's 4 ns frame judges a carrier running through a search;
-core_linearity runs two ARM phases a period instead of four, while arm_sweep covers the phase in the review;
-power runs at the XSPICE trtol of 7; decision finds its trip point by secant steps on the latch's output
-difference where that reading agrees with its decision, which saves in the nominal runs and not in the
-mismatch samples. The 50 ps step limit of the whole-circuit benches over their 330 ns before the first frame
-and through every search is untouched and is the largest lever left, with the decision bench's samples.
-.ci/run now prints the CPU minutes of the whole run (from bash's `times`) beside its wall time.
+The benches that did not change between the two runs took 5 to 15 % more in the second (amplitude,
+transfer, wakeup, core_linearity), so the load of the machine moves these figures by about as much as the
+last cuts saved. A run of wakeup at tt alone took 731 CPU seconds against 1032 s in the CI run of 9abc7bb
+with eight runs at a time.
 
+The cuts since 9abc7bb, each compared before and after on the same circuits in doc/notes/macro.md: the
+whole-circuit frames run at a step limit of 100 ps instead of 50 ps (about 30 % fewer time points, the same
+codes at tt and ss_cold and one code 1 LSB apart at ff_hot; 200 ps put a code 23 LSB off) and power at
+200 ps; droop's pulse source stops behind its gate (its 0.5 ns run took 15 ps steps through the whole
+hold); trial_dip steps up to 100 ps between its edges; decision gallops toward the trip after a reading
+against its decision (48 search runs in the samples instead of 57). trial_dip had grown from 8.5 to 30
+minutes when it came to start from zero (uic) after the repair of its operating point, and is at 23.5
+now. In the run of 658de85 the decision rows came first among the project's rows, and trial_dip, whose
+rows then came after them, started last and ended the spec check (2580 to 3060 s), so that order did not
+shorten the run.
+
+What is left is the cost of each time point. Every transistor of the whole circuit (187 in the extracted
+edge core alone) is evaluated at every point, and the device evaluation takes about 90 % of the CPU (KLU
+saved 4 %). The five
+whole-circuit benches take about 210 minutes and decision 81. No cut found so far brings the run near
+150 minutes without dropping a frame, a corner or a sample, which the budget does not allow.
 ## Layout
 
 The edge core and the ramp mirror are drawn by one klayout.db script each (layout/edge_core.py and
