@@ -38,7 +38,8 @@ IBIAS ------------------------------[ramp_mirror]--IBLIM--> limiter        CLK, 
 ## Results
 
 The figures below are from the `signoff run` inside `.ci/run` of commit 658de85 in a fresh clone with an
-empty HOME on 8 cores (the commits after it change documents only). The edge core and the ramp mirror are
+empty HOME on 8 cores. The run of 4d0a455, which only reorders the rows, gave the same values to the last
+digit of signoff's values.csv. The edge core and the ramp mirror are
 simulated from their extracted layouts in every bench of the macro configuration, and the limiter, the DAC,
 the comparator and the controller's boundary buffers from their schematics, so every figure below comes from
 the extracted core and mirror with the other blocks schematic (signoff labels such mixed runs "schematic").
@@ -85,34 +86,34 @@ extracted core after three recorded attempts) and the noise stretch row.
 
 ### CPU
 
-`.ci/run` in a fresh clone of commit 658de85, with an empty HOME on 8 cores, printed `CI wall time: 3222 s,
-CPU: 398.4 min`. The spec check of the macro took 3063 s and its three planted faults 101 s. That is far
-over the budget of 1500 s and 150 CPU minutes, and the budget is not met. The clean-clone run of the commit
-before it, cceb862, printed 3057 s and 376.9 min, and that of 9abc7bb about 470 minutes (read from its run
-folders). The table gives each bench's minutes in the run of 658de85, read from its run folders (the time
-from each deck's start to the last line of its log, one core for each run, eight runs at a time), with the
-run of cceb862 in the last column.
+`.ci/run` in a fresh clone of commit 4d0a455, with an empty HOME on 8 cores, printed `CI wall time: 2782 s,
+CPU: 356.3 min`. The spec check of the macro took 2644 s and its three planted faults 96 s. That is far over
+the budget of 1500 s and 150 CPU minutes, and the budget is not met. The clean-clone runs of 658de85 and
+cceb862 printed 3222 s and 398.4 min, and 3057 s and 376.9 min, and that of 9abc7bb took about 470
+minutes (read from its run folders). The table gives each bench's minutes in the run of 658de85, read from
+its run folders (the time from each deck's start to the last line of its log, one core for each run, eight
+runs at a time), with the totals of the runs of cceb862 and 4d0a455 (350.2 minutes of bench runs in all).
 
-| bench | tt | ss_cold | ff_hot | runs in all | total | total, cceb862 |
-|---|---|---|---|---|---|---|
-| decision | 55.2 | 20.7 | 5.3 | 8 | 81.2 | 81.7 |
-| amplitude | 21.3 | 17.1 | 21.2 | 3 | 59.6 | 52.9 |
-| transfer | 18.6 | 16.3 | 19.5 | 3 | 54.5 | 50.2 |
-| wakeup | 14.9 | 11.6 | 15.8 | 3 | 42.3 | 37.3 |
-| amplitude_low | 13.9 | 11.2 | 14.5 | 3 | 39.6 | 34.6 |
-| core_linearity | 8.2 | 7.5 | 9.0 | 3 | 24.8 | 22.1 |
-| trial_dip | 8.0 | 7.9 | 7.6 | 3 | 23.5 | 30.0 |
-| core_timing | 16.1 | 1.9 | 3.7 | 14 | 21.7 | 18.9 |
-| power | 14.5 | | | 1 | 14.5 | 14.0 |
-| no_carrier | 7.6 | 1.3 | 1.6 | 7 | 10.4 | 10.1 |
-| startup | 2.1 | 2.4 | 2.3 | 3 | 6.8 | 5.2 |
-| droop | 1.5 | 1.7 | 1.5 | 3 | 4.7 | 4.5 |
-| powerdown | 1.2 | 1.1 | 1.0 | 3 | 3.4 | 3.2 |
-| dac_settle | 2.1 | 0.3 | 0.3 | 7 | 2.7 | 2.4 |
-| noise | 0.5 | 0.5 | 0.5 | 3 | 1.6 | 1.5 |
-| stability | 0.3 | 0.2 | 0.2 | 3 | 0.7 | 0.7 |
+| bench | tt | ss_cold | ff_hot | runs in all | total | total, cceb862 | total, 4d0a455 |
+|---|---|---|---|---|---|---|---|
+| decision | 55.2 | 20.7 | 5.3 | 8 | 81.2 | 81.7 | 72.1 |
+| amplitude | 21.3 | 17.1 | 21.2 | 3 | 59.6 | 52.9 | 56.0 |
+| transfer | 18.6 | 16.3 | 19.5 | 3 | 54.5 | 50.2 | 48.7 |
+| wakeup | 14.9 | 11.6 | 15.8 | 3 | 42.3 | 37.3 | 37.0 |
+| amplitude_low | 13.9 | 11.2 | 14.5 | 3 | 39.6 | 34.6 | 34.4 |
+| core_linearity | 8.2 | 7.5 | 9.0 | 3 | 24.8 | 22.1 | 20.5 |
+| trial_dip | 8.0 | 7.9 | 7.6 | 3 | 23.5 | 30.0 | 22.5 |
+| core_timing | 16.1 | 1.9 | 3.7 | 14 | 21.7 | 18.9 | 19.0 |
+| power | 14.5 | | | 1 | 14.5 | 14.0 | 13.7 |
+| no_carrier | 7.6 | 1.3 | 1.6 | 7 | 10.4 | 10.1 | 9.5 |
+| startup | 2.1 | 2.4 | 2.3 | 3 | 6.8 | 5.2 | 5.8 |
+| droop | 1.5 | 1.7 | 1.5 | 3 | 4.7 | 4.5 | 3.7 |
+| powerdown | 1.2 | 1.1 | 1.0 | 3 | 3.4 | 3.2 | 3.0 |
+| dac_settle | 2.1 | 0.3 | 0.3 | 7 | 2.7 | 2.4 | 2.3 |
+| noise | 0.5 | 0.5 | 0.5 | 3 | 1.6 | 1.5 | 1.5 |
+| stability | 0.3 | 0.2 | 0.2 | 3 | 0.7 | 0.7 | 0.6 |
 
-The benches that did not change between the two runs took 5 to 15 % more in the second (amplitude,
+The benches that did not change between the runs of cceb862 and 658de85 took 5 to 15 % more in the second (amplitude,
 transfer, wakeup, core_linearity), so the load of the machine moves these figures by about as much as the
 last cuts saved. A run of wakeup at tt alone took 731 CPU seconds against 1032 s in the CI run of 9abc7bb
 with eight runs at a time.
@@ -125,8 +126,8 @@ hold); trial_dip steps up to 100 ps between its edges; decision gallops toward t
 against its decision (48 search runs in the samples instead of 57). trial_dip had grown from 8.5 to 30
 minutes when it came to start from zero (uic) after the repair of its operating point, and is at 23.5
 now. In the run of 658de85 the decision rows came first among the project's rows, and trial_dip, whose
-rows then came after them, started last and ended the spec check (2580 to 3060 s), so that order did not
-shorten the run.
+rows then came after them, started last and ended the spec check (2580 to 3060 s). With trial_dip's row
+right after the decision rows (4d0a455) the spec check took 2644 s.
 
 What is left is the cost of each time point. Every transistor of the whole circuit (187 in the extracted
 edge core alone) is evaluated at every point, and the device evaluation takes about 90 % of the CPU (KLU

@@ -235,7 +235,8 @@ rows, so in the CI run of cceb862 their eight runs, the longest, began 2040 to 2
 of the spec check. They now come first among the project's rows. In the CI run of 658de85 they began
 1561 to 2250 s in, but trial_dip, whose row now follows them, began at 2580 s and ended the spec check at
 3063 s, against 2873 s in the run of cceb862, where the whole-circuit benches also ran 5 to 15 % faster.
-trial_dip's row belongs right after the decision rows, ahead of the short benches; that order was not run.
+With trial_dip's row right after the decision rows (4d0a455) the clean-clone CI run printed 2782 s and
+356.3 CPU minutes, with the spec check at 2644 s and the same values in signoff's values.csv.
 
 ## trial_dip on the top level
 
