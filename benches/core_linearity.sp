@@ -46,8 +46,24 @@ foreach p 0.5e-9 1.0e-9 1.5e-9 2.0e-9 2.5e-9 3.0e-9 3.5e-9 4.0e-9
     alterparam per = $p
     alterparam phase = $f
     reset
+    * the run pauses when EDGE2 rises and ends 1 ns later, after the hold is read, instead of
+    * running on to tstop: about a third fewer steps, the same held voltages (macro notes).
+    * 0.6 V lies inside EDGE2's swing at every corner.
     let tstop = 1e-9 + $f * $p + 6 * $p + 1.5e-9
+    stop when v(edge2) > 0.6
     tran 10p $&tstop
+    * a paused run goes on 1 ns, or to tstop if that comes first; a run that ended is not resumed,
+    * since a resume after the last point would start it again
+    let t_now = time[length(time) - 1]
+    let t_end = t_now + 1e-9
+    delete all
+    if t_now < tstop - 1p
+      if t_end < tstop
+        stop when time > $&t_end
+      end
+      resume
+      delete all
+    end
     let half = 0.5 * v(vdda)[0]
     meas tran t_edge2 when v(edge2)=$&half rise=1
     let t_held = t_edge2 + 0.5e-9

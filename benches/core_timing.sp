@@ -2,7 +2,13 @@ core_timing: pulse width and second-enable margins at 2.0 GHz, SQ from the limit
 
 .param tarm=18n
 .csparam t_arm={tarm}
-.csparam t_stop={tarm+4n}
+.csparam t_tight={tarm-1n}
+
+* the run starts from this analysis with `run`, so that an option given while it is paused takes
+* effect on resume: reltol 1e-3 while the limiter settles on the carrier, until 1 ns before ARM
+* rises, and 1e-4, the tolerance of every bench in signoff/weatherband.toml, from there on, where
+* the pulses and enables are timed (macro notes).
+.tran 2p {tarm+4n} 0 20p
 
 VDDA vdda 0 {vdd}
 VREF vref 0 {vref}
@@ -36,7 +42,12 @@ XCOMP top inn 0 comp pd vdda 0 comparator
 .control
 set num_threads=1
 save v(vdda) v(sq) v(xcore.out1) v(xcore.pulse) v(xcore.en2) v(xcore.g2)
-tran 2p $&t_stop 0 20p
+option reltol=1e-3
+stop when time > $&t_tight
+run
+delete all
+option reltol=1e-4
+resume
 let half = 0.5 * v(vdda)[0]
 let low = 0.1 * v(vdda)[0]
 let high = 0.9 * v(vdda)[0]

@@ -3,6 +3,14 @@ decision: comparator decision near INN's level on the real array, bit 9's decisi
 * reltol 1e-4 left one of the two 0.06 mV tests unflipped at ss_cold, at -40 and at 85 C; gear at
 * 1e-5 gave offsets within 9 uV of trap at 1.3 times the CPU
 .option method=trap reltol=1e-5
+
+* the runs that decide (the gain run, the trip search and the tests) start from this analysis with
+* `run`, at reltol 1e-3 until 17.5 ns and at 1e-5 after it, since an option given while a run started
+* by `run` is paused takes effect on resume. Their capture, 72 % of the time points of a run at 1e-5,
+* is then the same in every one of them: the knob moves TOP only from 18 ns, and the search and the
+* tests compare decisions on that one held state. The code runs keep 1e-5 throughout with `tran`,
+* since they read the held voltage itself (macro notes).
+.tran 200p 60n
 .param knob=0 kick=0 knobc=20f per=2.4n np=5 clk=1 clk_td=47n
 
 VDDA vdda 0 {vdd}
@@ -77,7 +85,12 @@ let t_read = 0
 * leaves one test unflipped, which fails the bench.
 alterparam knob = 1
 reset
-tran 200p 60n
+option reltol=1e-3
+stop when time > 17.5n
+run
+delete all
+option reltol=1e-5
+resume
 meas tran top_before find v(top) at=17.9n
 meas tran top_after find v(top) at=18.5n
 meas tran top_at find v(top) at=46.9n
@@ -124,7 +137,12 @@ let gstep = 0
 while hi - lo > width
   alterparam knob = $&mid
   reset
-  tran 200p 60n
+  option reltol=1e-3
+  stop when time > 17.5n
+  run
+  delete all
+  option reltol=1e-5
+  resume
   let half = 0.5 * v(vdda)[0]
   meas tran out find v(comp) at=59.5n
   meas tran top_at find v(top) at=46.9n
@@ -196,7 +214,8 @@ let offset_mv = 1000 * (top_minus_inn + gain * (trip - x_last))
 echo "trip_runs = $&runs"
 
 * decisions 0.06 mV past the trip at 47 ns, each after a first decision at 20 ns about 3.5 mV
-* the other way
+* the other way. They step at the search's limit of 200 ps, which their capture must share; at 50 ps
+* with a capture of their own at 1e-5 decision_ns read 2 to 10 ps apart (macro notes).
 alterparam clk_td = 20n
 foreach way 1 -1
   let test = trip + $way * 60e-6 / gain
@@ -204,7 +223,12 @@ foreach way 1 -1
   alterparam knob = $&test
   alterparam kick = $&away
   reset
-  tran 50p 60n
+  option reltol=1e-3
+  stop when time > 17.5n
+  run
+  delete all
+  option reltol=1e-5
+  resume
   let half = 0.5 * v(vdda)[0]
   meas tran first find v(comp) at=32n
   meas tran tclk when v(clkc)=$&half rise=2
@@ -243,8 +267,24 @@ let inn_long = 0
 foreach p 0.5e-9 4e-9
   alterparam per = $p
   reset
+  option reltol=1e-5
+  * the run pauses when the gate closes and ends 1 ns later, after the hold is read, instead of
+  * running on to tstop (macro notes). 0.6 V lies inside the swing of g2 at every corner.
   let tstop = 6e-9 + 6 * $p
+  stop when v(xcore.g2) > 0.6
   tran 20p $&tstop
+  * a paused run goes on 1 ns, or to tstop if that comes first; a run that ended is not resumed,
+  * since a resume after the last point would start it again
+  let t_now = time[length(time) - 1]
+  let t_end = t_now + 1e-9
+  delete all
+  if t_now < tstop - 1p
+    if t_end < tstop
+      stop when time > $&t_end
+    end
+    resume
+    delete all
+  end
   let half = 0.5 * v(vdda)[0]
   meas tran t_edge2 when v(xcore.g2)=$&half rise=1
   let t_held = t_edge2 + 0.5e-9

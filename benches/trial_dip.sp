@@ -3,6 +3,13 @@ trial_dip: charge that TOP loses while a rejected bit 9 returns and bit 8 is tri
 * abstol of 1e-12 A, because 1e-15 stopped the tt run with a time step too small on VDDD's current
 * at the bit 8 edge
 .option method=gear reltol=1e-6 chgtol=1e-18 abstol=1e-12 vntol=1e-8
+
+* every run starts from this analysis with `run`, so that an option given while it is paused takes
+* effect on resume. The start from zero settles at reltol 1e-3, chgtol 1e-14 and vntol 1e-6 until
+* 38 ns, 2 ns before bit 9 returns, and the edges run at the tolerances above. The settling is the
+* same in all three runs, whose differences give the charge. At 85 C and tt it read 0.052 aC either
+* way, in 134 instead of 498 CPU seconds (macro notes).
+.tran 20p 60n 0 100p uic
 .param bit8_delay=0
 .include $ROOT/circuits/weatherband_analog.sp
 
@@ -47,7 +54,12 @@ foreach delay 0 0.5e-9 1e-9
   * stepping fail), so the run starts from zero with RST high, which defines every latch. Steps
   * may grow to 100 ps between the edges: at tt that took 18 % fewer steps than the 20 ps of tstep
   * and gave the same charge (macro notes).
-  tran 20p 60n 0 100p uic
+  option reltol=1e-3 chgtol=1e-14 vntol=1e-6
+  stop when time > 38n
+  run
+  delete all
+  option reltol=1e-6 chgtol=1e-18 vntol=1e-8
+  resume
   meas tran top_low min v(xanalog.top) from=39n to=60n
   meas tran top_end find v(xanalog.top) at=59n
   if $delay = 0

@@ -258,3 +258,87 @@ ff_hot (`signoff sim signoff/weatherband.toml trial_dip --corner tt,ss_cold,ff_h
 commit 72e923a with that change, which is the committed deck). The copied bench of 81d0c15 on the same
 circuits read 0.052 and 0.104 aC at tt and ss_cold. With this deck and bit 8's delay cells replaced by one buffer (scratch copy of commit 163961b) the bench
 read 9.0 aC at ff_hot, with TOP down to -232 mV, and missed the row.
+
+## Where a frame's CPU goes, and tolerances by phase
+
+`perf record` of ngspice on a scratch copy of transfer's deck from a `signoff sim` at tt, cut to its
+first frame (tstop 700 ns), put 57 % of the samples in the kit's psp103.osdi (51 % in its eval) and
+another 15 % in libm's pow, log and exp, which the MOS model calls. ngspice's own statistics gave
+270 of 311 seconds to loading the matrix, 14082 accepted and 3907 rejected time points, and 3.6 Newton
+iterations a point. The cost is therefore the number of MOS evaluations, and the tolerance that sets
+the steps decides it. The deck of 4d0a455 took 10.5 points a nanosecond where the 100 ps step limit sets
+the step (before the frames and in the searches), 36 on the carrier at trtol 7 before ARM, and 92 at
+trtol 1 from 30 to 80 ns into the frame.
+
+On that one-frame deck, at tt, the held voltage on TOP at 430 ns and the frame's code were:
+
+| deck | held, mV | code | points, accepted and rejected | CPU, s |
+|---|---|---|---|---|
+| 4d0a455 (KLU for the CPU figure) | 47.8161 | 99 | 14067, 3898 | 296 |
+| chgtol 3e-15 | 47.8701 | 99 | 17484, 5162 | 356 |
+| chgtol 3e-14 | 48.4025 | 100 | 11085, 2400 | 219 |
+| chgtol 1e-13 | 49.4604 | 102 | 8587, 747 | 185 |
+| abstol 1e-9 and vntol 1e-5 | 47.8081 | 99 | 14063, 3881 | 308 |
+| trtol 70 before the frame, 1 until EDGE2 has risen, then 7 | 47.8074 | 99 | 9808, 1428 | 182 |
+| the same, 70 after EDGE2 until 73 ns, 1 until 80 ns | 47.8077 | 99 | 9011, 913 | 166 |
+| the same, 70 after EDGE2 until 80 ns (committed) | 47.8162 | 99 | 8596, 675 | 152 |
+| the same, 1 from 35 instead of 30 ns | 47.8782 | 99 | 8162, 421 | 144 |
+| committed phases, step limit 1 ns, trtol 1 in the search | -0.99 | 8 | 2560, 524 | 77 |
+| committed phases, step limit 250 ps, trtol 1 in the search | timestep too small at 392 ns | | | |
+
+The looser charge tolerance moves the held voltage by up to 3 LSB, because it is global. trtol is not:
+xtrtol is read at every resume (it must be an integer; 0.2 reads as 0 and the run stopped with a zero
+time step). `benches/frames.inc` now runs trtol 70 from the start of the run, and from 65 ns before each
+later frame, until 30 ns into it, where only the carrier runs and the limiter settles on it and the
+step limit sets the step; 1 from there until 1 ns after EDGE2 rises, where the gate closes; 70 again
+until 80 ns; and 7 in the searches. The step limit stays at 100 ps: at 1 ns the carrier was lost under
+trtol 70 and the capture with it, and at 250 ps the run stopped in the capture.
+
+`signoff sim` of the committed frames.inc (working tree after af87518, several runs at a time on the
+shared machine) read the same transfer figures as the CI run of 4d0a455 at tt and ss_cold (codes 99,
+201, 405, 810 and 106, 196, 379, 740), and at ff_hot 101, 213, 438 and 886, where the 2 ns code is the
+one that moved between 439 and 438 with the step limit before (lsb_ps 4.4581, code offset -11.09 LSB
+against -10.9). amplitude read 99, 99, 99 at tt, 106, 105, 106 at ss_cold and 101, 101, 101 at ff_hot,
+shifts of 0, 1 and 0 LSB against 1, 0 and 0 in the CI run of 4d0a455. The deck of 4d0a455, run beside
+them, read 99, 100, 100 at tt and 106, 106, 106 at ss_cold, so the 300 and 600 mV frames at tt and the
+300 mV frame at ss_cold moved by one code, each to the code of the 100 mV frame. Which of the two decks
+sits nearer a converged result at these codes was not looked for. amplitude_low read 99, 99
+at tt, 106, 105 at ss_cold and 101, 101 at ff_hot (shifts 0, 1 and 0 against 1, 0 and 0), and wakeup read
+wake_ns 680 and settled codes 201, 196 and 213 at the three corners, as in that CI run. core_linearity at
+ff_hot read 0.6037 mV (0.604 in CI). The transfer runs took 681, 646 and 691 user seconds, against 1116,
+978 and 1170 in that CI run, and amplitude 577 and 519 s at tt and ss_cold against 1125 and 950 s for the
+deck of 4d0a455 beside it.
+
+## An option given to a paused run
+
+A run started by `run`, from the deck's `.tran`, takes an option given while it is paused at its next
+resume. The benches start such runs with `run`; whether a run started by the `tran` command does the same
+was not tried. A scratch run of decision's first run at
+ss_cold (mismatch sample 1) showed it: started by `run` at reltol 1e-3, paused at 17.5 ns and resumed
+after `option reltol=1e-5`, it took 784 accepted points in 10.5 s, and resumed at 1e-3 it took 545 with
+other decisions, so the option reached the run. At 1e-5 throughout it took 1770 points in 27.4 s, 1277
+of them in the first 18 ns, where the carrier makes the capture.
+
+Three benches use this, where the figures compare runs that share their start:
+- decision: its gain run, its trip search and its two tests run at reltol 1e-3 until 17.5 ns and 1e-5
+  after, so they share one held state, from which the knob moves TOP at 18 ns. The held TOP comes out
+  9 mV higher than at 1e-5 (274.3 against 265.1 mV), which the knob takes up. The tests now step at the
+  search's 200 ps limit instead of 50 ps, so that their capture is the search's. The code runs keep 1e-5
+  and read the held voltage itself. On that sample the whole deck read offset_mv -0.6320 against
+  -0.6310, decision_ns 7.5015 against 7.5037, code_short 104.916 against 104.914 and code_long 754.739
+  against 754.737, in 7 search runs instead of 6 and 199 instead of 402 CPU seconds.
+- trial_dip: the start from zero settles at reltol 1e-3, chgtol 1e-14 and vntol 1e-6 until 38 ns. At tt
+  and 85 C it read 0.052 aC in both decks (TOP settled at 130.302 against 130.293 mV), in 134 instead of
+  498 CPU seconds.
+- core_timing: the limiter settles on the carrier at reltol 1e-3 until 1 ns before ARM, and the pulses
+  and enables are timed at 1e-4. At tt and -40 C pulse_ps read 126.17 against 126.04 and the margins
+  114.32 and 260.01 against 114.37 and 260.15 ps, in 54 instead of 99 s. At ss_cold and 85 C, nominal,
+  pulse_ps read 151.98 against 151.65 (the pending row), and the margins 255.68 and 91.54 against 256.14
+  and 91.58 ps, in 38 instead of 67 s.
+
+## Runs that end after the hold is read
+
+core_linearity and decision's two code runs ran on for six periods after ARM although the hold is read
+0.5 ns after the gate closes. They now pause when EDGE2 (core_linearity) or g2 (decision) rises and end
+1 ns later. core_linearity at ss_cold read the same sixteen held voltages to the last printed digit, in
+319 instead of 418 CPU seconds, and decision's scratch run above read the same figures with it.
