@@ -215,7 +215,7 @@ echo "trip_runs = $&runs"
 
 * decisions 0.06 mV past the trip at 47 ns, each after a first decision at 20 ns about 3.5 mV
 * the other way. They step at the search's limit of 200 ps, which their capture must share; at 50 ps
-* with a capture of their own at 1e-5 decision_ns read 2 to 10 ps apart (macro notes).
+* with a capture of their own at 1e-5 decision_ns read 2 to 25 ps apart (macro notes).
 alterparam clk_td = 20n
 foreach way 1 -1
   let test = trip + $way * 60e-6 / gain

@@ -326,7 +326,13 @@ Three benches use this, where the figures compare runs that share their start:
   search's 200 ps limit instead of 50 ps, so that their capture is the search's. The code runs keep 1e-5
   and read the held voltage itself. On that sample the whole deck read offset_mv -0.6320 against
   -0.6310, decision_ns 7.5015 against 7.5037, code_short 104.916 against 104.914 and code_long 754.739
-  against 754.737, in 7 search runs instead of 6 and 199 instead of 402 CPU seconds.
+  against 754.737, in 7 search runs instead of 6 and 199 instead of 402 CPU seconds. On tt's mismatch
+  sample 1 (`signoff sim` of a5f45c7 with `--samples 2`, and the deck of af87518 on the same run folder)
+  it read offset_mv -1.0468 against -1.0427, decision_ns 3.8296 against 3.8549, code_short 94.269
+  against 94.261 and code_long 825.676 against 825.668, in 10 search runs instead of 9. The tests'
+  decision time moves with their step limit; the row allows 12.5 ns. At ff_hot (`signoff sim` of
+  a5f45c7) it read decision_ns 2.3995, code_short 89.583 and code_long 897.6, against 2.41, 89.6 and 898
+  in the CI run of 4d0a455.
 - trial_dip: the start from zero settles at reltol 1e-3, chgtol 1e-14 and vntol 1e-6 until 38 ns. At tt
   and 85 C it read 0.052 aC in both decks (TOP settled at 130.302 against 130.293 mV), in 134 instead of
   498 CPU seconds.
