@@ -309,6 +309,23 @@ ff_hot read 0.6037 mV (0.604 in CI). The transfer runs took 681, 646 and 691 use
 978 and 1170 in that CI run, and amplitude 577 and 519 s at tt and ss_cold against 1125 and 950 s for the
 deck of 4d0a455 beside it.
 
+`rusage` at every pause of the committed phases on the same deck (one frame at tt) counted the Newton
+iterations of each phase, which set the CPU:
+
+| phase | time, ns | iterations | time points | iterations a point |
+|---|---|---|---|---|
+| before the frame, quiet (trtol 7 in this run, 70 in the committed deck) | 0 to 285 | 6928 | 3027 | 2.3 |
+| carrier before ARM, trtol 70 | 285 to 380 | 9366 | 1013 | 9.2 |
+| capture, trtol 1 | 380 to 392 | 6910 | 1795 | 3.8 |
+| hold on the carrier, trtol 70 | 392 to 430 | 3786 | 411 | 9.2 |
+| search and idle, trtol 7 | 430 to 700 | 8385 | 3025 | 2.8 |
+
+Where the carrier runs at 100 ps steps each point takes about nine iterations, since a step holds an
+edge of the limiter. trtol 30 there took the same iterations as 70, and 15 took 12976 and 5303 in the two
+carrier phases. A looser reltol in the phase before ARM (1e-2 or 3e-3, with the run started by `run`, see
+below) took 9576 and 9409 iterations and moved the held voltage by 68 to 70 uV, so it was not kept.
+Outside the capture the 100 ps step limit sets the points, and the step limit cannot change during a run.
+
 ## An option given to a paused run
 
 A run started by `run`, from the deck's `.tran`, takes an option given while it is paused at its next
