@@ -5,11 +5,13 @@ decision: comparator decision near INN's level on the real array, bit 9's decisi
 .option method=trap reltol=1e-5
 
 * the runs that decide (the gain run, the trip search and the tests) start from this analysis with
-* `run`, at reltol 1e-3 until 17.5 ns and at 1e-5 after it, since an option given while a run started
+* `run`, at reltol 1e-4 until 17.5 ns and at 1e-5 after it, since an option given while a run started
 * by `run` is paused takes effect on resume. Their capture, 72 % of the time points of a run at 1e-5,
 * is then the same in every one of them: the knob moves TOP only from 18 ns, and the search and the
-* tests compare decisions on that one held state. The code runs keep 1e-5 throughout with `tran`,
-* since they read the held voltage itself (macro notes).
+* tests compare decisions on that one held state. At ss, 1.08 V, -40 C with passives bcs the first
+* edge comes on the fourth rise of the burst and the second on the fifth, and at 1e-3 the capture
+* missed that second edge, so TOP ramped on (macro notes). The code runs keep 1e-5 throughout with
+* `tran`, since they read the held voltage itself.
 .tran 200p 60n
 .param knob=0 kick=0 knobc=20f per=2.4n np=5 clk=1 clk_td=47n
 
@@ -85,7 +87,7 @@ let t_read = 0
 * leaves one test unflipped, which fails the bench.
 alterparam knob = 1
 reset
-option reltol=1e-3
+option reltol=1e-4
 stop when time > 17.5n
 run
 delete all
@@ -137,7 +139,7 @@ let gstep = 0
 while hi - lo > width
   alterparam knob = $&mid
   reset
-  option reltol=1e-3
+  option reltol=1e-4
   stop when time > 17.5n
   run
   delete all
@@ -223,7 +225,7 @@ foreach way 1 -1
   alterparam knob = $&test
   alterparam kick = $&away
   reset
-  option reltol=1e-3
+  option reltol=1e-4
   stop when time > 17.5n
   run
   delete all

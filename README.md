@@ -37,9 +37,10 @@ IBIAS ------------------------------[ramp_mirror]--IBLIM--> limiter        CLK, 
 
 ## Results
 
-The figures below are from the `signoff run` inside `.ci/run` of commit 658de85 in a fresh clone with an
-empty HOME on 8 cores. The run of 4d0a455, which only reorders the rows, gave the same values to the last
-digit of signoff's values.csv. The edge core and the ramp mirror are
+The figures below are from the `signoff run` inside `.ci/run` of commit d977978 in a fresh clone with an
+empty HOME on 8 cores. Its decks run the whole-circuit frames, decision, trial_dip and core_timing at
+tolerances set by phase (doc/notes/macro.md, "Where a frame's CPU goes, and tolerances by phase"), and
+the figures that moved against the run of 4d0a455 moved by the amounts given there. The edge core and the ramp mirror are
 simulated from their extracted layouts in every bench of the macro configuration, and the limiter, the DAC,
 the comparator and the controller's boundary buffers from their schematics, so every figure below comes from
 the extracted core and mirror with the other blocks schematic (signoff labels such mixed runs "schematic").
@@ -51,34 +52,35 @@ run ss_cold and ff_hot once without mismatch. A range covers the samples and the
 | transfer_typical | fit_error_lsb | 3 LSB, tt | 0.861 | (tt only) | (tt only) |
 | transfer_corners | lsb_ps | 3.9 to 5.86 ps | 4.92 | 5.52 | 4.46 |
 | core_linearity | error_mv | 1.2 mV | 0.194 | 0.306 | 0.604 |
-| amplitude | code_shift_lsb | 2 LSB | 1 | 0 | 0 |
-| amplitude_low | code_shift_lsb | 2 LSB, stretch | 1 | 0 | 0 |
+| amplitude | code_shift_lsb | 2 LSB | 0 | 1 | 0 |
+| amplitude_low | code_shift_lsb | 2 LSB, stretch | 0 | 1 | 0 |
 | droop | droop_mv | 1.2 mV, 85 C | 0.156 | 0.109 | 0.232 |
 | wakeup | wake_ns | 1000 ns | 680 | 680 | 680 |
 | powerdown | idd_ua | 2 uA | 0.0206 | 0.00147 | 0.996 |
 | stability | phase_margin_deg | 60 deg | 75.7 | 76.8 | 76.2 |
 | startup | settle_ns | 300 ns | 121 | 148 | 98 |
 | reset | unknown_outputs | 0 | 0 |  |  |
-| droop_negative_trial | neg_trial_charge_ac | 2.5 aC, 85 C | 0.052 | 0.104 | -0.104 |
-| second_enable_early | enable_early_margin_ps | 30 ps, -40 and 85 C | 110 to 159 | 198 to 256 | 78 to 114 |
-| second_enable_late | enable_late_margin_ps | 30 ps, -40 and 85 C | 221 to 263 | 91.6 to 133 | 292 to 325 |
-| pulse_width | pulse_ps | 60 to 150 ps, -40 and 85 C | 120 to 128 | 152 to 168, pending | 95.2 to 97.3 |
+| droop_negative_trial | neg_trial_charge_ac | 2.5 aC, 85 C | 0.052 | 0.104 | -0.052 |
+| second_enable_early | enable_early_margin_ps | 30 ps, -40 and 85 C | 110 to 160 | 198 to 256 | 78.1 to 114 |
+| second_enable_late | enable_late_margin_ps | 30 ps, -40 and 85 C | 221 to 263 | 91.5 to 132 | 292 to 325 |
+| pulse_width | pulse_ps | 60 to 150 ps, -40 and 85 C | 120 to 128 | 152 to 168, pending | 95.2 to 97.2 |
 | no_carrier_edges | sq_edges | 0 | 0 | 0 | 0 |
 | dac_settling | settle_error_mv | 0.06 mV | 0.0001 | 0 | 0.0024 |
-| comparator_decision | decision_ns | 12.5 ns | 3.84 to 3.88 | 7.63 | 2.41 |
-| comparator_decision_hot | decision_ns | 12.5 ns, ss_cold at 85 C |  | 7.09 |  |
+| comparator_decision | decision_ns | 12.5 ns | 3.83 to 3.88 | 7.65 | 2.40 |
+| comparator_decision_hot | decision_ns | 12.5 ns, ss_cold at 85 C |  | 7.05 |  |
 | code_short_inside | code_short | at least 1 | 92.6 to 95.5 | 102 | 89.6 |
 | code_long_inside | code_long | at most 1022 | 819 to 826 | 747 | 898 |
 | noise | code_noise_lsb | 0.5 LSB, stretch, estimate | 0.945 | 0.813 | 1.05 |
 | power | active_mw | 3.0 mW, tt | pending: analog 2.34 mW, controller not added |  |  |
 
 The codes of transfer at 0.5, 1, 2 and 4 ns were 99, 201, 405 and 810 at tt, 106, 196, 379 and 740 at
-ss_cold, and 101, 213, 439 and 886 at ff_hot, with a code offset (the fitted line at zero period) of -2.1,
-15.4 and -10.9 LSB. INN's step came 268, 295 and 318 ps after the reset switches opened at tt, ss_cold
-and ff_hot (step_after_reset_ps). The extracted TOP carries 2.27 fF of wire in the core and INN 2.20 fF.
-The run ended in SIGNOFF OPEN, with only the rows of `signoff/pending` failing. The clean-clone run of the
-commit before it, cceb862, gave the same figures except the decision bench's, which moved by at most
-6 ps and 0.01 LSB with its new trip search (doc/notes/macro.md).
+ss_cold, and 101, 213, 438 and 886 at ff_hot, with a code offset (the fitted line at zero period) of -2.1,
+15.4 and -11.1 LSB. INN's step came 308, 270 and 332 ps after the reset switches opened at tt, ss_cold
+and ff_hot (step_after_reset_ps, 268, 295 and 318 ps in the run of 4d0a455). Both times now fall in the
+stretch before ARM that runs at trtol 70 on 100 ps steps, so this printed figure, which no row judges,
+is only good to about 0.1 ns; the held voltage of the first frame at tt is the same within 1 uV
+(macro notes). The extracted TOP carries 2.27 fF of wire in the core and INN 2.20 fF.
+The run ended in SIGNOFF OPEN, with only the rows of `signoff/pending` failing.
 
 Rows that stand in `signoff/pending` are listed there with their best figures: power (it needs the
 controller's flow), the model and controller rows, pulse_width_corners (152 to 168 ps at ss_cold on the
@@ -86,54 +88,64 @@ extracted core after three recorded attempts) and the noise stretch row.
 
 ### CPU
 
-`.ci/run` in a fresh clone of commit 4d0a455, with an empty HOME on 8 cores, printed `CI wall time: 2782 s,
-CPU: 356.3 min`. The spec check of the macro took 2644 s and its three planted faults 96 s. That is far over
-the budget of 1500 s and 150 CPU minutes, and the budget is not met. The clean-clone runs of 658de85 and
-cceb862 printed 3222 s and 398.4 min, and 3057 s and 376.9 min, and that of 9abc7bb took about 470
-minutes (read from its run folders). The table gives each bench's minutes in the run of 658de85, read from
-its run folders (the time from each deck's start to the last line of its log, one core for each run, eight
-runs at a time), with the totals of the runs of cceb862 and 4d0a455 (350.2 minutes of bench runs in all).
+`.ci/run` in a fresh clone of commit d977978, with an empty HOME on 8 cores, printed `CI wall time: 707 s,
+CPU: 87.7 min`, inside the budget of 1500 s and 150 CPU minutes. The spec check of the macro took 640 s and
+its three planted faults 45 s. The clean-clone runs of 4d0a455, cceb862 and 658de85 printed 2782 s and 356.3
+min, 3057 s and 376.9 min, and 3222 s and 398.4 min.
 
-| bench | tt | ss_cold | ff_hot | runs in all | total | total, cceb862 | total, 4d0a455 |
-|---|---|---|---|---|---|---|---|
-| decision | 55.2 | 20.7 | 5.3 | 8 | 81.2 | 81.7 | 72.1 |
-| amplitude | 21.3 | 17.1 | 21.2 | 3 | 59.6 | 52.9 | 56.0 |
-| transfer | 18.6 | 16.3 | 19.5 | 3 | 54.5 | 50.2 | 48.7 |
-| wakeup | 14.9 | 11.6 | 15.8 | 3 | 42.3 | 37.3 | 37.0 |
-| amplitude_low | 13.9 | 11.2 | 14.5 | 3 | 39.6 | 34.6 | 34.4 |
-| core_linearity | 8.2 | 7.5 | 9.0 | 3 | 24.8 | 22.1 | 20.5 |
-| trial_dip | 8.0 | 7.9 | 7.6 | 3 | 23.5 | 30.0 | 22.5 |
-| core_timing | 16.1 | 1.9 | 3.7 | 14 | 21.7 | 18.9 | 19.0 |
-| power | 14.5 | | | 1 | 14.5 | 14.0 | 13.7 |
-| no_carrier | 7.6 | 1.3 | 1.6 | 7 | 10.4 | 10.1 | 9.5 |
-| startup | 2.1 | 2.4 | 2.3 | 3 | 6.8 | 5.2 | 5.8 |
-| droop | 1.5 | 1.7 | 1.5 | 3 | 4.7 | 4.5 | 3.7 |
-| powerdown | 1.2 | 1.1 | 1.0 | 3 | 3.4 | 3.2 | 3.0 |
-| dac_settle | 2.1 | 0.3 | 0.3 | 7 | 2.7 | 2.4 | 2.3 |
-| noise | 0.5 | 0.5 | 0.5 | 3 | 1.6 | 1.5 | 1.5 |
-| stability | 0.3 | 0.2 | 0.2 | 3 | 0.7 | 0.7 | 0.6 |
+Part of that drop is the machine's and not the decks'. The eight benches whose decks did not change since
+4d0a455 (power to stability in the table) took 16.4 minutes in this run against 40.1 in the run of 4d0a455,
+2.45 times less. On the day of this run, with four runs at a time, transfer and amplitude at tt took 407
+and 424 CPU seconds in the decks of 4d0a455 (a worktree of that commit) against 260 and 215 s in those of
+d977978. The eight benches that changed took 68.1 minutes against 310.2, which at the speed of the earlier
+run would be about 167, so the decks took about 46 % off them. At the speed of the run of 4d0a455 this run
+would have taken about 215 CPU minutes: the budget is met on this machine as it ran here, and would not be
+at that speed.
 
-The benches that did not change between the runs of cceb862 and 658de85 took 5 to 15 % more in the second (amplitude,
-transfer, wakeup, core_linearity), so the load of the machine moves these figures by about as much as the
-last cuts saved. A run of wakeup at tt alone took 731 CPU seconds against 1032 s in the CI run of 9abc7bb
-with eight runs at a time.
+The table gives each bench's minutes in the run of d977978, read from its run folders (the time from each
+deck's start to the last line of its log, one core for each run, eight runs at a time, 84.6 minutes of
+bench runs in all), with the totals of the run of 4d0a455.
+
+| bench | tt | ss_cold | ff_hot | runs in all | total | total, 4d0a455 |
+|---|---|---|---|---|---|---|
+| decision | 10.6 | 2.6 | 1.2 | 8 | 14.4 | 72.1 |
+| transfer | 4.7 | 4.4 | 4.8 | 3 | 13.9 | 48.7 |
+| amplitude | 3.8 | 3.3 | 3.8 | 3 | 10.8 | 56.0 |
+| wakeup | 2.9 | 2.6 | 2.9 | 3 | 8.4 | 37.0 |
+| amplitude_low | 2.6 | 2.4 | 2.7 | 3 | 7.8 | 34.4 |
+| core_linearity | 2.0 | 2.0 | 2.0 | 3 | 6.0 | 20.5 |
+| core_timing | 2.9 | 0.4 | 0.7 | 14 | 4.0 | 19.0 |
+| trial_dip | 0.9 | 0.9 | 0.9 | 3 | 2.8 | 22.5 |
+| power | 5.6 | | | 1 | 5.6 | 13.7 |
+| no_carrier | 2.7 | 0.5 | 0.5 | 7 | 3.7 | 9.5 |
+| startup | 0.9 | 0.9 | 0.8 | 3 | 2.5 | 5.8 |
+| droop | 0.5 | 0.6 | 0.5 | 3 | 1.7 | 3.7 |
+| powerdown | 0.4 | 0.4 | 0.4 | 3 | 1.1 | 3.0 |
+| dac_settle | 0.6 | 0.1 | 0.1 | 7 | 0.9 | 2.3 |
+| noise | 0.2 | 0.2 | 0.2 | 3 | 0.6 | 1.5 |
+| stability | 0.1 | 0.1 | 0.1 | 3 | 0.3 | 0.6 |
 
 The cuts since 9abc7bb, each compared before and after on the same circuits in doc/notes/macro.md: the
 whole-circuit frames run at a step limit of 100 ps instead of 50 ps (about 30 % fewer time points, the same
 codes at tt and ss_cold and one code 1 LSB apart at ff_hot; 200 ps put a code 23 LSB off) and power at
 200 ps; droop's pulse source stops behind its gate (its 0.5 ns run took 15 ps steps through the whole
 hold); trial_dip steps up to 100 ps between its edges; decision gallops toward the trip after a reading
-against its decision (48 search runs in the samples instead of 57). trial_dip had grown from 8.5 to 30
-minutes when it came to start from zero (uic) after the repair of its operating point, and is at 23.5
-now. In the run of 658de85 the decision rows came first among the project's rows, and trial_dip, whose
-rows then came after them, started last and ended the spec check (2580 to 3060 s). With trial_dip's row
-right after the decision rows (4d0a455) the spec check took 2644 s.
+against its decision (48 search runs in the samples instead of 57); the decision rows, and trial_dip's
+after them, come first among the project's rows, so their long runs start early. Since 4d0a455 the
+frames run at trtol 70 where only the carrier runs and after the gate closes, and at 1 only from 30 ns
+into the frame until 1 ns after EDGE2 rises; decision, trial_dip and core_timing start at loose
+tolerances and tighten before what they measure; and core_linearity and decision's code runs end 1 ns
+after the hold is read. A frame's held voltage at tt moved by 0.1 uV with that change, and its CPU fell
+by about half.
 
 What is left is the cost of each time point. Every transistor of the whole circuit (187 in the extracted
-edge core alone) is evaluated at every point, and the device evaluation takes about 90 % of the CPU (KLU
-saved 4 %). The five
-whole-circuit benches take about 210 minutes and decision 81. No cut found so far brings the run near
-150 minutes without dropping a frame, a corner or a sample, which the budget does not allow.
+edge core alone) is evaluated at every point, and the device evaluation takes most of the CPU (57 % in
+the kit's PSP model and 15 % in the maths library it calls). Where the carrier runs, each 100 ps step
+holds an edge of the limiter and takes about nine Newton iterations, and outside the capture the step
+limit sets the points. power at trtol 70 until 30 ns into its frame took 10 % less CPU and read 1.1 %
+more analog power (2.3703 against 2.3448 mW at tt, a scratch copy of its run folder), and at trtol 70
+throughout it stopped with a time step too small, so it keeps trtol 7.
+
 ## Layout
 
 The edge core and the ramp mirror are drawn by one klayout.db script each (layout/edge_core.py and

@@ -229,3 +229,30 @@ crossings.
 CPU of the review by bench, from its run folders: arm_sweep 56.7 minutes, decision 47.3, core_linearity
 38.6, comparator 30.5, startup 10.9, core_timing 7.7, droop 7.5, convert_2ghz 5.7, convert_250mhz 4.0,
 dac_settle 2.0, stability 1.7 and mirror_output 0.1.
+
+### Decks with tolerances by phase, at the crossings
+
+The decks of core_linearity, core_timing and decision changed after the whole review of 22adb83
+(tolerances by phase and runs that end after the hold, doc/notes/macro.md); the circuits did not. These
+three benches ran again at the five crossings: `make review-core_linearity review-decision
+review-core_timing` in the clean clone of d977978 after its CI run, and decision again as `signoff sim
+review/weatherband_review.toml decision --corner ...` on the working tree after d977978, which captures
+at reltol 1e-4 instead of 1e-3.
+
+| bench | figure | limit | ss_hot_low | ff_hot_low | ff_cold | ss_cold_bcs | ff_hot_wcs |
+|---|---|---|---|---|---|---|---|
+| core_linearity (d977978) | error_mv | 1.2 mV | 0.646 | 0.932 | 0.307 | 0.756 | 0.212 |
+| core_timing (d977978) | pulse_ps | 60 to 150 ps | 151.98, missed | 106.38 | 97.21 | 142.36 | 113.63 |
+| core_timing (d977978) | enable_early_margin_ps | 30 ps | 255.68 | 171.54 | 78.09 | 223.17 | 95.11 |
+| core_timing (d977978) | enable_late_margin_ps | 30 ps | 91.54 | 222.71 | 325.15 | 132.84 | 292.01 |
+| decision (d977978, 1e-3) | decision_ns | 12.5 ns | 7.050 | 3.551 | 2.270 | no figure, failed | 2.729 |
+| decision (1e-4) | decision_ns | 12.5 ns | 7.060 | 3.549 | 2.269 | 6.644 | 2.724 |
+| decision (1e-4) | code_short | at least 1 | 108.42 | 110.65 | 82.28 | 127.94 | 73.43 |
+| decision (1e-4) | code_long | at most 1022 | 750.53 | 909.65 | 891.50 | 915.16 | 737.61 |
+| decision (1e-4) | offset_mv | | 0.250 | 0.152 | 0.535 | 0.572 | 0.270 |
+
+core_linearity gives the figures of the review of 22adb83 to the last digit shown, and core_timing
+stays within 0.5 ps of them. At ss_cold_bcs the decision deck of d977978 lost the second edge of its
+capture at reltol 1e-3 and gave no figure (doc/notes/macro.md, "decision's capture at 1e-3 lost a second
+edge at a crossing"); at 1e-4 it reads 6.644 ns, 0.572 mV, 127.94 and 915.16 there, against 6.68 ns,
+0.571 mV, 127.9 and 915.2 in the review of 22adb83, whose decks ran at 1e-5 throughout.

@@ -338,7 +338,7 @@ of them in the first 18 ns, where the carrier makes the capture.
 
 Three benches use this, where the figures compare runs that share their start:
 - decision: its gain run, its trip search and its two tests run at reltol 1e-3 until 17.5 ns and 1e-5
-  after, so they share one held state, from which the knob moves TOP at 18 ns. The held TOP comes out
+  after (1e-4 since the crossing run below), so they share one held state, from which the knob moves TOP at 18 ns. The held TOP comes out
   9 mV higher than at 1e-5 (274.3 against 265.1 mV), which the knob takes up. The tests now step at the
   search's 200 ps limit instead of 50 ps, so that their capture is the search's. The code runs keep 1e-5
   and read the held voltage itself. On that sample the whole deck read offset_mv -0.6320 against
@@ -365,3 +365,59 @@ core_linearity and decision's two code runs ran on for six periods after ARM alt
 0.5 ns after the gate closes. They now pause when EDGE2 (core_linearity) or g2 (decision) rises and end
 1 ns later. core_linearity at ss_cold read the same sixteen held voltages to the last printed digit, in
 319 instead of 418 CPU seconds, and decision's scratch run above read the same figures with it.
+
+## The clean-clone CI run of d977978
+
+`.ci/run` in a fresh clone of d977978 with an empty HOME printed `CI wall time: 707 s, CPU: 87.7 min`,
+with the spec check at 640 s and SIGNOFF OPEN on the pending rows alone. It read the figures of the
+scratch runs above: transfer's codes 99, 201, 405, 810 at tt, 106, 196, 379, 740 at ss_cold and 101,
+213, 438, 886 at ff_hot; amplitude's codes 99, 99, 99, 106, 105, 106 and 101, 101, 101; wakeup's
+settled codes 201, 196 and 213 with wake_ns 680; core_linearity 0.1939, 0.3063 and 0.6037 mV; decision
+3.83 to 3.88 ns at tt, 7.65 at ss_cold, 7.05 at ss_cold and 85 C and 2.40 at ff_hot; trial_dip 0.052,
+0.104 and -0.052 aC; pulse_ps at ss_cold 167.9 and 151.98 ps.
+
+The machine ran faster than on the days of the earlier CI runs. The benches whose decks did not change
+since 4d0a455 (power, no_carrier, startup, droop, powerdown, dac_settle, noise, stability) took 16.4
+minutes of run folders against 40.1, 2.45 times less, and the decks of 4d0a455 run beside those of
+d977978 (`signoff sim` at tt, four runs at a time, one core each) took 407 against 260 CPU seconds for
+transfer and 424 against 215 s for amplitude. The benches that changed took 68.1 minutes against 310.2,
+about 46 % less once the speed is taken out. At the speed of the run of 4d0a455 the whole run would
+have taken about 215 CPU minutes.
+
+step_after_reset_ps read 308, 270 and 332 ps against 268, 295 and 318 ps in the run of 4d0a455. The
+reset switches open about 27 ns into the first frame, before the 30 ns from which the frame runs at
+trtol 1, so both times are now read on 100 ps steps, and the figure, which no row judges, is good to
+about 0.1 ns.
+
+power with trtol 70 until 30 ns into its frame and 7 after (a scratch copy of its run folder at tt)
+read 2.3703 mW of analog power against 2.3448 mW, in 280 instead of 312 CPU seconds, and at trtol 70
+throughout it stopped with a time step too small at 542 ns, so power keeps trtol 7 over its whole run.
+
+## decision's capture at 1e-3 lost a second edge at a crossing
+
+After the CI run of d977978, core_linearity, core_timing and decision ran at the five crossings of
+review/weatherband_review.toml in that clone (`make review-core_linearity review-decision
+review-core_timing`). core_linearity read 0.646, 0.932, 0.307, 0.756 and 0.212 mV at ss_hot_low,
+ff_hot_low, ff_cold, ss_cold_bcs and ff_hot_wcs, the figures of the whole review of 22adb83, and
+core_timing the same as there within 0.5 ps, with pulse_ps 151.98 ps at ss_hot_low (pending as at ss_cold
+and 85 C). decision gave no figure at ss_cold_bcs: its gain run held 0.631 V at 17.9 ns instead of about
+0.276 V, so the knob's gain read 0.097 instead of about 0.04, every search run decided the same way, and
+the tests found no decision.
+
+Cause: at ss_cold_bcs the core takes its first edge on the fourth rise of the decision bench's 2.4 ns
+burst (EDGE1 at 11.97 ns) and its second on the fifth and last (EDGE2 at 14.67 ns). At reltol 1e-3 the
+capture took EDGE1 but missed EDGE2, so M2 never turned off and TOP ramped on. Scratch copies of the
+gain run (the run folder of that crossing) gave:
+
+| reltol until 17.5 ns | EDGE2, ns | TOP at 17.9 ns, mV | time points | CPU, s |
+|---|---|---|---|---|
+| 1e-3 | none | 631.5 | 941 | 7.3 |
+| 1e-4 | 14.668 | 276.13 | 1325 | 9.1 |
+| 1e-5 | 14.665 | 276.28 | 2366 | 14.1 |
+
+Fix: the runs that decide now capture at 1e-4. `signoff sim` of the working tree after d977978 read at
+the crossings decision_ns 7.060, 3.549, 2.269, 6.644 and 2.724 ns (ss_cold_bcs: offset 0.572 mV, codes
+127.94 and 915.16, against 0.571 mV, 6.68 ns, 127.9 and 915.2 in the review of 22adb83 at 1e-5), and on
+CI's runs offsets within 6 uV, decision times within 11 ps and codes within 0.011 LSB of the CI run of
+d977978. The search at ss_cold took 11 runs instead of 4, and the bench's run folders added up to 18.7
+minutes against 14.4 in that CI run.
