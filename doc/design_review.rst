@@ -195,10 +195,10 @@ now stands.
        notes, droop's pulse source stops behind its gate, trial_dip steps up to 100 ps between its edges,
        and decision gallops toward the trip instead of halving its whole window. The frames run at
        loose tolerances where only the carrier runs and after the gate closes, and decision, trial_dip
-       and core_timing tighten only before what they measure. The clean-clone CI run of d977978 took
-       707 s and 87.7 CPU minutes, no whole-circuit bench over 5.6 CPU minutes a corner. Its unchanged
-       benches ran 2.45 times faster than in the run of 4d0a455, and at that speed the run would have
-       taken about 215 CPU minutes, over the budget of 150.
+       and core_timing tighten only before what they measure. The clean-clone CI run of 0c66a09 took
+       758 s and 94.1 CPU minutes, no whole-circuit bench over 5.7 CPU minutes a corner. Its unchanged
+       benches ran 2.42 times faster than in the run of 4d0a455, and at that speed the run would have
+       taken about 228 CPU minutes, over the budget of 150.
      - CI wall time and each bench's CPU at each corner in the README.
    * - 15
      - The comparator's margin at a 0.3 V common mode was measured only from 1 kohm sources, which bleed

@@ -37,10 +37,11 @@ IBIAS ------------------------------[ramp_mirror]--IBLIM--> limiter        CLK, 
 
 ## Results
 
-The figures below are from the `signoff run` inside `.ci/run` of commit d977978 in a fresh clone with an
+The figures below are from the `signoff run` inside `.ci/run` of commit 0c66a09 in a fresh clone with an
 empty HOME on 8 cores. Its decks run the whole-circuit frames, decision, trial_dip and core_timing at
-tolerances set by phase (doc/notes/macro.md, "Where a frame's CPU goes, and tolerances by phase"), and
-the figures that moved against the run of 4d0a455 moved by the amounts given there. The edge core and the ramp mirror are
+tolerances set by phase (doc/notes/macro.md, "Where a frame's CPU goes, and tolerances by phase", and
+"decision's capture at 1e-3 lost a second edge at a crossing"), and the figures that moved against the
+run of 4d0a455 moved by the amounts given there. The edge core and the ramp mirror are
 simulated from their extracted layouts in every bench of the macro configuration, and the limiter, the DAC,
 the comparator and the controller's boundary buffers from their schematics, so every figure below comes from
 the extracted core and mirror with the other blocks schematic (signoff labels such mixed runs "schematic").
@@ -66,8 +67,8 @@ run ss_cold and ff_hot once without mismatch. A range covers the samples and the
 | pulse_width | pulse_ps | 60 to 150 ps, -40 and 85 C | 120 to 128 | 152 to 168, pending | 95.2 to 97.2 |
 | no_carrier_edges | sq_edges | 0 | 0 | 0 | 0 |
 | dac_settling | settle_error_mv | 0.06 mV | 0.0001 | 0 | 0.0024 |
-| comparator_decision | decision_ns | 12.5 ns | 3.83 to 3.88 | 7.65 | 2.40 |
-| comparator_decision_hot | decision_ns | 12.5 ns, ss_cold at 85 C |  | 7.05 |  |
+| comparator_decision | decision_ns | 12.5 ns | 3.83 to 3.89 | 7.66 | 2.40 |
+| comparator_decision_hot | decision_ns | 12.5 ns, ss_cold at 85 C |  | 7.06 |  |
 | code_short_inside | code_short | at least 1 | 92.6 to 95.5 | 102 | 89.6 |
 | code_long_inside | code_long | at most 1022 | 819 to 826 | 747 | 898 |
 | noise | code_noise_lsb | 0.5 LSB, stretch, estimate | 0.945 | 0.813 | 1.05 |
@@ -88,40 +89,41 @@ extracted core after three recorded attempts) and the noise stretch row.
 
 ### CPU
 
-`.ci/run` in a fresh clone of commit d977978, with an empty HOME on 8 cores, printed `CI wall time: 707 s,
-CPU: 87.7 min`, inside the budget of 1500 s and 150 CPU minutes. The spec check of the macro took 640 s and
-its three planted faults 45 s. The clean-clone runs of 4d0a455, cceb862 and 658de85 printed 2782 s and 356.3
+`.ci/run` in a fresh clone of commit 0c66a09, with an empty HOME on 8 cores, printed `CI wall time: 758 s,
+CPU: 94.1 min`, inside the budget of 1500 s and 150 CPU minutes. The spec check of the macro took 689 s and
+its three planted faults 48 s. The run of d977978 before it, whose decision bench captured at reltol 1e-3,
+printed 707 s and 87.7 min. The clean-clone runs of 4d0a455, cceb862 and 658de85 printed 2782 s and 356.3
 min, 3057 s and 376.9 min, and 3222 s and 398.4 min.
 
 Part of that drop is the machine's and not the decks'. The eight benches whose decks did not change since
-4d0a455 (power to stability in the table) took 16.4 minutes in this run against 40.1 in the run of 4d0a455,
-2.45 times less. On the day of this run, with four runs at a time, transfer and amplitude at tt took 407
+4d0a455 (power to stability in the table) took 16.6 minutes in this run against 40.1 in the run of 4d0a455,
+2.42 times less. On the day of this run, with four runs at a time, transfer and amplitude at tt took 407
 and 424 CPU seconds in the decks of 4d0a455 (a worktree of that commit) against 260 and 215 s in those of
-d977978. The eight benches that changed took 68.1 minutes against 310.2, which at the speed of the earlier
-run would be about 167, so the decks took about 46 % off them. At the speed of the run of 4d0a455 this run
-would have taken about 215 CPU minutes: the budget is met on this machine as it ran here, and would not be
-at that speed.
+d977978, which 0c66a09 keeps. The eight benches that changed took 74.2 minutes against 310.2, which at the
+speed of the earlier run would be about 180, so the decks took about 42 % off them. At the speed of the
+run of 4d0a455 this run would have taken about 228 CPU minutes: the budget is met on this machine as it
+ran here, and would not be at that speed.
 
-The table gives each bench's minutes in the run of d977978, read from its run folders (the time from each
-deck's start to the last line of its log, one core for each run, eight runs at a time, 84.6 minutes of
+The table gives each bench's minutes in the run of 0c66a09, read from its run folders (the time from each
+deck's start to the last line of its log, one core for each run, eight runs at a time, 90.9 minutes of
 bench runs in all), with the totals of the run of 4d0a455.
 
 | bench | tt | ss_cold | ff_hot | runs in all | total | total, 4d0a455 |
 |---|---|---|---|---|---|---|
-| decision | 10.6 | 2.6 | 1.2 | 8 | 14.4 | 72.1 |
-| transfer | 4.7 | 4.4 | 4.8 | 3 | 13.9 | 48.7 |
-| amplitude | 3.8 | 3.3 | 3.8 | 3 | 10.8 | 56.0 |
-| wakeup | 2.9 | 2.6 | 2.9 | 3 | 8.4 | 37.0 |
-| amplitude_low | 2.6 | 2.4 | 2.7 | 3 | 7.8 | 34.4 |
-| core_linearity | 2.0 | 2.0 | 2.0 | 3 | 6.0 | 20.5 |
-| core_timing | 2.9 | 0.4 | 0.7 | 14 | 4.0 | 19.0 |
-| trial_dip | 0.9 | 0.9 | 0.9 | 3 | 2.8 | 22.5 |
-| power | 5.6 | | | 1 | 5.6 | 13.7 |
-| no_carrier | 2.7 | 0.5 | 0.5 | 7 | 3.7 | 9.5 |
-| startup | 0.9 | 0.9 | 0.8 | 3 | 2.5 | 5.8 |
-| droop | 0.5 | 0.6 | 0.5 | 3 | 1.7 | 3.7 |
+| decision | 13.5 | 5.2 | 1.6 | 8 | 20.4 | 72.1 |
+| transfer | 4.7 | 4.5 | 4.6 | 3 | 13.8 | 48.7 |
+| amplitude | 3.7 | 3.3 | 3.7 | 3 | 10.7 | 56.0 |
+| wakeup | 2.9 | 2.7 | 3.1 | 3 | 8.7 | 37.0 |
+| amplitude_low | 2.6 | 2.4 | 2.6 | 3 | 7.7 | 34.4 |
+| core_linearity | 1.9 | 1.9 | 2.0 | 3 | 5.7 | 20.5 |
+| core_timing | 3.1 | 0.4 | 0.7 | 14 | 4.2 | 19.0 |
+| trial_dip | 1.0 | 1.0 | 1.1 | 3 | 3.0 | 22.5 |
+| power | 5.7 | | | 1 | 5.7 | 13.7 |
+| no_carrier | 2.8 | 0.6 | 0.6 | 7 | 4.0 | 9.5 |
+| startup | 0.8 | 0.8 | 0.9 | 3 | 2.4 | 5.8 |
+| droop | 0.5 | 0.5 | 0.5 | 3 | 1.5 | 3.7 |
 | powerdown | 0.4 | 0.4 | 0.4 | 3 | 1.1 | 3.0 |
-| dac_settle | 0.6 | 0.1 | 0.1 | 7 | 0.9 | 2.3 |
+| dac_settle | 0.7 | 0.1 | 0.1 | 7 | 1.0 | 2.3 |
 | noise | 0.2 | 0.2 | 0.2 | 3 | 0.6 | 1.5 |
 | stability | 0.1 | 0.1 | 0.1 | 3 | 0.3 | 0.6 |
 
@@ -134,7 +136,8 @@ against its decision (48 search runs in the samples instead of 57); the decision
 after them, come first among the project's rows, so their long runs start early. Since 4d0a455 the
 frames run at trtol 70 where only the carrier runs and after the gate closes, and at 1 only from 30 ns
 into the frame until 1 ns after EDGE2 rises; decision, trial_dip and core_timing start at loose
-tolerances and tighten before what they measure; and core_linearity and decision's code runs end 1 ns
+tolerances and tighten before what they measure (decision at reltol 1e-4, since 1e-3 lost a second
+edge at a crossing); and core_linearity and decision's code runs end 1 ns
 after the hold is read. A frame's held voltage at tt moved by 0.1 uV with that change, and its CPU fell
 by about half.
 
@@ -178,6 +181,9 @@ Convert a 1.0 GHz carrier on transistors at tt and print the codes (the wake-up 
 power-down and converts two frames):
 
     make convert
+
+In a fresh clone of 0c66a09 with an empty HOME it built the controller and both layouts and printed
+`settled_code=201, wake_ns=680` in 172 s.
 
 Build everything from source and run the sign-off on every configuration, after the unit tests of the
 measurement scripts (this is what CI runs):

@@ -366,12 +366,14 @@ core_linearity and decision's two code runs ran on for six periods after ARM alt
 1 ns later. core_linearity at ss_cold read the same sixteen held voltages to the last printed digit, in
 319 instead of 418 CPU seconds, and decision's scratch run above read the same figures with it.
 
-## The clean-clone CI run of d977978
+## The clean-clone CI runs of d977978 and 0c66a09
 
 `.ci/run` in a fresh clone of d977978 with an empty HOME printed `CI wall time: 707 s, CPU: 87.7 min`,
-with the spec check at 640 s and SIGNOFF OPEN on the pending rows alone. It read the figures of the
-scratch runs above: transfer's codes 99, 201, 405, 810 at tt, 106, 196, 379, 740 at ss_cold and 101,
-213, 438, 886 at ff_hot; amplitude's codes 99, 99, 99, 106, 105, 106 and 101, 101, 101; wakeup's
+with the spec check at 640 s and SIGNOFF OPEN on the pending rows alone. The run of 0c66a09, whose
+decision bench captures at reltol 1e-4 (below), printed 758 s and 94.1 min, with the spec check at 689 s,
+SIGNOFF OPEN on the pending rows alone, and the figures of d977978 except decision's, which moved by the
+amounts given below. d977978 read the figures of the scratch runs above: transfer's codes 99, 201,
+405, 810 at tt, 106, 196, 379, 740 at ss_cold and 101, 213, 438, 886 at ff_hot; amplitude's codes 99, 99, 99, 106, 105, 106 and 101, 101, 101; wakeup's
 settled codes 201, 196 and 213 with wake_ns 680; core_linearity 0.1939, 0.3063 and 0.6037 mV; decision
 3.83 to 3.88 ns at tt, 7.65 at ss_cold, 7.05 at ss_cold and 85 C and 2.40 at ff_hot; trial_dip 0.052,
 0.104 and -0.052 aC; pulse_ps at ss_cold 167.9 and 151.98 ps.
@@ -382,7 +384,8 @@ minutes of run folders against 40.1, 2.45 times less, and the decks of 4d0a455 r
 d977978 (`signoff sim` at tt, four runs at a time, one core each) took 407 against 260 CPU seconds for
 transfer and 424 against 215 s for amplitude. The benches that changed took 68.1 minutes against 310.2,
 about 46 % less once the speed is taken out. At the speed of the run of 4d0a455 the whole run would
-have taken about 215 CPU minutes.
+have taken about 215 CPU minutes, and the run of 0c66a09 (16.6 against 40.1 minutes in the unchanged
+benches, 2.42 times less) about 228.
 
 step_after_reset_ps read 308, 270 and 332 ps against 268, 295 and 318 ps in the run of 4d0a455. The
 reset switches open about 27 ns into the first frame, before the 30 ns from which the frame runs at
