@@ -92,7 +92,9 @@ extracted core after three recorded attempts) and the noise stretch row.
 `.ci/run` in a fresh clone of commit 0c66a09, with an empty HOME on 8 cores, printed `CI wall time: 758 s,
 CPU: 94.1 min`, inside the budget of 1500 s and 150 CPU minutes. The spec check of the macro took 689 s and
 its three planted faults 48 s. The run of d977978 before it, whose decision bench captured at reltol 1e-3,
-printed 707 s and 87.7 min. The clean-clone runs of 4d0a455, cceb862 and 658de85 printed 2782 s and 356.3
+printed 707 s and 87.7 min. A run of 44fd809, which changes documents only, in a clone beside the
+project where signoff also compares the locked files, printed 721 s and 89.3 min, with the same
+values.csv and SIGNOFF OPEN on the pending rows alone. The clean-clone runs of 4d0a455, cceb862 and 658de85 printed 2782 s and 356.3
 min, 3057 s and 376.9 min, and 3222 s and 398.4 min.
 
 Part of that drop is the machine's and not the decks'. The eight benches whose decks did not change since
