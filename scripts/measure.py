@@ -97,6 +97,49 @@ def unclipped(points):
     return points
 
 
+def read_sweep(path):
+    """Frames of a model sweep as (period_ns, code, valid), ascending in period."""
+    frames = []
+    for period, code, valid in read_rows(path, 3):
+        if code != int(code) or valid not in (0, 1):
+            raise MeasureError(f"{path}: {period:g} ns has code {code:g} and valid {valid:g}")
+        frames.append((period, int(code), int(valid)))
+    frames.sort()
+    for (period, _, _), (following, _, _) in zip(frames, frames[1:]):
+        if following == period:
+            raise MeasureError(f"{path}: {period:g} ns appears twice")
+    return frames
+
+
+def code_transitions(frames):
+    """(code, period_ns) of every code boundary crossed between adjacent periods of a sweep.
+
+    A step of several codes puts every code it crosses at the same midpoint.
+    """
+    for period, _, valid in frames:
+        if not valid:
+            raise MeasureError(f"the frame at {period:g} ns came out without VALID")
+    unclipped([(period, code) for period, code, _ in frames])
+
+    transitions = []
+    for (period, code, _), (following, next_code, _) in zip(frames, frames[1:]):
+        if next_code < code:
+            raise MeasureError(f"code falls from {code} to {next_code} between {period:g} and {following:g} ns")
+        middle = (period + following) / 2
+        transitions.extend((crossed, middle) for crossed in range(code + 1, next_code + 1))
+    if len(transitions) < 3:
+        raise MeasureError(f"{len(transitions)} code transitions, an INL needs at least three")
+    return transitions
+
+
+def inl_lsb(transitions):
+    """Largest distance of a transition period from its best-fit line against the code, in LSB."""
+    ns_per_code, _ = best_fit(transitions)
+    if ns_per_code <= 0:
+        raise MeasureError("the transitions do not rise with the code")
+    return line_error(transitions) / ns_per_code
+
+
 def decode_code(volts, supply):
     """Code from output voltages, most significant bit first."""
     code = 0
@@ -213,6 +256,13 @@ def command_code(arguments):
     print(f"valid = {int(valid)}")
 
 
+def command_inl(arguments):
+    frames = read_sweep(arguments.file)
+    transitions = code_transitions(frames)
+    print(f"# codes = {frames[0][1]}..{frames[-1][1]}")
+    print(f"inl_lsb = {inl_lsb(transitions):.6g}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     supply = float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else None
@@ -250,6 +300,10 @@ def main(argv=None):
     single.add_argument("--at", type=float, required=True, help="sample time of the code, ns")
     single.add_argument("--supply", type=float, default=supply)
     single.set_defaults(run=command_code)
+
+    linearity = commands.add_parser("inl", help="largest transition distance from the best-fit line of a sweep")
+    linearity.add_argument("file", help="lines of period_ns code valid")
+    linearity.set_defaults(run=command_inl)
 
     arguments = parser.parse_args(argv)
     if hasattr(arguments, "supply") and arguments.supply is None:

@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 
@@ -254,3 +255,83 @@ def test_command_fails_on_garbled_times(tmp_path):
     for times in ("", "350,,850", "350,x"):
         with pytest.raises(SystemExit):
             measure.main(["shift", path, "--at", times, "--name", "code_shift_lsb"])
+
+
+# INL of a model sweep
+
+def sweep_file(tmp_path, frames, name="codes.txt"):
+    return write(tmp_path, name, "".join(f"{period:.6f} {code} {valid}\n" for period, code, valid in frames))
+
+
+def quantised(transfer_codes, first=0.5, last=4.0, count=2048):
+    step = (last - first) / (count - 1)
+    periods = [first + index * step for index in range(count)]
+    return [(period, math.floor(transfer_codes(period)), 1) for period in periods]
+
+
+# one code skipped late or early, the fitted line 0.7 ns per code in both
+# late: residuals -0.2, 0.1, 0.4, -0.3, 0 ns, early: 0, 0.3, -0.4, -0.1, 0.2 ns
+LATE_JUMP = [(1.0, 100, 1), (2.0, 101, 1), (3.0, 102, 1), (4.0, 104, 1), (5.0, 105, 1)]
+EARLY_JUMP = [(1.0, 100, 1), (2.0, 101, 1), (3.0, 103, 1), (4.0, 104, 1), (5.0, 105, 1)]
+
+
+def test_transitions_of_a_jump_share_the_midpoint():
+    assert measure.code_transitions(LATE_JUMP) == [(101, 1.5), (102, 2.5), (103, 3.5), (104, 3.5), (105, 4.5)]
+
+
+def test_inl_picks_the_worst_in_both_orders():
+    for frames in (LATE_JUMP, EARLY_JUMP):
+        transitions = measure.code_transitions(frames)
+        assert measure.inl_lsb(transitions) == pytest.approx(4 / 7)
+        assert measure.inl_lsb(transitions[::-1]) == pytest.approx(4 / 7)
+
+
+def test_inl_of_an_ideal_quantiser_is_the_half_step():
+    frames = quantised(lambda period: 204.8 * period + 3)
+    half_step_lsb = 0.5 * 3.5 / 2047 * 204.8
+    assert 0.8 * half_step_lsb < measure.inl_lsb(measure.code_transitions(frames)) < 1.1 * half_step_lsb
+
+
+def test_inl_of_a_bow():
+    # a 3 LSB bow, zero at both ends, leaves 2 LSB at the ends after the fit whichever way it bends
+    for sign in (1, -1):
+        frames = quantised(lambda period: 204.8 * period + 3 + sign * 3 * (1 - ((period - 2.25) / 1.75) ** 2),
+                           count=8192)
+        assert measure.inl_lsb(measure.code_transitions(frames)) == pytest.approx(2.0, abs=0.1)
+
+
+def test_inl_refuses_bad_sweeps():
+    for frames in (
+        [(1.0, 100, 1), (2.0, 101, 0), (3.0, 102, 1), (4.0, 103, 1)],
+        [(1.0, 100, 1), (2.0, 102, 1), (3.0, 101, 1), (4.0, 103, 1)],
+        [(1.0, 0, 1), (2.0, 1, 1), (3.0, 2, 1), (4.0, 3, 1)],
+        [(1.0, 1020, 1), (2.0, 1021, 1), (3.0, 1022, 1), (4.0, 1023, 1)],
+        [(1.0, 100, 1), (2.0, 101, 1), (3.0, 102, 1)],
+    ):
+        with pytest.raises(measure.MeasureError):
+            measure.code_transitions(frames)
+
+
+def test_read_sweep_sorts_by_period(tmp_path):
+    path = sweep_file(tmp_path, LATE_JUMP[::-1])
+    assert measure.read_sweep(path) == LATE_JUMP
+
+
+def test_read_sweep_refuses_garbled_files(tmp_path):
+    for text in ("1.0 100 1\n2.0 101\n", "1.0 100 1\n2.0 1x1 1\n", "1.0 100.5 1\n", "1.0 100 2\n",
+                 "1.0 100 1\n1.0 101 1\n", "# nothing\n"):
+        with pytest.raises(measure.MeasureError):
+            measure.read_sweep(write(tmp_path, "codes.txt", text))
+    with pytest.raises(measure.MeasureError):
+        measure.read_sweep(str(tmp_path / "absent.txt"))
+
+
+def test_command_inl(tmp_path, capsys):
+    assert measure.main(["inl", sweep_file(tmp_path, EARLY_JUMP)]) == 0
+    assert capsys.readouterr().out == "# codes = 100..105\ninl_lsb = 0.571429\n"
+
+
+def test_command_inl_fails_on_bad_input(tmp_path):
+    assert measure.main(["inl", str(tmp_path / "absent.txt")]) == 1
+    assert measure.main(["inl", write(tmp_path, "codes.txt", "1.0 100 1\n2.0 x 1\n")]) == 1
+    assert measure.main(["inl", sweep_file(tmp_path, [(1.0, 100, 1), (2.0, 101, 1), (3.0, 99, 1)])]) == 1
