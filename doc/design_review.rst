@@ -436,3 +436,62 @@ were in the documents.
        until it is brought in line.
      - none needed.
 
+
+Review of the crossings repairs, before the model
+-------------------------------------------------
+
+The landing that mended the crossings (02c6fd9) was run on a fresh clone, the plan of the model, the
+controller and the circuits as built were read again, and the search was read on the waveforms of
+transfer's 0.5 and 1 ns frames at tt, with TOP, INN and CLKC saved. Case 35 was measured on those
+waveforms. Cases 36 to 40 were worked by reading, and case 40 was then run with core_timing at 2.5 and
+3.0 GHz. Cases 39 and 40 belong to the controller's flow and the datasheet, which come after the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 35
+     - decision converted its holds with INN's level (266.0 mV at tt) as bit 9's weight on TOP. TOP and
+       INN both sit 5.2 mV below VSSA when the reset switches open, so INN's step is 271.2 mV and w9 on
+       TOP 271.1 to 271.4 mV. A 0.5 ns hold of 47.84 mV converts to 99 on transistors and to 90.6 by
+       that arithmetic. At ff_hot decision printed 89.6 and 897.6 where transfer reads 101 and 886, and
+       a model built on it would miss agreement by up to 11 LSB.
+     - serious
+     - decision now shares its circuit (benches/search.inc), its trip search (benches/trip_search.inc)
+       and its holds (benches/holds.inc) with the model's benches. The holds read TOP's rise from its
+       level after reset, w9 as TOP's step when a rejected bit 9 returns after the 0.5 ns hold, and INN's
+       level above TOP's start, and the codes are 512 (rise - (inn_step - w9) - offset) / w9.
+     - decision prints top_start_mv, w9_mv, inn_step_mv, offset_mv and both codes; agreement at every
+       corner. The comparison with transfer's codes is in the model notes.
+   * - 36
+     - A model whose held voltage is I (T + t_off) / C is linear by construction, so its INL is the
+       array's whatever the core does, and no fault that bends the ramp moves it. With the noise
+       estimate added to each of 2048 conversions, its largest draw fails the row whatever the circuit
+       does.
+     - serious
+     - The model interpolates TOP's rise in a table of 8 periods measured at the same corner and sample
+       on the extracted core with the mirror, the array, INN's copy and the comparator. model_inl and
+       agreement judge the noise-free code, and the noise estimate is applied only in the model's own
+       seeded mode.
+     - model_inl with the table replaced by its best-fit line (model notes); the planted fault of the
+       switch pair (M1 and M2 drawn at 1 um) on row model_inl_typical.
+   * - 37
+     - decision's trip search takes 1.6 to 2.7 CPU minutes a run. In each of model_inl's 24 runs it
+       would cost about 55 CPU minutes, and a fault aimed at model_inl as much again.
+     - serious
+     - model_inl takes the table, w9, INN's level and the charges from one deck a run with no trip
+       search, and leaves the comparator's offset at 0, which moves every code alike and no INL. Only
+       agreement runs the trip search. The fault is aimed at one nominal run at tt.
+     - CPU of each new bench at each corner in the README.
+   * - 38
+     - mirror_output sweeps IRAMP up to 0.6 V, while in the core IRAMP sits at 0.62 to 0.81 V. At ss,
+       1.08 V, -40 C with bcs passives the current fell from 58.8 to 58.3 uA over a 4 ns ramp, so a ramp
+       current taken from mirror_output is 2 to 3 % high there.
+     - minor
+     - The model takes the ramp from the core's own held voltages, and no ramp current enters it.
+     - agreement at every corner.
