@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUT_SCRIPTS := $(wildcard layout/*.py)
 
-.PHONY: all rtl layout plots test convert signoff ci review clean $(addprefix review-,$(REVIEW_RUNS))
+.PHONY: all rtl layout plots test convert flow signoff ci review clean $(addprefix review-,$(REVIEW_RUNS))
 
 all: rtl
 
@@ -36,6 +36,10 @@ test:
 # one 1.0 GHz conversion on transistors at tt
 convert: rtl layout
 	signoff sim signoff/weatherband.toml wakeup --corner tt
+
+# the controller and its boundary cells through the stock OpenROAD flow on one core
+flow:
+	flow/run.sh
 
 signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do \
