@@ -1,9 +1,10 @@
 model_params: held voltages at eight periods, bit 9's weight on TOP, INN's level and the bit weights as charge, for the real-number model
 
 * the holds are read as in decision's code runs, at reltol 1e-4, which moved them by less than
-* 0.1 mV (model notes). The shunt of 1e15 ohm on every node lets each run find its operating point
-* without gmin and source stepping, and leaks 0.4 fA from TOP at 0.4 V.
-.option method=trap reltol=1e-5 rshunt=1e15
+* 0.1 mV (model notes). With KLU every run finds its operating point at once: the default solver
+* needed source stepping in each run, a third of the CPU, and with the planted fault of the switch
+* pair it found none. The shunt of 1e15 ohm on every node leaks 0.4 fA from TOP at 0.4 V.
+.option method=trap reltol=1e-5 rshunt=1e15 klu
 .include $ROOT/benches/search.inc
 
 * TOP held at VSSA for the charge run through a 10 ohm probe, 1e15 ohm in the other runs
