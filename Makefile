@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUT_SCRIPTS := $(wildcard layout/*.py)
 
-.PHONY: all rtl layout plots test convert flow signoff ci review clean $(addprefix review-,$(REVIEW_RUNS))
+.PHONY: all rtl logic layout plots test convert flow signoff ci review clean $(addprefix review-,$(REVIEW_RUNS))
 
 all: rtl
 
@@ -13,6 +13,13 @@ rtl: build/controller.vvp
 build/controller.vvp: rtl/controller.sv
 	mkdir -p build
 	iverilog -g2012 -Wall -o $@ $<
+
+# the controller's self-checking bench around the model, which fails on any failed check
+logic:
+	mkdir -p build
+	iverilog -g2012 -Wall -o build/logic_tb.vvp rtl/controller.sv model/weatherband.sv benches/logic_tb.sv
+	@vvp -n build/logic_tb.vvp +params=tests/cases/logic_params.txt > build/logic.log; status=$$?; \
+	  cat build/logic.log; test $$status -eq 0 && grep -qx 'failures = 0' build/logic.log
 
 # one script at a time, because the kit's PCell library writes fixed temporary files
 layout:
