@@ -1,14 +1,14 @@
-weatherband convert_2ghz, whole circuit on transistors, one 2.0 GHz frame
+weatherband convert_2ghz, whole circuit on transistors, one 2.0 GHz frame, or of the period per
 .include $ROOT/circuits/weatherband_analog.sp
 .include $ROOT/circuits/weatherband.sp
 .include $ROOT/benches/macro_bench.inc
 .include $ROOT/benches/carrier.inc
 
 * released at 20 ns, the frame starts at 350 ns
-.param ibias_on={ibias} amp=0.2
+.param ibias_on={ibias} amp=0.2 per=0.5n
 Vrst_n rst_n 0 pwl(0 0 20n 0 20.1n {vdd})
 Vpd pd 0 0
-Bcarrier carrier 0 V = {amp} * burst(time, 350n, 0.5n, 0)
+Bcarrier carrier 0 V = {amp} * burst(time, 350n, {per}, 0)
 
 .control
 set num_threads=1

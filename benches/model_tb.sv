@@ -49,6 +49,7 @@ module model_tb;
 
   initial begin
     string codes_path;
+    string vcd_path;
     int    out;
     int    count;
     int    frames;
@@ -79,7 +80,14 @@ module model_tb;
     period_ns = first;
     repeat (3) @(posedge clk);
     @(negedge clk) rst_n = 1'b1;
-    repeat (START_CYCLES + RESULT_CYCLE) @(posedge clk);
+    repeat (START_CYCLES) @(posedge clk);
+
+    // controller activity of the frames, for its power
+    if ($value$plusargs("vcd=%s", vcd_path)) begin
+      $dumpfile(vcd_path);
+      $dumpvars(0, dut.control);
+    end
+    repeat (RESULT_CYCLE) @(posedge clk);
 
     // each frame's result, half a cycle after CODE updates in cycle 13
     for (int frame = 0; frame < count * frames; frame++) begin
