@@ -15,6 +15,9 @@ Vb3 b3 0 0
 Vb2 b2 0 0
 Vb1 b1 0 0
 Vb0 b0 0 0
+.control
+set trip_bracket = 7.8125e-6
+.endc
 .include $ROOT/benches/trip_search.inc
 
 .control
@@ -70,13 +73,16 @@ set hold_reltol = 1e-5
 .include $ROOT/benches/holds.inc
 
 * codes by the search's arithmetic: bit 9 is kept while TOP's rise exceeds INN's level above
-* TOP's start plus the offset, and every later bit weighs w9 over a power of two, so
-* code = 512 (rise - (inn_step - w9) - offset) / w9
+* TOP's start plus the offset, and every later bit weighs w9 over a power of two, so the search
+* returns the whole part of 512 (rise - (inn_step - w9) - offset) / w9, printed as level_short
+* and level_long
 .control
 let rise_short = rises[0]
 let rise_long = rises[1]
-let code_short = 512 * (rise_short - (inn_step - w9) - offset_mv / 1000) / w9
-let code_long = 512 * (rise_long - (inn_step - w9) - offset_mv / 1000) / w9
+let level_short = 512 * (rise_short - (inn_step - w9) - offset_mv / 1000) / w9
+let level_long = 512 * (rise_long - (inn_step - w9) - offset_mv / 1000) / w9
+let code_short = floor(level_short)
+let code_long = floor(level_long)
 let top_start_mv = 1000 * top_start
 let w9_mv = 1000 * w9
 let inn_step_mv = 1000 * inn_step
@@ -89,6 +95,8 @@ echo "w9_mv = $&w9_mv"
 echo "inn_step_mv = $&inn_step_mv"
 echo "rise_short_mv = $&rise_short_mv"
 echo "rise_long_mv = $&rise_long_mv"
+echo "level_short = $&level_short"
+echo "level_long = $&level_long"
 echo "code_short = $&code_short"
 echo "code_long = $&code_long"
 echo "knob_gain = $&gain"

@@ -40,6 +40,7 @@ module logic_tb;
   real w9_v;
   real inn_step_v;
   real offset_v = 0.0;
+  real offset_per_lsb_v = 0.0;
   real ibias_a;
   real vref_v;
 
@@ -81,7 +82,7 @@ module logic_tb;
     bit period_seen[TABLE_MAX];
     bit rise_seen[TABLE_MAX];
     bit charge_seen[10];
-    bit [4:0] scalar_seen;
+    bit [5:0] scalar_seen;
 
     if (!$value$plusargs("params=%s", path)) $fatal(1, "logic_tb: no +params=FILE");
     if ($test$plusargs("noise_seed="))
@@ -138,6 +139,9 @@ module logic_tb;
       end else if (name == "offset_v" && !scalar_seen[4]) begin
         offset_v = value;
         scalar_seen[4] = 1'b1;
+      end else if (name == "offset_per_lsb_v" && !scalar_seen[5]) begin
+        offset_per_lsb_v = value;
+        scalar_seen[5] = 1'b1;
       end else if (name != "noise_lsb") begin
         $fatal(1, "logic_tb: %s:%0d: unknown or repeated name %s", path, number, name);
       end
@@ -174,6 +178,11 @@ module logic_tb;
     return w9_v * charge[k] / charge[9] * vref / vref_v;
   endfunction
 
+  // the comparator's offset with the bits of a decision set
+  function automatic real offset(logic [9:0] bits);
+    return offset_v + offset_per_lsb_v * (real'(bits) - 512.0);
+  endfunction
+
   function automatic logic [9:0] search(real hold);
     logic [9:0] result;
     logic [9:0] trial;
@@ -181,13 +190,13 @@ module logic_tb;
     real top;
     reference = inn_step_v * vref / vref_v;
     result = '0;
-    if (hold - reference > offset_v) result[9] = 1'b1;
+    if (hold - reference > offset(10'b10_0000_0000)) result[9] = 1'b1;
     for (int k = 8; k >= 0; k--) begin
       trial = result;
       trial[k] = 1'b1;
       top = hold + (trial[9] ? 0.0 : weight(9));
       for (int j = 0; j < 9; j++) if (trial[j]) top -= weight(j);
-      if (top - reference > offset_v) result = trial;
+      if (top - reference > offset(trial)) result = trial;
     end
     return result;
   endfunction

@@ -66,7 +66,6 @@ alterparam sq_start = 1
 alterparam clk = 0
 alterparam knobc = 1e-21
 alterparam rst_fall = 1
-alterparam step_fall = 1
 alterparam arm_rise = 1
 alterparam b9_fall = 14n
 alterparam set8 = 26n

@@ -1,15 +1,6 @@
 * trip search of bit 9's decision on the search's circuit (benches/search.inc). It leaves the
 * knob's gain, the trip knob and offset_mv, TOP less INN where the comparator's decision flips.
-
-* the runs that decide (the gain run, the trip search and the tests) start from this analysis with
-* `run`, at reltol 1e-4 until 17.5 ns and at 1e-5 after it, since an option given while a run started
-* by `run` is paused takes effect on resume. Their capture, 72 % of the time points of a run at 1e-5,
-* is then the same in every one of them: the knob moves TOP only from 18 ns, and the search and the
-* tests compare decisions on that one held state. At ss, 1.08 V, -40 C with passives bcs the first
-* edge comes on the fourth rise of the burst and the second on the fifth, and at 1e-3 the capture
-* missed that second edge, so TOP ramped on (macro notes). The code runs keep 1e-5 throughout with
-* `tran`, since they read the held voltage itself.
-.tran 200p 60n
+* Its runs start from the .tran of benches/search.inc with `run`.
 .control
 set num_threads=1
 save v(top) v(inn) v(comp) v(clkc) v(vdda) v(xcore.g2) v(xcomp.outa) v(xcomp.outb)
@@ -24,8 +15,8 @@ let t_read = 0
 * the first run, at knob = 1 V, gives the gain from knob to TOP by TOP's step at 18 ns and the knob
 * that sets TOP on INN at 47 ns. The trip point lies in a window 16 mV either way at TOP, which holds
 * the comparator's offset over the samples, and the search ends when decisions at 47 ns bracket it
-* within 7.8 uV at TOP, as twelve halvings of that window would. A trip point outside the window
-* leaves one test unflipped, which fails the bench.
+* within $trip_bracket at TOP (decision: 7.8 uV, as twelve halvings of that window would). A trip
+* point outside the window leaves one of decision's tests unflipped, which fails that bench.
 alterparam knob = 1
 reset
 option reltol=1e-4
@@ -42,7 +33,7 @@ let gain = top_after - top_before
 let centre = 1 + (inn_at - top_at) / gain
 let lo = centre - 16e-3 / gain
 let hi = centre + 16e-3 / gain
-let width = 32e-3 / 4096 / gain
+let width = $trip_bracket / gain
 
 * t_read is the time at which the latch outputs of this run, about 30 mV past the trip, are 0.1 V
 * apart. Inputs nearer the trip have not decided by then, and close to it the difference is linear

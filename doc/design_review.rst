@@ -495,3 +495,31 @@ waveforms. Cases 36 to 40 were worked by reading, and case 40 was then run with 
      - minor
      - The model takes the ramp from the core's own held voltages, and no ramp current enters it.
      - agreement at every corner.
+   * - 39
+     - The delay cells of STEP and bit 8 and the boundary buffers existed only in the SPICE top level.
+       The controller's RTL has no STEP, so the flow would neither place nor time them, and no report
+       covered the RST to STEP and B8 delays on which INN's step and trial_dip depend.
+     - minor
+     - The flowed block, rtl/weatherband_logic.sv, is the controller with the twenty cells of
+       weatherband_boundary instantiated by name and kept through synthesis and routing.
+     - flow prints rst_to_step_slow_ns, rst_to_step_fast_ns, b8_delay_slow_ns and b8_delay_fast_ns,
+       and the datasheet gives them beside the transistor benches' delays.
+   * - 40
+     - The second enable's late margin is 91.5 ps at 2.0 GHz at ss and 85 C, and a shorter period
+       takes it away one for one, so above about 2.45 GHz a frame can read two periods with VALID high.
+       The plan promises VALID low only for a missing or slow carrier.
+     - minor
+     - The datasheet states the highest carrier that converts to its own period at every corner and
+       what the macro returns above it.
+     - convert_2ghz of the review configuration at 2.5 and 3.0 GHz at ss_cold and ff_hot
+       (doc/review_runs.md).
+   * - 41
+     - At ss_cold STEP falls 83 ps before TOP's reset switch is open in the whole circuit, although its
+       two delay cells are meant to put it well after, and INN dips to -30 mV while the switch gate
+       passes from 0.65 to 0.25 V. INN's settled level then moves by 0.1 to 0.2 mV (about 0.3 LSB of
+       offset) with the carrier's activity around reset. Found while comparing decision's codes with
+       transfer's (model notes).
+     - minor
+     - Not mended. It moves every code of a frame alike by a fraction of an LSB, inside the untrimmed
+       offset. A third delay cell would change the flowed block and every whole-circuit bench.
+     - transfer and agreement at ss_cold see it as part of the offset.

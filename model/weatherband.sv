@@ -32,8 +32,10 @@ module weatherband (
   real ibias_a;
   real vref_v;
 
-  // from benches/model_offset.sp
+  // from benches/model_offset.sp: the offset at bit 9's state and its change for each LSB of
+  // the weight of the set bits
   real offset_v = 0.0;
+  real offset_per_lsb_v = 0.0;
 
   // from benches/noise.sp, applied only with +noise_seed
   real noise_lsb = 0.0;
@@ -71,7 +73,8 @@ module weatherband (
   localparam int VREF_SLOT = W9_SLOT + 3;
   localparam int OFFSET_SLOT = W9_SLOT + 4;
   localparam int NOISE_SLOT = W9_SLOT + 5;
-  localparam int SLOTS = W9_SLOT + 6;
+  localparam int OFFSET_SLOPE_SLOT = W9_SLOT + 6;
+  localparam int SLOTS = W9_SLOT + 7;
 
   // index after a name's prefix, -1 if the name does not have that form
   function automatic int indexed(string name, string prefix);
@@ -100,6 +103,7 @@ module weatherband (
     if (name == "vref_v") return VREF_SLOT;
     if (name == "offset_v") return OFFSET_SLOT;
     if (name == "noise_lsb") return NOISE_SLOT;
+    if (name == "offset_per_lsb_v") return OFFSET_SLOPE_SLOT;
     return -1;
   endfunction
 
@@ -166,6 +170,7 @@ module weatherband (
     vref_v = given[VREF_SLOT];
     if (seen[OFFSET_SLOT]) offset_v = given[OFFSET_SLOT];
     if (seen[NOISE_SLOT]) noise_lsb = given[NOISE_SLOT];
+    if (seen[OFFSET_SLOPE_SLOT]) offset_per_lsb_v = given[OFFSET_SLOPE_SLOT];
 
     for (int k = 1; k < table_size; k++)
       if (table_period_ns[k] <= table_period_ns[k - 1])
@@ -247,7 +252,7 @@ module weatherband (
   // comparator
   always @(posedge CLKC) begin : decide
     logic decision;
-    decision = TOP - INN > offset_v;
+    decision = TOP - INN > offset_v + offset_per_lsb_v * (real'(B) - 512.0);
     #(DECISION_NS) COMP = decision;
   end
 

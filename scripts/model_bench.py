@@ -138,6 +138,12 @@ def parameters(found, straight=False):
     return values
 
 
+def offset_line(bit9_mv, empty_mv):
+    """The comparator's offset at bit 9's state (512 LSB of set weight) and its change for each LSB
+    of set weight, from the offsets at bit 9's state and with no bit set."""
+    return {"offset_v": bit9_mv / 1000, "offset_per_lsb_v": (bit9_mv - empty_mv) / 1000 / 512}
+
+
 def write_parameters(values, path, decks):
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     seed = os.environ.get("SIGNOFF_SEED", "?")
@@ -198,8 +204,8 @@ def command_agreement(arguments):
     folder = environment("SIGNOFF_DIR")
     found = simulate("benches/model_params.sp", os.path.join(folder, "params"), params_wanted())
     values = parameters(found)
-    values.update(offset_v=simulate("benches/model_offset.sp", os.path.join(folder, "offset"),
-                                    ["offset_mv"])["offset_mv"] / 1000)
+    offsets = simulate("benches/model_offset.sp", os.path.join(folder, "offset"), ["offset_mv", "offset_empty_mv"])
+    values.update(offset_line(offsets["offset_mv"], offsets["offset_empty_mv"]))
     params = os.path.join(folder, "model.params")
     write_parameters(values, params, ["benches/model_params.sp", "benches/model_offset.sp"])
 

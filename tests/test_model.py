@@ -110,6 +110,15 @@ def test_offset_lowers_the_code(build, tmp_path):
         assert plain - shifted == 20
 
 
+def test_offset_follows_the_set_weight(build, tmp_path):
+    # one LSB more for every 32 LSB of set weight above bit 9's state: codes below 512 rise
+    # and codes above it fall, each to about 512 + (code - 512) * 32 / 33
+    for period, plain_code in ((1.0, ideal_code(1.0)), (4.0, ideal_code(4.0))):
+        [(_, code, valid)] = converts(build, tmp_path, "model_offset_slope.txt", f"+period={period}")
+        assert valid == 1
+        assert abs(code - (512 + (plain_code - 512) * 32 / 33)) <= 1
+
+
 def test_bias_and_reference_scale(build, tmp_path):
     # half the ramp current halves the rise, half of VREF halves the weights
     [(_, code, _)] = converts(build, tmp_path, "model_ideal.txt", "+period=2", "+ibias=5e-6")

@@ -104,3 +104,13 @@ def test_missing_include_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(model_bench, "ROOT", str(tmp_path))
     with pytest.raises(OSError):
         model_bench.project_text(str(tmp_path / "deck.sp"))
+
+
+# offset line
+
+def test_offset_line_known_answer():
+    # 0.489 mV at bit 9's state and -0.023 mV with no bit set: 0.001 mV for each LSB of set weight
+    line = model_bench.offset_line(0.489, -0.023)
+    assert line["offset_v"] == pytest.approx(0.489e-3)
+    assert line["offset_per_lsb_v"] == pytest.approx(1e-6)
+    assert model_bench.offset_line(-0.023, 0.489)["offset_per_lsb_v"] == pytest.approx(-1e-6)

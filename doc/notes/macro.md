@@ -424,3 +424,70 @@ the crossings decision_ns 7.060, 3.549, 2.269, 6.644 and 2.724 ns (ss_cold_bcs: 
 CI's runs offsets within 6 uV, decision times within 11 ps and codes within 0.011 LSB of the CI run of
 d977978. The search at ss_cold took 11 runs instead of 4, and the bench's run folders added up to 18.7
 minutes against 14.4 in that CI run.
+
+## CPU of the CI runs of 0c66a09 and before
+
+The README recorded the following for the clean-clone CI run of 0c66a09, before the model, the
+controller's bench and flow were added.
+
+`.ci/run` in a fresh clone of commit 0c66a09, with an empty HOME on 8 cores, printed `CI wall time: 758 s,
+CPU: 94.1 min`, inside the budget of 1500 s and 150 CPU minutes. The spec check of the macro took 689 s and
+its three planted faults 48 s. The run of d977978 before it, whose decision bench captured at reltol 1e-3,
+printed 707 s and 87.7 min. A run of 44fd809, which changes documents only, in a clone beside the
+project where signoff also compares the locked files, printed 721 s and 89.3 min, with the same
+values.csv and SIGNOFF OPEN on the pending rows alone. The clean-clone runs of 4d0a455, cceb862 and 658de85 printed 2782 s and 356.3
+min, 3057 s and 376.9 min, and 3222 s and 398.4 min.
+
+Part of that drop is the machine's and not the decks'. The eight benches whose decks did not change since
+4d0a455 (power to stability in the table) took 16.6 minutes in this run against 40.1 in the run of 4d0a455,
+2.42 times less. On the day of this run, with four runs at a time, transfer and amplitude at tt took 407
+and 424 CPU seconds in the decks of 4d0a455 (a worktree of that commit) against 260 and 215 s in those of
+d977978, which 0c66a09 keeps. The eight benches that changed took 74.2 minutes against 310.2, which at the
+speed of the earlier run would be about 180, so the decks took about 42 % off them. At the speed of the
+run of 4d0a455 this run would have taken about 228 CPU minutes: the budget is met on this machine as it
+ran here, and would not be at that speed.
+
+The table gives each bench's minutes in the run of 0c66a09, read from its run folders (the time from each
+deck's start to the last line of its log, one core for each run, eight runs at a time, 90.9 minutes of
+bench runs in all), with the totals of the run of 4d0a455.
+
+| bench | tt | ss_cold | ff_hot | runs in all | total | total, 4d0a455 |
+|---|---|---|---|---|---|---|
+| decision | 13.5 | 5.2 | 1.6 | 8 | 20.4 | 72.1 |
+| transfer | 4.7 | 4.5 | 4.6 | 3 | 13.8 | 48.7 |
+| amplitude | 3.7 | 3.3 | 3.7 | 3 | 10.7 | 56.0 |
+| wakeup | 2.9 | 2.7 | 3.1 | 3 | 8.7 | 37.0 |
+| amplitude_low | 2.6 | 2.4 | 2.6 | 3 | 7.7 | 34.4 |
+| core_linearity | 1.9 | 1.9 | 2.0 | 3 | 5.7 | 20.5 |
+| core_timing | 3.1 | 0.4 | 0.7 | 14 | 4.2 | 19.0 |
+| trial_dip | 1.0 | 1.0 | 1.1 | 3 | 3.0 | 22.5 |
+| power | 5.7 | | | 1 | 5.7 | 13.7 |
+| no_carrier | 2.8 | 0.6 | 0.6 | 7 | 4.0 | 9.5 |
+| startup | 0.8 | 0.8 | 0.9 | 3 | 2.4 | 5.8 |
+| droop | 0.5 | 0.5 | 0.5 | 3 | 1.5 | 3.7 |
+| powerdown | 0.4 | 0.4 | 0.4 | 3 | 1.1 | 3.0 |
+| dac_settle | 0.7 | 0.1 | 0.1 | 7 | 1.0 | 2.3 |
+| noise | 0.2 | 0.2 | 0.2 | 3 | 0.6 | 1.5 |
+| stability | 0.1 | 0.1 | 0.1 | 3 | 0.3 | 0.6 |
+
+The cuts since 9abc7bb, each compared before and after on the same circuits in doc/notes/macro.md: the
+whole-circuit frames run at a step limit of 100 ps instead of 50 ps (about 30 % fewer time points, the same
+codes at tt and ss_cold and one code 1 LSB apart at ff_hot; 200 ps put a code 23 LSB off) and power at
+200 ps; droop's pulse source stops behind its gate (its 0.5 ns run took 15 ps steps through the whole
+hold); trial_dip steps up to 100 ps between its edges; decision gallops toward the trip after a reading
+against its decision (48 search runs in the samples instead of 57); the decision rows, and trial_dip's
+after them, come first among the project's rows, so their long runs start early. Since 4d0a455 the
+frames run at trtol 70 where only the carrier runs and after the gate closes, and at 1 only from 30 ns
+into the frame until 1 ns after EDGE2 rises; decision, trial_dip and core_timing start at loose
+tolerances and tighten before what they measure (decision at reltol 1e-4, since 1e-3 lost a second
+edge at a crossing); and core_linearity and decision's code runs end 1 ns
+after the hold is read. A frame's held voltage at tt moved by 0.1 uV with that change, and its CPU fell
+by about half.
+
+What is left is the cost of each time point. Every transistor of the whole circuit (187 in the extracted
+edge core alone) is evaluated at every point, and the device evaluation takes most of the CPU (57 % in
+the kit's PSP model and 15 % in the maths library it calls). Where the carrier runs, each 100 ps step
+holds an edge of the limiter and takes about nine Newton iterations, and outside the capture the step
+limit sets the points. power at trtol 70 until 30 ns into its frame took 10 % less CPU and read 1.1 %
+more analog power (2.3703 against 2.3448 mW at tt, a scratch copy of its run folder), and at trtol 70
+throughout it stopped with a time step too small, so it keeps trtol 7.
