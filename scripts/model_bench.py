@@ -65,15 +65,17 @@ def write_deck(source, folder):
     return path
 
 
-def figures(text, origin):
-    """name = value lines of a deck's output; a repeated name or a value that is not a finite
-    number is refused."""
+def figures(text, origin, wanted=None):
+    """name = value lines of a deck's output, of the wanted names if given; a repeated name or a
+    value that is not a finite number is refused."""
     found = {}
     for line in text.splitlines():
         match = FIGURE.match(line.strip())
         if not match:
             continue
         name, value = match.groups()
+        if wanted is not None and name not in wanted:
+            continue
         try:
             number = float(value)
         except ValueError:
@@ -108,7 +110,7 @@ def simulate(source, folder, wanted):
     trouble = first_trouble(text)
     if trouble:
         raise BenchError(f"{source}: {trouble} (see {log})")
-    found = figures(text, source)
+    found = figures(text, source, wanted)
     missing = [name for name in wanted if name not in found]
     if missing:
         raise BenchError(f"{source}: no {', '.join(missing)} in {log}")

@@ -31,6 +31,15 @@ def test_figures_known_answer():
 def test_figures_refuse_a_repeated_name():
     with pytest.raises(model_bench.BenchError):
         model_bench.figures("w9_v = 0.27\nw9_v = 0.28\n", "deck")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.figures("w9_v = 0.27\nw9_v = 0.28\n", "deck", ["w9_v"])
+
+
+def test_figures_keep_only_the_wanted_names():
+    # a search prints its run count once for each search, which no parameter needs
+    text = "trip_runs = 4\noffset_mv = 0.37\ntrip_runs = 6\noffset_empty_mv = -0.02\n"
+    assert model_bench.figures(text, "deck", ["offset_mv", "offset_empty_mv"]) == {
+        "offset_mv": 0.37, "offset_empty_mv": -0.02}
 
 
 def test_figures_refuse_garbled_values():
