@@ -256,3 +256,44 @@ stays within 0.5 ps of them. At ss_cold_bcs the decision deck of d977978 lost th
 capture at reltol 1e-3 and gave no figure (doc/notes/macro.md, "decision's capture at 1e-3 lost a second
 edge at a crossing"); at 1e-4 it reads 6.644 ns, 0.572 mV, 127.94 and 915.16 there, against 6.68 ns,
 0.571 mV, 127.9 and 915.2 in the review of 22adb83, whose decks ran at 1e-5 throughout.
+
+### The search's arithmetic and the model's benches, at the crossings
+
+decision's circuit, trip search and holds became shared files of the model's benches (benches/search.inc,
+benches/trip_search.inc, benches/holds.inc), and its codes are now those of the search's arithmetic
+(design review case 35, model notes). decision ran at the five crossings with `make review-decision` on the
+working tree after commit 409e224, before the holds were read 5 ns after the gate and TOP's start after the
+reset switches open (commit cc2e820), so these codes are by the first version of the arithmetic. Every
+row of the review holds there.
+
+| figure | limit | ss_hot_low | ff_hot_low | ff_cold | ss_cold_bcs | ff_hot_wcs |
+|---|---|---|---|---|---|---|
+| decision_ns | 12.5 ns | 7.052 | 3.548 | 2.268 | 6.647 | 2.723 |
+| code_short | at least 1 | 113.5 | 118.58 | 93.24 | 133.88 | 83.03 |
+| code_long | at most 1022 | 747.55 | 901.85 | 881.83 | 908.97 | 732.68 |
+| offset_mv | | 0.248 | 0.152 | 0.534 | 0.573 | 0.269 |
+| w9_mv | | 273.84 | 268.00 | 267.84 | 268.72 | 273.15 |
+| inn_step_mv | | 271.83 | 268.06 | 268.01 | 266.17 | 273.32 |
+
+The runs took 715 CPU seconds in all.
+
+### Carriers above the range
+
+Design review case 40 asks what the macro returns above 2.0 GHz. convert_2ghz, whose carrier period is the
+parameter per, converted one frame at 2.5 and 3.0 GHz at ss_cold and ff_hot: `signoff sim
+review/weatherband_review.toml convert_2ghz --corner ss_cold,ff_hot --at per=0.4e-9,0.3333e-9` on the
+working tree after commit 005c58d (the circuits of 02c6fd9).
+
+| corner | carrier | code | VALID | TOP held before the search | code of its own period |
+|---|---|---|---|---|---|
+| ss_cold | 2.5 GHz | 157 | 1 | 80.5 mV | about 88 |
+| ss_cold | 3.0 GHz | 0 | 0 | -3.7 mV, no edge | about 76 |
+| ff_hot | 2.5 GHz | 79 | 1 | 34.5 mV | about 79 |
+| ff_hot | 3.0 GHz | 64 | 1 | 26.9 mV | about 64 |
+
+The code of its own period is extrapolated from transfer's codes at 0.5 ns and the fitted time per LSB of
+the CI run of 0c66a09. At ss_cold a 2.5 GHz carrier reads about two periods with VALID high: the second
+edge is taken one period late. The review of 02c6fd9 saw the same in core_timing at 2.5 GHz at ss, 1.08 V,
+85 C, where the narrowed pulses were runts and the second detector fired on a later edge. These runs did
+not save the narrower's nodes. At 3.0 GHz the limiter gives no edge at ss_cold, so VALID stays low. At
+ff_hot both carriers convert to their own period.
