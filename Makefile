@@ -37,6 +37,12 @@ plots: layout
 	  $(PYTHON_EXE) scripts/layout_png.py build/layout/$$cell.gds doc/$$cell.png || exit 1; \
 	done
 
+# doc/plot_*.png from the run folders of a signoff run, commit them with the datasheet
+SPEC ?= build/signoff/weatherband/spec
+RUN ?= $(error name the run, for example RUN="CI run of 1234abc")
+datasheet-plots:
+	$(PYTHON_EXE) scripts/datasheet_plots.py $(SPEC) doc "$(RUN)"
+
 test:
 	$(PYTHON) -m pytest -q tests
 

@@ -1,11 +1,11 @@
 * held voltages on the search's circuit for each period in $periods, at reltol $hold_reltol, with
 * the comparator clock low, knobc taken out and bit 9's plate at VSSA. Each is kept in rises as TOP's
 * rise from its level after reset, read at 3.95 ns, once the reset switches have opened and INN has
-* stepped. The hold and INN are read 5 ns after the gate closes: while the ramp runs, its current
+* stepped. The hold and INN are read 2.5 ns after the gate closes: while the ramp runs, its current
 * pushes the bottom plates off their rails, and at ss_cold TOP fell by another 0.9 mV over 2 ns as
-* they returned (model notes). The run of the first period then returns bit 9's plate to VREF at
-* 15 ns, as a rejected bit 9 does, and its step on TOP after 12.5 ns is w9. INN's level above TOP's
-* start, inn_step, is read in the run of the last period.
+* they returned, and then stayed within 10 uV (model notes). The run of the first period then
+* returns bit 9's plate to VREF at 11 ns, as a rejected bit 9 does, and its step on TOP after
+* 12.5 ns is w9. INN's level above TOP's start, inn_step, is read in the run of the last period.
 .control
 alterparam knob = 0
 alterparam kick = 0
@@ -26,7 +26,7 @@ let index = 0
 foreach p $periods
   alterparam per = $p
   let tstop = 11e-9 + 6 * $p
-  let b9_at = 15e-9
+  let b9_at = 11e-9
   if index = 0
     alterparam b9_fall = $&b9_at
     let tstop = b9_at + 12.6e-9
@@ -35,14 +35,14 @@ foreach p $periods
   end
   reset
   option reltol=$hold_reltol
-  * the run pauses when the gate closes and ends 5.5 ns later, after the hold is read, instead of
+  * the run pauses when the gate closes and ends 3 ns later, after the hold is read, instead of
   * running on to tstop. 0.6 V lies inside the swing of g2 at every corner. The run that returns
   * bit 9 goes on to its tstop.
   stop when v(xcore.g2) > 0.6
   tran 20p $&tstop 0 100p
   * a run that ended is not resumed, since a resume after the last point would start it again
   let t_now = time[length(time) - 1]
-  let t_end = t_now + 5.5e-9
+  let t_end = t_now + 3e-9
   if index = 0
     let t_end = tstop
   end
@@ -57,7 +57,7 @@ foreach p $periods
   let half = 0.5 * v(vdda)[0]
   meas tran start find v(top) at=3.95n
   meas tran t_edge2 when v(xcore.g2)=$&half rise=1
-  let t_held = t_edge2 + 5e-9
+  let t_held = t_edge2 + 2.5e-9
   meas tran held find v(top) at=$&t_held
   meas tran inn_held find v(inn) at=$&t_held
   let rises[index] = held - start
