@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUT_SCRIPTS := $(wildcard layout/*.py)
 
-.PHONY: all rtl logic layout plots test convert flow signoff ci review clean $(addprefix review-,$(REVIEW_RUNS))
+.PHONY: all rtl logic layout plots datasheet-plots test convert flow signoff ci review clean $(addprefix review-,$(REVIEW_RUNS))
 
 all: rtl
 
