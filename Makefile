@@ -41,7 +41,7 @@ plots: layout
 SPEC ?= build/signoff/weatherband/spec
 RUN ?= $(error name the run, for example RUN="CI run of 1234abc")
 datasheet-plots:
-	$(PYTHON_EXE) scripts/datasheet_plots.py $(SPEC) doc "$(RUN)"
+	$(PYTHON) scripts/datasheet_plots.py $(SPEC) doc "$(RUN)"
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -37,16 +37,14 @@ IBIAS ------------------------------[ramp_mirror]--IBLIM--> limiter        CLK, 
 
 ## Results
 
-The figures below are from the `signoff run` inside `.ci/run` of commit 0c66a09 in a fresh clone with an
-empty HOME on 8 cores. Its decks run the whole-circuit frames, decision, trial_dip and core_timing at
-tolerances set by phase (doc/notes/macro.md, "Where a frame's CPU goes, and tolerances by phase", and
-"decision's capture at 1e-3 lost a second edge at a crossing"), and the figures that moved against the
-run of 4d0a455 moved by the amounts given there. The edge core and the ramp mirror are
-simulated from their extracted layouts in every bench of the macro configuration, and the limiter, the DAC,
-the comparator and the controller's boundary buffers from their schematics, so every figure below comes from
-the extracted core and mirror with the other blocks schematic (signoff labels such mixed runs "schematic").
-reset runs the RTL alone. Rows with mismatch samples run five fixed seeds at tt, and their `_corners` twins
-run ss_cold and ff_hot once without mismatch. A range covers the samples and the temperatures of the row.
+The figures below are from the `signoff run` inside `.ci/run` of commit 7e89e3a in a fresh clone with an
+empty HOME on 8 cores. The edge core and the ramp mirror are simulated from their extracted layouts in
+every bench of the macro configuration, and the limiter, the DAC, the comparator and the controller's
+boundary buffers from their schematics (signoff labels such mixed runs "schematic"). model_inl and
+agreement run the real-number model on parameters from block decks of the same corner and sample, reset
+and logic_bench run the RTL, and flow the routed controller. Rows with mismatch samples run five fixed
+seeds at tt (model_inl eight at every corner), and their `_corners` twins run ss_cold and ff_hot once
+without mismatch. A range covers the samples and the temperatures of the row.
 
 | row | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -57,10 +55,19 @@ run ss_cold and ff_hot once without mismatch. A range covers the samples and the
 | amplitude_low | code_shift_lsb | 2 LSB, stretch | 0 | 1 | 0 |
 | droop | droop_mv | 1.2 mV, 85 C | 0.156 | 0.109 | 0.232 |
 | wakeup | wake_ns | 1000 ns | 680 | 680 | 680 |
-| powerdown | idd_ua | 2 uA | 0.0206 | 0.00147 | 0.996 |
+| powerdown | idd_ua | 2 uA | 0.0206 | 0.00147 | 0.995 |
+| power | active_mw | 3.0 mW, tt | 2.48 | (tt only) | (tt only) |
 | stability | phase_margin_deg | 60 deg | 75.7 | 76.8 | 76.2 |
-| startup | settle_ns | 300 ns | 121 | 148 | 98 |
-| reset | unknown_outputs | 0 | 0 |  |  |
+| startup | settle_ns | 300 ns | 121 | 148 | 98.0 |
+| model_inl | inl_lsb | 3 LSB, model, 8 samples | 0.573 to 1.24 | 0.758 to 1.20 | 1.06 to 1.64 |
+| model_inl_typical | inl_lsb | 3 LSB, model, tt | 0.727 | (tt only) | (tt only) |
+| agreement | code_error_lsb | 2 LSB | 0 | 1 | 0 |
+| noise | code_noise_lsb | 0.5 LSB, stretch, estimate | 0.945 | 0.813 | 1.05 |
+| logic_bench | failures | 0 | 0 | (tt only) | (tt only) |
+| reset | unknown_outputs | 0 | 0 | (tt only) | (tt only) |
+| flow_violations | violations | 0 | 0 | (tt only) | (tt only) |
+| flow_setup | setup_slack_ns | 0 ns, slow and fast | 0.4 | (tt only) | (tt only) |
+| flow_hold | hold_slack_ns | 0 ns, slow and fast | 0.106 | (tt only) | (tt only) |
 | droop_negative_trial | neg_trial_charge_ac | 2.5 aC, 85 C | 0.052 | 0.104 | -0.052 |
 | second_enable_early | enable_early_margin_ps | 30 ps, -40 and 85 C | 110 to 160 | 198 to 256 | 78.1 to 114 |
 | second_enable_late | enable_late_margin_ps | 30 ps, -40 and 85 C | 221 to 263 | 91.5 to 132 | 292 to 325 |
@@ -68,88 +75,90 @@ run ss_cold and ff_hot once without mismatch. A range covers the samples and the
 | no_carrier_edges | sq_edges | 0 | 0 | 0 | 0 |
 | dac_settling | settle_error_mv | 0.06 mV | 0.0001 | 0 | 0.0024 |
 | comparator_decision | decision_ns | 12.5 ns | 3.83 to 3.89 | 7.66 | 2.40 |
-| comparator_decision_hot | decision_ns | 12.5 ns, ss_cold at 85 C |  | 7.06 |  |
-| code_short_inside | code_short | at least 1 | 92.6 to 95.5 | 102 | 89.6 |
-| code_long_inside | code_long | at most 1022 | 819 to 826 | 747 | 898 |
-| noise | code_noise_lsb | 0.5 LSB, stretch, estimate | 0.945 | 0.813 | 1.05 |
-| power | active_mw | 3.0 mW, tt | pending: analog 2.34 mW, controller not added |  |  |
+| comparator_decision_hot | decision_ns | 12.5 ns, ss_cold at 85 C |  | 7.05 |  |
+| code_short_inside | code_short | at least 1 | 95 to 103 | 105 | 100 |
+| code_long_inside | code_long | at most 1022 | 797 to 823 | 741 | 886 |
 
 The codes of transfer at 0.5, 1, 2 and 4 ns were 99, 201, 405 and 810 at tt, 106, 196, 379 and 740 at
-ss_cold, and 101, 213, 438 and 886 at ff_hot, with a code offset (the fitted line at zero period) of -2.1,
-15.4 and -11.1 LSB. INN's step came 308, 270 and 332 ps after the reset switches opened at tt, ss_cold
-and ff_hot (step_after_reset_ps, 268, 295 and 318 ps in the run of 4d0a455). Both times now fall in the
-stretch before ARM that runs at trtol 70 on 100 ps steps, so this printed figure, which no row judges,
-is only good to about 0.1 ns; the held voltage of the first frame at tt is the same within 1 uV
-(macro notes). The extracted TOP carries 2.27 fF of wire in the core and INN 2.20 fF.
-The run ended in SIGNOFF OPEN, with only the rows of `signoff/pending` failing.
+ss_cold, and 101, 213, 438 and 886 at ff_hot, with a code offset (the fitted line at zero period) of
+-2.1, 15.4 and -11.1 LSB. active_mw is the analog supply (2.345 mW), the boundary buffers (0.0014 mW) and
+the synthesised controller at 40 MHz with the activity of 2.0 GHz frames (0.136 mW, OpenSTA on a
+gate-level run of the model). The model's INL with its measured table replaced by the table's best-fit
+line falls from 0.73 to 0.20 LSB at tt and from 1.39 to 0.22 LSB at ff_hot (doc/notes/model.md), so the
+row sees the core's own bend. The planted fault that draws M1 and M2 at 1 um reads 12.6 LSB on
+model_inl_typical and fails it. The run ended in SIGNOFF OPEN, with only the rows of `signoff/pending`
+failing: pulse_width_corners after three recorded attempts, and the stretch row noise.
 
-Rows that stand in `signoff/pending` are listed there with their best figures: power (it needs the
-controller's flow), the model and controller rows, pulse_width_corners (152 to 168 ps at ss_cold on the
-extracted core after three recorded attempts) and the noise stretch row.
+The datasheet, doc/datasheet.md, gives the same figures with the frame, the pins, the crossings outside
+CI and the carriers above the range.
 
 ### CPU
 
-`.ci/run` in a fresh clone of commit 0c66a09, with an empty HOME on 8 cores, printed `CI wall time: 758 s,
-CPU: 94.1 min`, inside the budget of 1500 s and 150 CPU minutes. The spec check of the macro took 689 s and
-its three planted faults 48 s. The run of d977978 before it, whose decision bench captured at reltol 1e-3,
-printed 707 s and 87.7 min. A run of 44fd809, which changes documents only, in a clone beside the
-project where signoff also compares the locked files, printed 721 s and 89.3 min, with the same
-values.csv and SIGNOFF OPEN on the pending rows alone. The clean-clone runs of 4d0a455, cceb862 and 658de85 printed 2782 s and 356.3
-min, 3057 s and 376.9 min, and 3222 s and 398.4 min.
+`.ci/run` printed `CI wall time: 1397 s, CPU: 172.0 min`. The budget is 1500 s and 160 CPU minutes.
+The run is inside the wall time and over the CPU budget by 12 minutes. The machine ran slower than on
+the day of the run of 0c66a09, which printed 758 s and 94.1 CPU minutes before the model, the
+controller's bench, the flow and the power row were added: the fourteen benches whose decks did not change
+since (all of the table below but model_inl, decision, agreement, power, flow, logic_bench and reset)
+took 85.1 minutes of run folders against 64.7 then, 1.31 times as long. At the speed of that run this one
+would have taken about 131 CPU minutes. The miss stands in `signoff/pending`.
+Against their shares of the plan, model_inl took 32.7 minutes (30), agreement 16.1 (12), and flow and
+logic_bench 1.6 (10). The four planted faults took 61 s of wall time together, against a share of 10
+minutes for the model's. decision took 24.3 minutes against 20.4 in the run of 0c66a09, 9 % less once
+the speed is taken out, since its holds now share the model's shorter runs.
 
-Part of that drop is the machine's and not the decks'. The eight benches whose decks did not change since
-4d0a455 (power to stability in the table) took 16.6 minutes in this run against 40.1 in the run of 4d0a455,
-2.42 times less. On the day of this run, with four runs at a time, transfer and amplitude at tt took 407
-and 424 CPU seconds in the decks of 4d0a455 (a worktree of that commit) against 260 and 215 s in those of
-d977978, which 0c66a09 keeps. The eight benches that changed took 74.2 minutes against 310.2, which at the
-speed of the earlier run would be about 180, so the decks took about 42 % off them. At the speed of the
-run of 4d0a455 this run would have taken about 228 CPU minutes: the budget is met on this machine as it
-ran here, and would not be at that speed.
+The table gives each bench's minutes, from its run folders (the time from each run's command file to its
+last file, one core a run, eight runs at a time).
 
-The table gives each bench's minutes in the run of 0c66a09, read from its run folders (the time from each
-deck's start to the last line of its log, one core for each run, eight runs at a time, 90.9 minutes of
-bench runs in all), with the totals of the run of 4d0a455.
+| bench | tt | ss_cold | ff_hot | runs in all | total |
+|---|---|---|---|---|---|
+| model_inl | 12.8 | 10.6 | 9.3 | 25 | 32.7 |
+| decision | 16.5 | 6.1 | 1.8 | 8 | 24.3 |
+| transfer | 6.0 | 5.7 | 6.3 | 3 | 18.1 |
+| agreement | 5.1 | 6.4 | 4.6 | 3 | 16.1 |
+| amplitude | 5.2 | 4.8 | 5.2 | 3 | 15.1 |
+| wakeup | 4.4 | 3.9 | 4.0 | 3 | 12.3 |
+| amplitude_low | 3.3 | 3.1 | 3.1 | 3 | 9.5 |
+| core_linearity | 2.6 | 2.6 | 2.8 | 3 | 8.1 |
+| power | 7.2 |  |  | 1 | 7.2 |
+| no_carrier | 3.7 | 0.7 | 0.7 | 7 | 5.0 |
+| core_timing | 3.4 | 0.5 | 0.9 | 14 | 4.8 |
+| trial_dip | 1.1 | 1.0 | 1.1 | 3 | 3.2 |
+| startup | 1.0 | 1.0 | 1.0 | 3 | 3.0 |
+| droop | 0.7 | 0.7 | 0.7 | 3 | 2.1 |
+| powerdown | 0.6 | 0.6 | 0.5 | 3 | 1.7 |
+| flow | 1.6 |  |  | 1 | 1.6 |
+| dac_settle | 0.8 | 0.2 | 0.2 | 7 | 1.2 |
+| noise | 0.2 | 0.2 | 0.2 | 3 | 0.7 |
+| stability | 0.1 | 0.1 | 0.1 | 3 | 0.3 |
+| logic_bench | 0.0 |  |  | 1 | 0.0 |
+| reset | 0.0 |  |  | 1 | 0.0 |
 
-| bench | tt | ss_cold | ff_hot | runs in all | total | total, 4d0a455 |
-|---|---|---|---|---|---|---|
-| decision | 13.5 | 5.2 | 1.6 | 8 | 20.4 | 72.1 |
-| transfer | 4.7 | 4.5 | 4.6 | 3 | 13.8 | 48.7 |
-| amplitude | 3.7 | 3.3 | 3.7 | 3 | 10.7 | 56.0 |
-| wakeup | 2.9 | 2.7 | 3.1 | 3 | 8.7 | 37.0 |
-| amplitude_low | 2.6 | 2.4 | 2.6 | 3 | 7.7 | 34.4 |
-| core_linearity | 1.9 | 1.9 | 2.0 | 3 | 5.7 | 20.5 |
-| core_timing | 3.1 | 0.4 | 0.7 | 14 | 4.2 | 19.0 |
-| trial_dip | 1.0 | 1.0 | 1.1 | 3 | 3.0 | 22.5 |
-| power | 5.7 | | | 1 | 5.7 | 13.7 |
-| no_carrier | 2.8 | 0.6 | 0.6 | 7 | 4.0 | 9.5 |
-| startup | 0.8 | 0.8 | 0.9 | 3 | 2.4 | 5.8 |
-| droop | 0.5 | 0.5 | 0.5 | 3 | 1.5 | 3.7 |
-| powerdown | 0.4 | 0.4 | 0.4 | 3 | 1.1 | 3.0 |
-| dac_settle | 0.7 | 0.1 | 0.1 | 7 | 1.0 | 2.3 |
-| noise | 0.2 | 0.2 | 0.2 | 3 | 0.6 | 1.5 |
-| stability | 0.1 | 0.1 | 0.1 | 3 | 0.3 | 0.6 |
+## Model
 
-The cuts since 9abc7bb, each compared before and after on the same circuits in doc/notes/macro.md: the
-whole-circuit frames run at a step limit of 100 ps instead of 50 ps (about 30 % fewer time points, the same
-codes at tt and ss_cold and one code 1 LSB apart at ff_hot; 200 ps put a code 23 LSB off) and power at
-200 ps; droop's pulse source stops behind its gate (its 0.5 ns run took 15 ps steps through the whole
-hold); trial_dip steps up to 100 ps between its edges; decision gallops toward the trip after a reading
-against its decision (48 search runs in the samples instead of 57); the decision rows, and trial_dip's
-after them, come first among the project's rows, so their long runs start early. Since 4d0a455 the
-frames run at trtol 70 where only the carrier runs and after the gate closes, and at 1 only from 30 ns
-into the frame until 1 ns after EDGE2 rises; decision, trial_dip and core_timing start at loose
-tolerances and tighten before what they measure (decision at reltol 1e-4, since 1e-3 lost a second
-edge at a crossing); and core_linearity and decision's code runs end 1 ns
-after the hold is read. A frame's held voltage at tt moved by 0.1 uV with that change, and its CPU fell
-by about half.
+model/weatherband.sv is the macro for chip simulations: rtl/controller.sv unchanged around a real-number
+model of the analog blocks, with RFIN carrying the carrier period. It interpolates TOP's rise in a table
+of eight periods measured on the extracted core with the mirror, the array, INN's copy and the comparator,
+converts with each bit's measured charge, bit 9's weight on TOP and INN's level, and its comparator
+offset grows with the weight of the set bits as two trip searches measure it. doc/notes/model.md gives
+the equations, the parameters and their benches.
 
-What is left is the cost of each time point. Every transistor of the whole circuit (187 in the extracted
-edge core alone) is evaluated at every point, and the device evaluation takes most of the CPU (57 % in
-the kit's PSP model and 15 % in the maths library it calls). Where the carrier runs, each 100 ps step
-holds an edge of the limiter and takes about nine Newton iterations, and outside the capture the step
-limit sets the points. power at trtol 70 until 30 ns into its frame took 10 % less CPU and read 1.1 %
-more analog power (2.3703 against 2.3448 mW at tt, a scratch copy of its run folder), and at trtol 70
-throughout it stopped with a time step too small, so it keeps trtol 7.
+## Controller
+
+The controller and the twenty kit cells between it and the analog blocks (rtl/weatherband_logic.sv)
+go through the stock OpenROAD flow for ihp-sg13g2 by `flow/run.sh`, at 40 MHz with the slow and fast
+Liberty and a 5 % derate (flow/constraint.sdc gives each constraint's reason). In the same run:
+
+| figure | value |
+|---|---|
+| routing DRC and antenna violations | 0 |
+| worst setup slack, slow and fast | 0.400 ns |
+| worst hold slack, slow and fast | 0.106 ns |
+| leakage at the typical Liberty | 0.056 uW |
+| RST_A to STEP_A, slow and fast | 1.441 and 0.602 ns |
+| B8 to B8_A, slow and fast | 1.282 and 0.550 ns |
+
+benches/logic_tb.sv checks the controller around the model over 349 frames at seeded random periods
+inside and outside the range, without carrier, and through power-down and reset in mid-frame.
 
 ## Layout
 
@@ -175,8 +184,9 @@ the own rule check catches it.
 
 ## Use
 
-The project needs the sign-off command `signoff`, ngspice with XSPICE and d_cosim, Icarus Verilog, Yosys
-and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run that ends in SIGNOFF PASS is signed off. Until then
+The project needs the sign-off command `signoff`, ngspice with XSPICE and d_cosim, Icarus Verilog, Yosys,
+OpenROAD and OpenSTA, the OpenROAD flow scripts under `$FLOW_HOME` (default /opt/orfs/flow) and the IHP
+SG13G2 kit under `$PDK_ROOT`. Only a run that ends in SIGNOFF PASS is signed off. Until then
 the open items stand in `signoff/pending`, and a run ends in SIGNOFF OPEN.
 
 Convert a 1.0 GHz carrier on transistors at tt and print the codes (the wake-up bench, which releases
@@ -187,10 +197,18 @@ power-down and converts two frames):
 In a fresh clone of 0c66a09 with an empty HOME it built the controller and both layouts and printed
 `settled_code=201, wake_ns=680` in 172 s.
 
+Run the controller's self-checking bench around the model, and the controller's flow:
+
+    make logic
+    make flow
+
 Build everything from source and run the sign-off on every configuration, after the unit tests of the
-measurement scripts (this is what CI runs):
+measurement scripts and the model (this is what CI runs):
 
     make ci
+
+`make datasheet-plots RUN="CI run of COMMIT"` draws the datasheet's plots from the run folders of a
+`signoff run`.
 
 ## Layout of the tree
 
@@ -198,10 +216,12 @@ measurement scripts (this is what CI runs):
 |---|---|
 | circuits/ | one SPICE subcircuit a block, the analog top level and the macro with its controller |
 | layout/ | the klayout.db scripts of the drawn blocks |
-| rtl/ | the controller in SystemVerilog |
-| benches/ | ngspice decks and the reset test of the controller |
-| scripts/ | the measurements that benches run on their own output, the layout rule check and the layout pictures |
+| rtl/ | the controller in SystemVerilog, and the flowed block with its boundary cells |
+| model/ | the real-number model of the macro |
+| flow/ | the controller's flow configuration, constraints and script |
+| benches/ | ngspice decks, the model's testbenches and the controller's reset test and self-checking bench |
+| scripts/ | the measurements that benches run on their own output, the model's benches, the layout rule check and the plots |
 | signoff/ | the configurations, the locked limits and the pending list |
 | review/ | the configurations of the crossing runs outside CI (`make review`) |
-| tests/ | unit tests of the measurements and the planted faults |
+| tests/ | unit tests of the measurements and the model, their inputs (tests/cases) and the planted faults |
 | doc/ | design review, block notes and design failures |

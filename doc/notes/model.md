@@ -40,6 +40,25 @@ not enter any code.
 | noise_lsb | code noise estimate | the noise bench, set by hand for a chip simulation |
 | ibias_a, vref_v | the bench current and reference at which the others were measured | signoff's corner |
 
+The parameters at the three corners without mismatch, from agreement's run folders in the CI run of
+7e89e3a (model.params):
+
+| parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| rise at 0.5 ns, mV | 53.09 | 57.20 | 53.14 |
+| rise at 1 ns, mV | 106.93 | 105.11 | 112.00 |
+| rise at 2 ns, mV | 215.04 | 203.10 | 230.06 |
+| rise at 4 ns, mV | 429.95 | 397.53 | 464.73 |
+| w9, mV | 271.16 | 273.75 | 268.03 |
+| INN above TOP's start, mV | 271.29 | 274.16 | 268.19 |
+| charge of bit 9, fC | 148.22 | 162.82 | 133.80 |
+| bit 0 against bit 9 times 512, LSB | 0.999 | 1.000 | 0.998 |
+| offset at bit 9's state, mV | 0.347 | 0.507 | 0.291 |
+| offset per LSB of set weight, uV | 0.645 | 0.928 | 0.570 |
+
+The model then converts 1.0 GHz to 201, 195 and 213 at tt, ss_cold and ff_hot, against 201, 196 and 213
+on transistors in the same run.
+
 The circuit of benches/model_params.sp and benches/model_offset.sp is benches/search.inc, which decision
 shares: the mirror, the extracted edge core, the array, INN's copy of the array and the comparator, with
 the controller's signals through kit buffers and SQ from two kit inverters. The table, w9, INN's level and
@@ -56,6 +75,23 @@ file (model.params in the run folder) and runs the model.
 
 The noise estimate is not applied in either bench, which judge the noise-free code. A 2048-period sweep
 with noise would read about 3.5 sigma of the noise as INL whatever the circuit does.
+
+## The straight-line run
+
+Design review case 36 asks whether model_inl sees the core at all. `python3 scripts/model_bench.py inl
+--straight` replaces the measured table by its best-fit line before the sweep, so that only the array
+and the quantisation are left. Through `signoff sim` of a scratch configuration on the working tree after
+commit 7e89e3a, without mismatch:
+
+| corner | inl_lsb, measured table | inl_lsb, best-fit line |
+|---|---|---|
+| tt | 0.727 | 0.199 |
+| ff_hot | 1.390 | 0.219 |
+
+The tt figure with the table is model_inl_typical of the CI run of 7e89e3a, and the ff_hot one a `signoff
+sim` of model_inl at ff_hot without mismatch on the same tree. With the line, the INL falls to that of
+the array and the 2048-period sweep, whose transitions are placed to within half a step (0.17 LSB), so
+the row reads the core's own bend. The planted fault of the switch pair bends it to 12.6 LSB.
 
 ## decision's codes against transfer's
 
