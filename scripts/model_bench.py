@@ -18,7 +18,7 @@ import measure
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 # an error, a failed measure, an operating point that fell back on a transient, a stalled step
-DECK_ERROR = re.compile(r"^\s*Error|failed!|source stepping failed|Transient op|timestep too small")
+DECK_ERROR = re.compile(r"^\s*Error|failed!|source stepping failed|Transient op|(?i:timestep too small)")
 PROJECT_INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE)
 MODEL_SOURCES = ["rtl/controller.sv", "model/weatherband.sv", "benches/model_tb.sv"]
 TABLE_LENGTH = 8

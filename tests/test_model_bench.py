@@ -54,7 +54,8 @@ def test_trouble_lines():
     assert model_bench.first_trouble("Error: measure  t1  when(WHEN) : out of interval\n")
     assert model_bench.first_trouble(" meas tran t1 when v(a)=2 rise=1 failed!\n")
     assert model_bench.first_trouble("Warning: source stepping failed\n")
-    assert model_bench.first_trouble("doAnalyses: TRAN:  Timestep too small; timestep too small\n")
+    assert model_bench.first_trouble(
+        'doAnalyses: TRAN:  Timestep too small; time = 6e-08, timestep = 0: trouble with node "xcomp.idlemid1"\n')
 
 
 # parameter file
