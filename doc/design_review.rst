@@ -445,6 +445,7 @@ controller and the circuits as built were read again, and the search was read on
 transfer's 0.5 and 1 ns frames at tt, with TOP, INN and CLKC saved. Case 35 was measured on those
 waveforms. Cases 36 to 40 were worked by reading, and case 40 was then run with core_timing at 2.5 and
 3.0 GHz. Cases 39 and 40 belong to the controller's flow and the datasheet, which come after the model.
+Case 41 was found in the runs that brought decision's arithmetic to transfer's codes.
 
 .. list-table::
    :header-rows: 1

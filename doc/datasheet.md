@@ -173,8 +173,8 @@ moves INN's level by 0.1 to 0.2 mV with the carrier's activity around reset, abo
 The corners of CI leave five crossings of the supply, temperature and passive ranges out. The shortest
 bench of every block ran once at each of them (doc/review_runs.md). Every row holds there except
 pulse_width at ss, 1.08 V, 85 C (151.98 ps against 150 ps), which is pending with its twin at ss_cold.
-core_linearity read 0.21 to 0.93 mV there (review runs of d977978), and decision 2.27 to 7.06 ns with
-codes of 83 to 134 at 0.5 ns and 733 to 909 at 4 ns (review runs of 409e224).
+core_linearity read 0.21 to 0.93 mV there (review runs of d977978), and decision 2.27 to 7.05 ns with
+codes of 82 to 131 at 0.5 ns and 731 to 906 at 4 ns (review runs of 9fb9acc).
 
 ## Carriers outside the range
 

@@ -277,6 +277,22 @@ row of the review holds there.
 
 The runs took 715 CPU seconds in all.
 
+decision ran again at the crossings on the final decks, `make review-decision` on the working tree after
+commit 9fb9acc (holds read 2.5 ns after the gate, TOP's start after the reset switches open, STEP through
+the boundary's delay cells, whole codes), in 626 CPU seconds. Every row holds:
+
+| figure | limit | ss_hot_low | ff_hot_low | ff_cold | ss_cold_bcs | ff_hot_wcs |
+|---|---|---|---|---|---|---|
+| decision_ns | 12.5 ns | 7.053 | 3.545 | 2.269 | 6.648 | 2.725 |
+| code_short | at least 1 | 113 | 118 | 92 | 131 | 82 |
+| code_long | at most 1022 | 747 | 900 | 880 | 906 | 731 |
+| offset_mv | | 0.248 | 0.151 | 0.533 | 0.572 | 0.268 |
+| w9_mv | | 273.84 | 268.00 | 267.84 | 268.74 | 273.15 |
+| inn_step_mv | | 274.02 | 268.13 | 267.96 | 269.20 | 273.29 |
+
+INN's level now lies 0.1 to 0.5 mV above w9 at every crossing, where the first version, which read TOP's
+start before the reset switches had opened at the slow crossings, put it 2 to 2.6 mV below there.
+
 ### Carriers above the range
 
 Design review case 40 asks what the macro returns above 2.0 GHz. convert_2ghz, whose carrier period is the
