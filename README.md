@@ -208,7 +208,7 @@ measurement scripts and the model (this is what CI runs):
     make ci
 
 `make datasheet-plots RUN="CI run of COMMIT"` draws the datasheet's plots from the run folders of a
-`signoff run`.
+`signoff run`. It needs matplotlib, which CI does not install.
 
 ## Layout of the tree
 
