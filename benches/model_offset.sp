@@ -23,7 +23,6 @@ set trip_bracket = 62.5e-6
 .include $ROOT/benches/trip_search.inc
 .control
 echo "offset_mv = $&offset_mv"
-let offset_bit9_mv = offset_mv
 
 * again with bit 9's plate at VREF from before the reset switches open. The offset grows with the
 * weight of the set bits, whose plates sit at VSSA: at ss_cold it read 0.079, 0.489 and 0.765 mV with

@@ -172,11 +172,11 @@ def compile_model(folder):
 
 
 def run_model(binary, params, codes, arguments):
+    """Run the model's testbench, which writes one `period_ns code valid` line a frame to codes."""
     status = subprocess.run(["vvp", "-n", binary, f"+params={params}", f"+codes={codes}"]
                             + arguments, stdout=subprocess.DEVNULL).returncode
     if status != 0:
         raise BenchError(f"the model exited with {status}")
-    return [(period, int(code), int(valid)) for period, code, valid in measure.read_rows(codes, 3)]
 
 
 def command_inl(arguments):
@@ -219,8 +219,9 @@ def command_agreement(arguments):
         raise BenchError("the transistors gave VALID low at 1.0 GHz")
 
     binary = compile_model(folder)
-    [(_, model, model_valid)] = run_model(binary, params, os.path.join(folder, "codes.txt"),
-                                          [f"+period={AGREEMENT_PERIOD_NS}"])
+    codes = os.path.join(folder, "codes.txt")
+    run_model(binary, params, codes, [f"+period={AGREEMENT_PERIOD_NS}"])
+    [(_, model, model_valid)] = measure.read_sweep(codes)
     if not model_valid:
         raise BenchError("the model gave VALID low at 1.0 GHz")
 
