@@ -524,3 +524,9 @@ Case 41 was found in the runs that brought decision's arithmetic to transfer's c
      - Not mended. It moves every code of a frame alike by a fraction of an LSB, inside the untrimmed
        offset. A third delay cell would change the flowed block and every whole-circuit bench.
      - transfer and agreement at ss_cold see it as part of the offset.
+   * - 42
+     - Capacitance at IBIAS slows the mirror's start. With 1.5 pF at tt the first code within 2 LSB
+       came 1158 ns after release.
+     - minor
+     - Datasheet and README require a source adding no capacitance.
+     - wakeup, ideal source only.

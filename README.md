@@ -27,7 +27,7 @@ IBIAS ------------------------------[ramp_mirror]--IBLIM--> limiter        CLK, 
 | VDDA, VSSA | supply | analog supply, 1.08 to 1.32 V |
 | VDDD, VSSD | supply | logic supply, the same voltage on its own pins |
 | RFIN | input | carrier, terminated in 50 ohm |
-| IBIAS | input | 10 uA bench current, sunk from the pin |
+| IBIAS | input | 10 uA bench current, sunk from the pin by a source that adds no capacitance (see the datasheet's Frame section) |
 | VREF | input | 0.6 V reference of the DAC |
 | CLK | input | 40 MHz clock |
 | RST_N | input | asynchronous reset, low active |

@@ -29,7 +29,7 @@ IBIAS ------------------------------[ramp_mirror]--IBLIM--> limiter        CLK, 
 | VDDA, VSSA | supply | analog supply |
 | VDDD, VSSD | supply | logic supply, the same voltage on its own pins |
 | RFIN | input | carrier, terminated in 50 ohm on chip |
-| IBIAS | input | bench current, sunk from the pin |
+| IBIAS | input | 10 uA bench current, sunk from the pin by a source that adds no capacitance (see Frame) |
 | VREF | input | reference of the DAC |
 | CLK | input | clock |
 | RST_N | input | asynchronous reset, low active |
@@ -76,9 +76,11 @@ A frame is 20 cycles of CLK (500 ns).
 
 Power-down is asynchronous. PD high raises PDA within one cycle, drops VALID at once and holds CODE.
 After PD falls the controller synchronises it in two cycles, lets the analog blocks settle for 12 cycles
-and starts a frame, so the first valid code comes 28 cycles (700 ns) after release. RST_N low clears CODE
-and VALID at once. A frame without a second edge inside the capture window (no carrier, or a carrier
-below the range) gives VALID low.
+and starts a frame, so the first valid code comes 28 cycles (700 ns) after release. This holds for a
+bench current source that adds no capacitance at IBIAS. The mirror's start-up after release is set by its
+own gate capacitor of about 1 pF on IBIAS, so capacitance added at the pin delays it, and the first codes
+after release then read low. RST_N low clears CODE and VALID at once. A frame without a second edge
+inside the capture window (no carrier, or a carrier below the range) gives VALID low.
 
 ## Results
 

@@ -19,10 +19,10 @@ The figures below come from a DC sweep of IRAMP with IBLIM into a stand-in NMOS 
 | IRAMP at 0.3 V | 60.1 uA | 60.0 uA | 60.2 uA |
 | change from 0.3 V to 0.6 V at IRAMP | -0.12 % | -0.14 % | -0.13 % |
 | change from 0.3 V to 0.75 V at IRAMP | -0.23 % | -0.38 % | |
-| start-up after PD release, within 1 % | | 156 ns (IRAMP), 105 ns (IBLIM) | |
+| start-up after PD release, within 1 %, ideal bench current source | | 156 ns (IRAMP), 105 ns (IBLIM) | |
 | supply current with PD high, bench current off | | | 10 nA |
 
-At ss_cold IRAMP stays within 0.4 % up to 0.75 V, which is the 0.33 V output budget at 1.08 V. The start-up time is set by the gate capacitor on IBIAS, which the 10 uA bench current charges after PD falls. With PD high and the bench current on, that current flows through the pull-up on IBIAS.
+At ss_cold IRAMP stays within 0.4 % up to 0.75 V, which is the 0.33 V output budget at 1.08 V. The start-up time is set by the gate capacitor on IBIAS, which the 10 uA bench current pulls down from VDDA after PD falls. With PD high and the bench current on, that current flows through the pull-up on IBIAS.
 
 Design failures met on the way:
 
